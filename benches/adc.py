@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+"""Whole converter from a supply ramp: calibration, then eight DC levels."""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+
+from sarbench import deck, frames, linearity, ngspice  # noqa: E402
+
+LEVELS = np.round(np.arange(-0.7, 0.71, 0.2), 3)
+PERIOD = frames.PERIOD
+CLOCK_START = 10e-9
+RESET_CYCLE = 12
+# the first frame starts at the 129th falling edge after reset release, whatever calibration took
+FIRST_FRAME_EDGE = 129
+SUPPLIES = ("vdd", "vrefp", "vrefn", "vcm")
+DATA = [f"data{bit}" for bit in range(9, -1, -1)]
+TRIM = [f"trimp{bit}" for bit in range(6, -1, -1)] + [f"trimn{bit}" for bit in range(6, -1, -1)]
+
+
+def rising(cycle):
+    """Time of a rising clock edge, counted from the one that reset is released after."""
+    return CLOCK_START + (RESET_CYCLE + cycle) * PERIOD
+
+
+def schedule():
+    """Input change times and windows: a warm-up frame at the first level, then one frame a level.
+
+    Each level is applied 2.5 cycles before its frame starts tracking.
+    """
+    frame = frames.FRAME_CYCLES * PERIOD
+    first = rising(FIRST_FRAME_EDGE - 3) + frame
+    changes = [first + frame * index for index in range(len(LEVELS))]
+    return list(zip(changes, changes[1:] + [changes[-1] + frame]))
+
+
+def input_sources(windows):
+    """Both inputs about VCM through 100 ohm, the first level held from the start."""
+    lines = []
+    for node, sign in (("inp", 1), ("inn", -1)):
+        points = [f"0 {{vcm{sign * LEVELS[0] / 2:+.4f}}}"]
+        for (when, _), before, level in zip(windows, [LEVELS[0]] + list(LEVELS[:-1]), LEVELS):
+            points += [f"{when:.6g} {{vcm{sign * before / 2:+.4f}}}",
+                       f"{when + 100e-12:.6g} {{vcm{sign * level / 2:+.4f}}}"]
+        lines += [f"v{node}_source {node}_source 0 pwl({' '.join(points)})", f"r{node} {node}_source v{node} 100"]
+    return "\n".join(lines)
+
+
+def body(stop, window):
+    windows = schedule()
+    begin, end = window
+    lines = [
+        f'.include "{deck.standard_cells()}"',
+        deck.project_file("circuits/sar_logic_cosim.spice"),
+        deck.project_file("circuits/sar_adc.spice"),
+        deck.supplies(SUPPLIES),
+        deck.clock("clk", CLOCK_START, stop, PERIOD),
+        deck.logic_input("reset", "rst_n", [(rising(0.25), 1)]),
+        input_sources(windows),
+        "xadc vinp vinn clk rst_n vrefp vrefn vcm " + " ".join(DATA) + " valid cal_done cal_error vdd 0 sar_adc",
+        f".tran 20p {stop:.6g}",
+    ]
+    for name in SUPPLIES:
+        lines.append(f".meas tran power_{name} avg par('v({name})*i(v{name})') from={begin:.6g} to={end:.6g}")
+    for name in TRIM + ["cal_done", "cal_error"]:
+        node = name if name.startswith("cal") else f"xadc.{name}"
+        lines.append(f".meas tran end_{name} find v({node}) at={stop - PERIOD:.6g}")
+    lines += [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "linearize 50p",
+        "wrdata adc_waves.txt v(xadc.sample) v(valid) " + " ".join(f"v({name})" for name in DATA),
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    windows = schedule()
+    stop = windows[-1][1] + 2 * PERIOD
+    power_window = (windows[0][0], windows[-1][1])
+    text = ngspice.run("adc", body(stop, power_window), minutes=40)
+
+    measured = {}
+    for name in [f"power_{s}" for s in SUPPLIES] + [f"end_{t}" for t in TRIM + ["cal_done", "cal_error"]]:
+        found = ngspice.values(text, name)
+        if len(found) != 1:
+            raise ngspice.SimulationError(f"the measure {name} gave {found}")
+        measured[name] = found[0]
+
+    table = np.loadtxt(ngspice.folder() / "adc_waves.txt", skiprows=1)
+    time, sample, valid, bits = table[:, 0], table[:, 1], table[:, 2], table[:, 3:].T
+    found = frames.conversions(time, sample, valid, bits, vdd)
+    codes = frames.pick(found, windows, settle=1.5 * PERIOD)
+    gain, offset, inl = linearity.line_fit(LEVELS, codes)
+
+    high = [measured[f"end_{name}"] > vdd / 2 for name in TRIM]
+    trimp = sum(bit << (6 - i) for i, bit in enumerate(high[:7]))
+    trimn = sum(bit << (6 - i) for i, bit in enumerate(high[7:]))
+    power = sum(abs(measured[f"power_{name}"]) for name in SUPPLIES)
+
+    for level, code in zip(LEVELS, codes):
+        print(f"code_{'m' if level < 0 else 'p'}{abs(level) * 1000:03.0f}mv = {code}")
+    print(f"held_code = {trimp + 127 - trimn}")
+    print(f"cal_done = {int(measured['end_cal_done'] > vdd / 2)}")
+    print(f"cal_error = {int(measured['end_cal_error'] > vdd / 2)}")
+    print(f"inl_lsb = {abs(inl):.4f}")
+    print(f"offset_lsb = {offset:.4f}")
+    print(f"gain = {gain:.5f}")
+    print(f"power_uw = {power * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, frames.WaveformError, linearity.MeasurementError, OSError, KeyError) as error:
+        print(f"adc bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,126 @@
+* dac_settling: DAC update settling, top-plate gain and cm_short resistance
+
+* supply and references ramp together from zero
+* References have 10 ohm of output impedance, a typical on-chip buffer with decoupling.
+vdd_source vdd 0 pwl(0 0 20n {vdd})
+vrefp_source vrefp_ideal 0 pwl(0 0 20n {vrefp})
+vrefn_source vrefn_ideal 0 pwl(0 0 20n {vrefn})
+vcm_source vcm_ideal 0 pwl(0 0 20n {vcm})
+rrefp vrefp_ideal vrefp 10
+rrefn vrefn_ideal vrefn 10
+* vcm reaches each side through its own ammeter, to read the top-plate short's current
+vsense_p vcm_ideal vcm_sense_p 0
+vsense_n vcm_ideal vcm_sense_n 0
+rcm_p vcm_sense_p vcm_p 10
+rcm_n vcm_sense_n vcm_n 10
+
+* controls: bench pulses with 100 ps edges through 100 ohm and a kit buffer
+* Clock falling edges are at 30 ns + n * 8.333 ns and every control moves 0.6 ns later.
+* Cycles 1 to 5 step pair 8 with cm_short high to read the short's resistance, cm_short
+* falls in cycle 11, and pairs 8, 7 and 6 step in cycles 12, 13 and 14.
+vcm_short_source cm_short_source 0 pwl(0 0 20n {vdd} 122.2667n {vdd} 122.3667n 0)
+vstep8_source step8_source 0 pwl(0 0 38.9333n 0 39.0333n {vdd} 72.2667n {vdd} 72.3667n 0
++ 130.6n 0 130.7n {vdd})
+vstep7_source step7_source 0 pwl(0 0 138.9333n 0 139.0333n {vdd})
+vstep6_source step6_source 0 pwl(0 0 147.2667n 0 147.3667n {vdd})
+vsample_source sample_source 0 0
+rcm_short cm_short_source cm_short_in 100
+rstep8 step8_source step8_in 100
+rstep7 step7_source step7_in 100
+rstep6 step6_source step6_in 100
+rsample sample_source sample_in 100
+xbuffer_cm_short cm_short cm_short_in vdd 0 sg13g2_buf_1
+xbuffer_step8 step8 step8_in vdd 0 sg13g2_buf_1
+xbuffer_step7 step7 step7_in vdd 0 sg13g2_buf_1
+xbuffer_step6 step6 step6_in vdd 0 sg13g2_buf_1
+xbuffer_sample sample sample_in vdd 0 sg13g2_buf_1
+
+* DAC pair, P side steps down and N side steps up
+xdac_p top_p step8 step7 step6 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cm_short vrefp vrefn vcm_p vdd 0 cap_dac
+xdac_n top_n 0 0 0 0 0 0 0 0 step8 step7 step6 0 0 0 0 0 0 cm_short vrefp vrefn vcm_n vdd 0 cap_dac
+
+* top-plate loads: sampling switches in hold and the comparator's input
+vin_source vin_source 0 pwl(0 0 20n {vcm})
+rin_p vin_source vin_p 100
+rin_n vin_source vin_n 100
+xswitch_p vin_p top_p sample vdd 0 bootstrap_switch
+xswitch_n vin_n top_n sample vdd 0 bootstrap_switch
+* comparator input pair gate and its route, estimated until the drawn block exists
+ccomparator_p top_p 0 15f
+ccomparator_n top_n 0 15f
+
+.control
+save v(top_p) v(top_n) v(vcm_p) v(vcm_n) i(vsense_p) i(vsense_n) v(vrefp_ideal) v(vrefn_ideal)
+tran 10p 155.6n
+
+* a measure that fails leaves its marker, and the run stops
+foreach name span tp_wide tp_worst tp_narrow tn_wide tn_narrow ip_wide ip_worst ip_narrow in_wide in_narrow dp_wide dp_worst dp_narrow dn_wide dn_narrow held edge8 final8 edge7 final7 edge6 final6
+  let $name = 1e30
+end
+
+let span_wave = v(vrefp_ideal) - v(vrefn_ideal)
+let difference = v(top_p) - v(top_n)
+let drop_p = v(vcm_p) - v(top_p)
+let drop_n = v(vcm_n) - v(top_n)
+
+* reference span and LSB
+meas tran span find span_wave at=155n
+let lsb = span / 512
+
+* short's resistance while it pulls the top plates back after pair 8 steps
+* The devices are weakest with the top plate about 70 mV below vcm.
+meas tran tp_wide when v(top_p)=0.5 rise=1 td=39n
+meas tran tp_worst when v(top_p)=0.53 rise=1 td=39n
+meas tran tp_narrow when v(top_p)=0.58 rise=1 td=39n
+meas tran tn_wide when v(top_n)=0.7 fall=1 td=39n
+meas tran tn_narrow when v(top_n)=0.62 fall=1 td=39n
+meas tran ip_wide find i(vsense_p) at=tp_wide
+meas tran ip_worst find i(vsense_p) at=tp_worst
+meas tran ip_narrow find i(vsense_p) at=tp_narrow
+meas tran in_wide find i(vsense_n) at=tn_wide
+meas tran in_narrow find i(vsense_n) at=tn_narrow
+meas tran dp_wide find drop_p at=tp_wide
+meas tran dp_worst find drop_p at=tp_worst
+meas tran dp_narrow find drop_p at=tp_narrow
+meas tran dn_wide find drop_n at=tn_wide
+meas tran dn_narrow find drop_n at=tn_narrow
+
+* differential top plate before each step, at the next rising edge and before the next step
+meas tran held find difference at=130.5n
+meas tran edge8 find difference at=134.1667n
+meas tran final8 find difference at=138.8333n
+meas tran edge7 find difference at=142.5n
+meas tran final7 find difference at=147.1667n
+meas tran edge6 find difference at=150.8333n
+meas tran final6 find difference at=155.5n
+
+foreach name span tp_wide tp_worst tp_narrow tn_wide tn_narrow ip_wide ip_worst ip_narrow in_wide in_narrow dp_wide dp_worst dp_narrow dn_wide dn_narrow held edge8 final8 edge7 final7 edge6 final6
+  if $name > 1e29
+    echo "error: measure $name failed"
+    quit 1
+  end
+end
+
+let settle8_lsb = abs(edge8 - final8) / lsb
+let settle7_lsb = abs(edge7 - final7) / lsb
+let settle6_lsb = abs(edge6 - final6) / lsb
+let settle = vector(3)
+let settle[0] = settle8_lsb
+let settle[1] = settle7_lsb
+let settle[2] = settle6_lsb
+let settle_lsb = vecmax(settle)
+let dac_gain = (held - final8) / (span / 2)
+let resistance = vector(5)
+let resistance[0] = dp_wide / ip_wide
+let resistance[1] = dp_worst / ip_worst
+let resistance[2] = dp_narrow / ip_narrow
+let resistance[3] = dn_wide / in_wide
+let resistance[4] = dn_narrow / in_narrow
+let cm_short_ohm = vecmax(resistance)
+echo "settle8_lsb = $&settle8_lsb"
+echo "settle7_lsb = $&settle7_lsb"
+echo "settle6_lsb = $&settle6_lsb"
+echo "settle_lsb = $&settle_lsb"
+echo "dac_gain = $&dac_gain"
+echo "cm_short_ohm = $&cm_short_ohm"
+.endc

@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+requirements and the plan. They worked concrete cases through it by hand and
+ran no simulation. A second review of the plan added cases S1 and S2. The
+table keeps each fault they could show, its severity, the fix and the test or
+run that covers it. "Exists" says whether that test is in the project now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 24 6
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R1
+     - The logic outputs were packed into one 64-bit cosim port. The Verilator
+       shim tests bits with ``1 << i`` on an int, so comp_en read another
+       bit, the comparator never fired and the code walked to a rail.
+     - serious
+     - No cosim port wider than 32 bits. Every d_cosim and bridge delay is set.
+     - walking_one bench (every output bit through its bridge, checked at its
+       analog node); adc bench at typical
+     - yes
+   * - R2
+     - A trim search that re-ran calibration with a DC trial input let the loop
+       null the trial input, so the decision at cycle 128 flipped at every step.
+     - serious
+     - Calibrate once per sample with both inputs at VCM, then find the offset
+       at the held code with a slow ramp in the same transient.
+     - trim bench; trim_case bench, which holds +10 mV during calibration and
+       must end within one trim step (1.0 mV, the largest step of the budget)
+       of it
+     - yes
+   * - R3
+     - A 7-bit code sized for 30 mV at ss, 1.08 V, -40 C gives steps of 1.7 to
+       2.1 mV at ff, 1.32 V, 85 C, beyond the offset limit.
+     - serious
+     - 8-bit code moving one unit on one side per step, coarse steps of 8
+       until the first reversal, step budget 0.28 to 1.0 mV, input-pair
+       length as the lever on the spread.
+     - trim_range bench (prints the step) at every corner; offset_after_trim
+       at every corner
+     - yes
+   * - R4
+     - The CI budget left out the planted faults and a replayed calibration,
+       about 51 minutes against the 30-minute aim.
+     - serious
+     - One calibration per trim sample; a budget by phase.
+     - .ci/run prints the wall time of each phase; bench CPU times in
+       doc/cpu_time.rst
+     - yes
+   * - R5
+     - At power-up the VREFN halves start on VREFP and then drop, pulling the
+       top plates about 0.37 V below VCM, where an NMOS cm_short stops
+       conducting and the code walks to a rail.
+     - serious
+     - cm_short is a transmission gate (at most 3 kohm at ss, -40 C); the loop
+       waits 16 cycles; the code clamps at the rails and raises cal_error.
+     - adc bench from a supply ramp, printing the held code, at every corner
+     - yes
+   * - R6
+     - With the clock high at DC the strong-arm sits latched, so .noise sees no
+       integration operating point and reads huge or NaN.
+     - serious
+     - A noise deck that holds the integration bias with bench sources and
+       fails on a transient fallback.
+     - model bench (not built yet)
+     - no
+   * - R7
+     - trim_range.low_mv passes only by being negative, which signoff refuses
+       for a lone maximum unless the bench lists it.
+     - serious
+     - trim_range sets ``as_printed = ["low_mv"]``.
+     - trim_range_low row
+     - yes
+   * - S1
+     - A DAC with tau of 1.0 ns is 11 LSB short at the D8 decision. The eight
+       DC levels miss every such threshold and the model has no settling term,
+       so no row fails while SNDR falls to about 50 dB.
+     - serious
+     - Measure each DAC step's differential error at the next comparator edge
+       at every corner, with a stated reference impedance, and feed those
+       errors into the model's decisions.
+     - dac_settling bench and its row at every corner; the model term is not
+       built yet
+     - part
+   * - S2
+     - The flow has no port delays and the d_cosim delay is not tied to the
+       routed logic, so a 1.5 ns clock-to-output at the slow corner would
+       leave the DAC 2.7 ns and pass every slack row.
+     - serious
+     - d_cosim output delay 0.6 ns. The flow must constrain decision as
+       arriving 3.4 ns plus the clock gate after the rising edge, captured on
+       the falling edge, and the DAC controls 0.6 ns after the falling edge.
+     - flow (not built yet)
+     - no
+
+Minor findings
+--------------
+
+These were fixed in the plan before design work: tracking lasts 16.7 ns
+(sample rises at the falling edge of cycle 11); code 127 balances the trim
+arrays; the common mode of a monotonic scheme would fall by 0.4 V; the
+converter clips near 0.74 V and its gain is reported; the trim bench reads the
+decision only in cycles where the comparator fired; the pair 8 driver is sized
+for slew plus settling; references ramp with the supply; the sampling switch
+is sized for 3.8 pF at cap wcs.

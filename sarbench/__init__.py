@@ -1,0 +1,1 @@
+"""Bench drivers and measurements for the cumulative-trim-adc converter."""
