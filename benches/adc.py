@@ -61,19 +61,24 @@ def body(stop, window):
         deck.logic_input("reset", "rst_n", [(rising(0.25), 1)]),
         input_sources(windows),
         "xadc vinp vinn clk rst_n vrefp vrefn vcm " + " ".join(DATA) + " valid cal_done cal_error vdd 0 sar_adc",
-        f".tran 20p {stop:.6g}",
     ]
-    for name in SUPPLIES:
-        lines.append(f".meas tran power_{name} avg par('v({name})*i(v{name})') from={begin:.6g} to={end:.6g}")
-    for name in TRIM + ["cal_done", "cal_error"]:
-        node = name if name.startswith("cal") else f"xadc.{name}"
-        lines.append(f".meas tran end_{name} find v({node}) at={stop - PERIOD:.6g}")
+    # one analysis, from the control block only, so that batch mode does not run it twice
     lines += [
         ".control",
+        "save v(xadc.sample) v(valid) v(cal_done) v(cal_error) "
+        + " ".join(f"v({name}) i(v{name})" for name in SUPPLIES) + " "
+        + " ".join(f"v({name})" for name in DATA) + " " + " ".join(f"v(xadc.{name})" for name in TRIM),
+        f"tran 20p {stop:.6g} 0 200p",
+    ]
+    for name in SUPPLIES:
+        lines += [f"let supply_{name} = v({name}) * i(v{name})",
+                  f"meas tran power_{name} avg supply_{name} from={begin:.6g} to={end:.6g}"]
+    for name in TRIM + ["cal_done", "cal_error"]:
+        node = name if name.startswith("cal") else f"xadc.{name}"
+        lines.append(f"meas tran end_{name} find v({node}) at={stop - PERIOD:.6g}")
+    lines += [
         "set wr_singlescale",
         "set wr_vecnames",
-        "run",
-        "linearize 50p",
         "wrdata adc_waves.txt v(xadc.sample) v(valid) " + " ".join(f"v({name})" for name in DATA),
         ".endc",
     ]
@@ -83,7 +88,7 @@ def body(stop, window):
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     windows = schedule()
-    stop = windows[-1][1] + 2 * PERIOD
+    stop = windows[-1][1] + 4 * PERIOD
     power_window = (windows[0][0], windows[-1][1])
     text = ngspice.run("adc", body(stop, power_window), minutes=40)
 

@@ -40,9 +40,9 @@ xdac_p top_p step8 step7 step6 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cm_short vrefp vrefn 
 xdac_n top_n 0 0 0 0 0 0 0 0 step8 step7 step6 0 0 0 0 0 0 cm_short vrefp vrefn vcm_n vdd 0 cap_dac
 
 * top-plate loads: sampling switches in hold and the comparator's input
-vin_source vin_source 0 pwl(0 0 20n {vcm})
-rin_p vin_source vin_p 100
-rin_n vin_source vin_n 100
+vin_source vin_ideal 0 pwl(0 0 20n {vcm})
+rin_p vin_ideal vin_p 100
+rin_n vin_ideal vin_n 100
 xswitch_p vin_p top_p sample vdd 0 bootstrap_switch
 xswitch_n vin_n top_n sample vdd 0 bootstrap_switch
 * comparator input pair gate and its route, estimated until the drawn block exists
@@ -54,7 +54,7 @@ save v(top_p) v(top_n) v(vcm_p) v(vcm_n) i(vsense_p) i(vsense_n) v(vrefp_ideal) 
 tran 10p 155.6n
 
 * a measure that fails leaves its marker, and the run stops
-foreach name span tp_wide tp_worst tp_narrow tn_wide tn_narrow ip_wide ip_worst ip_narrow in_wide in_narrow dp_wide dp_worst dp_narrow dn_wide dn_narrow held edge8 final8 edge7 final7 edge6 final6
+foreach name span rest_p rest_n dip_p peak_n cross_p current_p drop_at_p cross_n current_n drop_at_n held edge8 final8 edge7 final7 edge6 final6 tail_far tail_near last8 last7 last6
   let $name = 1e30
 end
 
@@ -67,23 +67,45 @@ let drop_n = v(vcm_n) - v(top_n)
 meas tran span find span_wave at=155n
 let lsb = span / 512
 
-* short's resistance while it pulls the top plates back after pair 8 steps
-* The devices are weakest with the top plate about 70 mV below vcm.
-meas tran tp_wide when v(top_p)=0.5 rise=1 td=39n
-meas tran tp_worst when v(top_p)=0.53 rise=1 td=39n
-meas tran tp_narrow when v(top_p)=0.58 rise=1 td=39n
-meas tran tn_wide when v(top_n)=0.7 fall=1 td=39n
-meas tran tn_narrow when v(top_n)=0.62 fall=1 td=39n
-meas tran ip_wide find i(vsense_p) at=tp_wide
-meas tran ip_worst find i(vsense_p) at=tp_worst
-meas tran ip_narrow find i(vsense_p) at=tp_narrow
-meas tran in_wide find i(vsense_n) at=tn_wide
-meas tran in_narrow find i(vsense_n) at=tn_narrow
-meas tran dp_wide find drop_p at=tp_wide
-meas tran dp_worst find drop_p at=tp_worst
-meas tran dp_narrow find drop_p at=tp_narrow
-meas tran dn_wide find drop_n at=tn_wide
-meas tran dn_narrow find drop_n at=tn_narrow
+* short's resistance while it pulls the top plates back after pair 8 steps, read at 60%,
+* 35% and 10% of the first excursion; at ss, -40 C the 35% point is near 70 mV below vcm,
+* where the devices are weakest
+meas tran rest_p find v(top_p) at=38.9n
+meas tran rest_n find v(top_n) at=38.9n
+meas tran dip_p min v(top_p) from=38.9333n to=70n
+meas tran peak_n max v(top_n) from=38.9333n to=70n
+let level_p = vector(3)
+let level_n = vector(3)
+let level_p[0] = rest_p - 0.6 * (rest_p - dip_p)
+let level_p[1] = rest_p - 0.35 * (rest_p - dip_p)
+let level_p[2] = rest_p - 0.1 * (rest_p - dip_p)
+let level_n[0] = rest_n + 0.6 * (peak_n - rest_n)
+let level_n[1] = rest_n + 0.35 * (peak_n - rest_n)
+let level_n[2] = rest_n + 0.1 * (peak_n - rest_n)
+let resistance = vector(6)
+let index = 0
+while index < 3
+  let level = level_p[index]
+  meas tran cross_p when v(top_p)=$&level rise=1 td=38.9333n
+  meas tran current_p find i(vsense_p) at=$&cross_p
+  meas tran drop_at_p find drop_p at=$&cross_p
+  let level = level_n[index]
+  meas tran cross_n when v(top_n)=$&level fall=1 td=38.9333n
+  meas tran current_n find i(vsense_n) at=$&cross_n
+  meas tran drop_at_n find drop_n at=$&cross_n
+  foreach name cross_p current_p drop_at_p cross_n current_n drop_at_n
+    if $name > 1e29
+      echo "error: measure $name failed at level $&index"
+      quit 1
+    end
+  end
+  let resistance[index] = drop_at_p / current_p
+  let resistance[index + 3] = drop_at_n / current_n
+  foreach name cross_p current_p drop_at_p cross_n current_n drop_at_n
+    let $name = 1e30
+  end
+  let index = index + 1
+end
 
 * differential top plate before each step, at the next rising edge and before the next step
 meas tran held find difference at=130.5n
@@ -94,7 +116,21 @@ meas tran final7 find difference at=147.1667n
 meas tran edge6 find difference at=150.8333n
 meas tran final6 find difference at=155.5n
 
-foreach name span tp_wide tp_worst tp_narrow tn_wide tn_narrow ip_wide ip_worst ip_narrow in_wide in_narrow dp_wide dp_worst dp_narrow dn_wide dn_narrow held edge8 final8 edge7 final7 edge6 final6
+* last time each step is more than 1/4 LSB from its final value
+let error8 = abs(difference - final8) / lsb
+let error7 = abs(difference - final7) / lsb
+let error6 = abs(difference - final6) / lsb
+meas tran last8 when error8=0.25 cross=last from=130.6n to=138.8n
+meas tran last7 when error7=0.25 cross=last from=138.9333n to=147.1n
+meas tran last6 when error6=0.25 cross=last from=147.2667n to=155.4n
+
+* pair 8 time constant, from 1% to 0.1% of its step
+let tail_far_level = final8 + 0.01 * (held - final8)
+let tail_near_level = final8 + 0.001 * (held - final8)
+meas tran tail_far when difference=$&tail_far_level fall=1 td=130.6n
+meas tran tail_near when difference=$&tail_near_level fall=1 td=130.6n
+
+foreach name span rest_p rest_n dip_p peak_n held edge8 final8 edge7 final7 edge6 final6 tail_far tail_near last8 last7 last6
   if $name > 1e29
     echo "error: measure $name failed"
     quit 1
@@ -104,23 +140,25 @@ end
 let settle8_lsb = abs(edge8 - final8) / lsb
 let settle7_lsb = abs(edge7 - final7) / lsb
 let settle6_lsb = abs(edge6 - final6) / lsb
+let time = vector(3)
+let time[0] = (last8 - 130.6n) * 1e9
+let time[1] = (last7 - 138.9333n) * 1e9
+let time[2] = (last6 - 147.2667n) * 1e9
+let settle_ns = vecmax(time)
 let settle = vector(3)
 let settle[0] = settle8_lsb
 let settle[1] = settle7_lsb
 let settle[2] = settle6_lsb
 let settle_lsb = vecmax(settle)
+let settle_tau_ns = (tail_near - tail_far) / ln(10) * 1e9
 let dac_gain = (held - final8) / (span / 2)
-let resistance = vector(5)
-let resistance[0] = dp_wide / ip_wide
-let resistance[1] = dp_worst / ip_worst
-let resistance[2] = dp_narrow / ip_narrow
-let resistance[3] = dn_wide / in_wide
-let resistance[4] = dn_narrow / in_narrow
 let cm_short_ohm = vecmax(resistance)
 echo "settle8_lsb = $&settle8_lsb"
 echo "settle7_lsb = $&settle7_lsb"
 echo "settle6_lsb = $&settle6_lsb"
 echo "settle_lsb = $&settle_lsb"
+echo "settle_ns = $&settle_ns"
+echo "settle_tau_ns = $&settle_tau_ns"
 echo "dac_gain = $&dac_gain"
 echo "cm_short_ohm = $&cm_short_ohm"
 .endc

@@ -16,10 +16,10 @@ PERIOD = frames.PERIOD
 SUPPLIES = ("vdd", "vcm")
 
 # before trim: the logic is held in reset at code 127 and the bench enables the comparator clock
-BEFORE = (8, 128, -30e-3, 30e-3)
-RELEASE_CYCLE = 132
-# after trim: calibration ends by cycle 128 after release, then a slow ramp
-AFTER = (RELEASE_CYCLE + 132, RELEASE_CYCLE + 276, -6e-3, 6e-3)
+BEFORE = (6, 66, -30e-3, 30e-3)
+RELEASE_CYCLE = 70
+# after trim: the code is held from cycle 128 after release; the bench enables the clock again for a slow ramp
+AFTER = (RELEASE_CYCLE + 130, RELEASE_CYCLE + 190, -5e-3, 5e-3)
 STOP_CYCLE = AFTER[1] + 2
 
 PAIRS = " ".join(f"{kind}_{side}{bit}" for side in "pn" for kind in ("down", "up") for bit in range(8, 0, -1))
@@ -61,19 +61,21 @@ def body(cal_offset):
         deck.clock("clk", 10e-9, stop, PERIOD),
         deck.logic_input("reset", "rst_n", [((RELEASE_CYCLE + 0.25) * PERIOD + 10e-9, 1)]),
         deck.logic_input("force", "force", [((BEFORE[0] - 1.5) * PERIOD + 10e-9, 1),
-                                            ((BEFORE[1] + 1.5) * PERIOD + 10e-9, 0)]),
-        "* the comparator clock as in the converter, plus a bench enable for the measurement before trim",
+                                            ((BEFORE[1] + 1.5) * PERIOD + 10e-9, 0),
+                                            ((AFTER[0] - 1.5) * PERIOD + 10e-9, 1)]),
+        "* the comparator clock as in the converter, plus a bench enable for the two ramps",
         "xenable enable comp_en force vdd 0 sg13g2_or2_1",
         "xgate clk_gated clk enable vdd 0 sg13g2_and2_1",
         "xcmpbuf clk_cmp clk_gated vdd 0 sg13g2_buf_4",
         f"xlogic clk rst_n decision sample cm_short comp_en {PAIRS} lsb_p lsb_n {TRIM} {DATA} valid cal_done cal_error vdd 0 sar_logic_a",
         inputs(cal_offset),
-        f".tran 20p {stop:.6g}",
+        "* one analysis, from the control block only, so that batch mode does not run it twice",
         ".control",
+        "save v(clk_cmp) v(clk) v(decision_q) v(inp) v(inn) v(cal_done) v(cal_error) "
+        + " ".join(f"v({name})" for name in TRIM.split()),
+        f"tran 20p {stop:.6g} 0 200p",
         "set wr_singlescale",
         "set wr_vecnames",
-        "run",
-        "linearize 100p",
         "wrdata trim_waves.txt v(clk_cmp) v(clk) v(decision_q) v(inp)-v(inn) v(cal_done) v(cal_error) "
         + " ".join(f"v({name})" for name in TRIM.split()),
         ".endc",

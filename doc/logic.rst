@@ -73,8 +73,9 @@ cycles 0 to 15                 top plates settle to VCM, no decisions
 falling edge of cycle 15       comp_en rises, the comparator fires from cycle 16 on
 each later falling edge        code steps up after a 1 and down after a 0
 hold                           cal_done rises, cm_short and comp_en fall
-next cycle                     idle, then sample rises at its falling edge
-following cycle                cycle 0 of the first frame
+until cycle 128                idle
+falling edge of cycle 128      sample rises
+cycle 129                      cycle 0 of the first frame
 =============================  ============================================================
 
 The step is 8 codes until the first reversal (a step against the previous one). The
@@ -82,8 +83,10 @@ reversal itself and every later step are single codes. The code is held after ei
 further reversals, or at the falling edge of cycle 127 at the latest, so cal_done is
 always high by the rising edge of cycle 128. The code clamps at 0 and 254 and keeps
 stepping there. cal_error is set with cal_done when the held code is 0 or 254, and both
-stay until the next reset. We keep one idle cycle between cm_short opening and sample
-closing, so the bootstrapped switches and the VCM gate are never on together.
+stay until the next reset. The first frame always starts at cycle 129, however early the
+code was held, so the frame grid is fixed by reset release and a testbench can place its
+inputs without watching cal_done. At least one idle cycle lies between cm_short opening
+and sample closing, so the bootstrapped switches and the VCM gate are never on together.
 
 The trim arrays follow the code as trimp = (code + 1) >> 1 and trimn = 127 - (code >> 1),
 so each code step moves one unit on one side only.
@@ -179,7 +182,7 @@ offset - trim) > 0, where dac is computed from the pair and lsb controls with we
 down to 2 LSB and 1 LSB, and trim is (trimp - trimn) times 0.25 mV. A reference model of
 the accumulator runs beside the RTL and the testbench checks, every cycle, the trim code
 and both trim words, the calibration timing (comp_en from cycle 16, cal_done by cycle 128,
-one idle cycle, then the frame), every output against the frame table, the pair pattern
+idle cycles, then the first frame at cycle 129), every output against the frame table, the pair pattern
 and the pairing of down_p with up_n, and that no output moves away from a falling edge.
 Each run converts inputs placed in the middle of a code, chosen for the residue left by
 the calibration, plus inputs beyond both ends of the range. An asynchronous reset in the

@@ -1,0 +1,337 @@
+Capacitive DAC and sampling switch
+==================================
+
+Each side of the converter samples its input on the top plates of a 512-unit MIM
+capacitor array (``cap_dac``) through a bootstrapped NMOS switch
+(``bootstrap_switch``). After sampling, the array's bottom plates are switched between
+VREFP (1.0 V) and VREFN (0.2 V) so that the two top plates move towards each other while
+their common mode stays at VCM (0.6 V).
+
+Capacitor array
+---------------
+
+The unit is a 2.0 x 2.0 um ``cap_cmim``, about 6.3 fF (1.5 fF/um2 plus 40 aF/um of
+edge), so a side holds 3.24 pF. Every unit is its own instance, so units mismatch
+independently. The netlist builds a group of 2^k units from two groups of 2^(k-1).
+
+Pair k (1 to 8) has two halves of 2^(k-1) units. Half A starts on VREFP and half B on
+VREFN. With all controls low (the start state, held while tracking), the lsb unit sits
+on VREFP and one termination unit sits on VREFN for good, so 510 + 1 + 1 = 512 units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Control high
+     - Half that moves
+     - Top plate
+   * - ``down<k>``
+     - A, VREFP to VREFN
+     - falls by 0.8 V x 2^(k-1) / 512
+   * - ``up<k>``
+     - B, VREFN to VREFP
+     - rises by the same
+   * - ``lsb``
+     - lsb unit, VREFP to VREFN
+     - falls by 1.56 mV
+
+For example, after D9 = 1 the logic raises ``down8`` on the P side and ``up8`` on the N
+side: top_p falls 0.2 V, top_n rises 0.2 V, the difference moves 256 LSB and the common
+mode does not move. The top-plate parasitic attenuates every step (see below).
+
+Bottom-plate drivers
+~~~~~~~~~~~~~~~~~~~~
+
+Each half has its own inverter whose PMOS source is ``vrefp`` and NMOS source is
+``vrefn``. Its input comes from the control through a minimum inverter (0.3/0.6 um,
+the only load the logic's bridge sees) and, where the driver is large, a buffer. Half A
+has two inverters ahead of the reference inverter and half B has three, which sets the
+polarity in the table above. The reference PMOS sits in its own well on ``vrefp``, so
+the well never forward biases while the supply and references ramp.
+
+The drivers are scaled with the half they drive, so every pair settles with about the
+same time constant. Pair 8 is the hard one: its half (128 units) sees about 96 units in
+series with the rest of the array plus its own bottom-plate wiring, about 0.73 pF at
+typical and 0.8 pF at cap wcs, and it slews over most of 0.8 V. At 12/20 um it is about
+150 ohm on each rail at ss, -40 C, which gives 0.12 ns after the slew (budget 0.45 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Units a half
+     - Reference inverter N/P (um)
+     - Buffer N/P (um)
+   * - 8
+     - 128
+     - 12 / 20, 8 fingers
+     - 2 / 4 (half B: 0.6/1.2 then 2/4)
+   * - 7
+     - 64
+     - 6 / 10, 4 fingers
+     - 1 / 2 (half B: 0.4/0.8 then 1/2)
+   * - 6
+     - 32
+     - 3 / 5, 2 fingers
+     - 0.5 / 1
+   * - 5
+     - 16
+     - 1.5 / 2.5
+     - minimum
+   * - 4
+     - 8
+     - 0.75 / 1.25
+     - minimum
+   * - 3
+     - 4
+     - 0.4 / 0.6
+     - minimum
+   * - 2, 1, lsb
+     - 2, 1, 1
+     - 0.3 / 0.5
+     - minimum
+
+Top-plate short
+~~~~~~~~~~~~~~~
+
+``cm_short`` high ties the top plate to ``vcm`` through a transmission gate (NMOS 30 um,
+PMOS 60 um, all L = 0.13 um), driven through its own chain of four inverters. At ss,
+1.08 V, -40 C both devices are near threshold when the top plate is about 70 mV below
+VCM, which sets the size. A DC sweep of the array's gate at that corner gives 156 ohm
+at 0.2 V, 2.03 kohm at 0.53 V (the worst point) and 96 ohm at 1.0 V, against the
+3 kohm allowed. The PMOS is twice the NMOS because it carries most of the current near
+the worst point, which gave the least total width for 3 kohm.
+
+Parasitic estimates
+~~~~~~~~~~~~~~~~~~~
+
+The ``cap_cmim`` model has no bottom-plate capacitance to substrate, so we add it as
+``cw_bottom*`` capacitors. The estimate uses the kit's Magic extraction rules. The
+Metal5 plate of a unit is 3.2 x 3.2 um (0.6 um enclosure), about 0.43 fF to substrate
+(7.1 aF/um2 and 27.5 aF/um of edge). Its share of the Metal3/Metal4 strapping and the
+coupling to neighbouring plates add about 0.5 fF. We use 0.9 fF a unit plus 2 fF of
+route to the driver, so a pair 8 half gets 117 fF. This load costs driver current and
+power but does not change the DAC's transfer.
+
+The top plate gets ``cw_top`` = 40 fF. About 12 fF is the TopMetal1 strapping over a
+16 x 32 array at 3.5 um pitch (1.8 mm of 1.64 um wide strap, exposed to the substrate in
+the plate gaps only), about 15 fF is the route to the switch, the short and the
+comparator, and the rest is margin. With the devices on the node (short, switch) and
+15 fF for the comparator's input, ``dac_gain`` reads 0.967 at typical, so the top-plate
+parasitic is about 110 fF or 3.4% of 3.2 pF (budget 8%).
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Meaning
+   * - ``top``
+     - top plates, sampled input
+   * - ``down8`` ... ``down1``, ``up8`` ... ``up1``, ``lsb``
+     - logic-level controls, one minimum gate each
+   * - ``cm_short``
+     - logic-level, high ties ``top`` to ``vcm``
+   * - ``vrefp``, ``vrefn``, ``vcm``
+     - references; ``vrefp`` also biases the driver PMOS wells
+   * - ``vdd``, ``vss``
+     - supply of the inverter chains
+
+Sampling switch
+---------------
+
+The switch is a 14 um sg13_lv NMOS (4 fingers) whose gate is held at about vin + vdd
+while ``sample`` is high. A 16 x 16 um ``cap_cmim`` (about 390 fF) is charged to vdd
+while ``sample`` is low and is then placed between ``vin`` and the gate. The boosted gate
+sits 0.95 V above vin at ss, 1.08 V and 1.12 V above at ff, 1.32 V, because the gate
+node itself (about 60 fF) shares the capacitor's charge. With 100 ohm of source, the
+switch (about 150 ohm) and 3.7 pF of load, the tracking time constant is 0.91 ns at the
+worst corner.
+
+``sample`` enters through a minimum inverter. Four control signals follow from it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Function
+     - Timing
+   * - ``hold``
+     - pulls the gate down through a cascode (3 um each)
+     - third stage, sets the sampling instant
+   * - ``boost``
+     - ties the gate of ``xp_top`` to the capacitor's bottom plate
+     - nor(sample_b, hold): starts last, stops first
+   * - ``release``
+     - grounds the capacitor's bottom plate
+     - not(boost) through two stages loaded by 3 x 3 um capacitors
+   * - gate
+     - recharges the capacitor through a long, weak PMOS in hold
+     - 83 ns is ample for 0.3/1 um
+
+At the start of tracking ``release`` stays high for about 0.4 ns after ``boost`` rises,
+so the gate charges from the capacitor while its bottom plate is still grounded. Without
+that overlap the capacitor floats and the gate's charge drags it 0.5 V below ground. At
+the end of tracking ``xp_park`` (gated by ``boost``) parks the gate of ``xp_top`` on vdd,
+so ``xp_top`` turns off at once for low inputs, and ``xp_top`` is kept weak (1 um) so
+that for high inputs the gate falls faster than the capacitor and ``xp_pass`` turns it
+off. The PMOS wells of the boosted devices sit on the capacitor's top plate.
+
+In steady state no gate-source or gate-drain voltage exceeds vdd. Transients reach vdd +
+0.15 V for under 0.1 ns a cycle at ss and ff (``xp_pass``, ``xn_pass2``). The
+cascode's drain-source voltage reaches 1.6 V while the gate is boosted, and the switch's
+gate sits up to 2.1 V above the substrate under its formed channel, as usual for this
+circuit. The capacitor's bottom plate stays above -0.07 V.
+
+Charge injection leaves a common-mode pedestal of about 5 mV and a differential one of
+0.5 to 0.7 LSB at full scale, which is a gain error. Leakage in hold is small (0.017 LSB
+over 83 ns at ff, 85 C).
+
+Testbenches
+-----------
+
+Both benches ramp the supply and the references together from zero in 20 ns, with
+10 ohm of reference impedance and logic inputs from bench pulses (100 ps edges) through
+100 ohm and ``sg13g2_buf_1``. Every measure starts from a marker value and the deck
+stops with an error if any marker survives.
+
+``dac_settling`` holds two arrays with their top plates loaded by a sampling switch in
+hold and 15 fF for the comparator. Clock falling edges are at 30 ns + n x 8.333 ns and
+controls move 0.6 ns later. In cycles 1 to 5 pair 8 steps with ``cm_short`` high, and
+the short's resistance is read from the ``vcm`` current at 60%, 35% and 10% of the top
+plates' excursion. ``cm_short`` falls in cycle 11 and pairs 8, 7 and 6 step in cycles 12
+to 14. It prints the error at the next rising edge (``settle8_lsb`` ... ``settle_lsb``),
+the last time a step is more than 1/4 LSB off (``settle_ns``, from the control pulse
+through the kit buffer), the pair 8 time constant from 1% to 0.1% (``settle_tau_ns``),
+``dac_gain`` and ``cm_short_ohm``.
+
+``tracking`` drives two switches, each loaded by an array in its start state and 15 fF.
+Frame 1 tracks a step from VCM to full scale (1.0 V and 0.2 V), and 5 ns into its hold
+the inputs swap to the opposite full scale, which frame 2 then tracks. It prints the
+differential error at the end of tracking (``track_lsb``), the time constant from 10% to
+1% of each step (``track_tau_ns``), the hold pedestal, the droop over the hold with the
+input swinging (``droop_lsb``) and the two switches' supply power.
+
+Measured figures
+----------------
+
+All figures are from the schematic with the estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v20_27c
+     - ss_1v08_m40c
+     - ss_1v08_85c
+     - ff_1v32_85c
+     - ff_1v32_m40c
+   * - dac_settling.settle_lsb (max 0.25)
+     - 6e-5
+     - 0
+     - 2e-4
+     - 4e-4
+     - 6e-5
+   * - dac_settling.settle_ns (budget 3.3)
+     - 1.01
+     - 1.59
+     - 1.50
+     - 0.80
+     - 0.76
+   * - dac_settling.settle_tau_ns (budget 0.45)
+     - 0.11
+     - 0.12
+     - 0.13
+     - 0.09
+     - 0.08
+   * - dac_settling.dac_gain
+     - 0.967
+     - 0.969
+     - 0.969
+     - 0.964
+     - 0.964
+   * - dac_settling.cm_short_ohm (max 3000 at ss, -40 C)
+     - 150
+     - 1979
+     - 430
+     - 53
+     - 67
+   * - tracking.track_lsb
+     - 5e-5
+     - 6e-5
+     - 1e-4
+     - 4e-4
+     - 5e-5
+   * - tracking.track_tau_ns (budget 1.2)
+     - 0.67
+     - 0.90
+     - 0.91
+     - 0.57
+     - 0.53
+   * - tracking.pedestal_lsb
+     - 0.61
+     - 0.58
+     - 0.58
+     - 0.67
+     - 0.65
+   * - tracking.droop_lsb
+     - 0.001
+     - 0.000
+     - 0.005
+     - 0.017
+     - 0.001
+   * - tracking.bootstrap_uw (two switches)
+     - 3.8
+     - 3.1
+     - 3.1
+     - 4.8
+     - 4.7
+
+The settling error at the rising edge is below what the deck resolves (1e-4 LSB), so
+``settle_ns`` is the useful margin. ``cm_short_ohm`` is read at 0.54 V at ss, -40 C,
+close to the 0.53 V worst point of the DC sweep.
+
+DAC power was estimated at tt_1v20_27c outside the signoff benches, from a transient
+of four conversions with an ideal decision sequence (inputs +0.31, -0.52, +0.07 and
+-0.7 V): 27 uW from VREFP, 5.4 uW into VREFN and 5.0 uW from vdd for the inverter chains,
+37 uW in all (budget 40 uW). The converter bench measures it properly.
+
+CPU time, one thread, ``signoff sim`` user time at ss_1v08_m40c: ``dac_settling`` 84 to
+88 s, ``tracking`` 101 to 145 s (the spread follows the load on the machine).
+
+Design failures
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - What failed
+     - Cause
+     - Fix
+   * - First switch, ss_1v08_m40c: the gate stuck near 0.2 V after tracking and the two
+       switches drew 15 uW (4 uW at tt)
+     - the bottom plate was grounded while ``xn_pass2`` still conducted, which pulled the
+       gate of ``xp_top`` below ground and fed the gate from vdd
+     - bottom plate released only after the gate falls, stronger gate pull-down
+   * - Gate boosted to only vin + 0.78 V at ss
+     - with a weak ``xp_top`` the charging PMOS stayed on while the capacitor rose and
+       leaked its charge to vdd
+     - charging PMOS made long and weak (0.3/1 um)
+   * - No turn-on at ss, -40 C
+     - ``xp_pass`` (1 um) out-fought ``xn_pass1`` (1 um)
+     - ``xp_pass`` 0.3 um
+   * - Tracking time constant 1.17 ns at ss_1v08_m40c, at the 1.2 ns budget
+     - 10 um switch about 215 ohm at 1.0 V input
+     - 14 um switch, boost capacitor 12 to 16 um square: 0.90 ns
+   * - Capacitor bottom plate at -0.56 V and ``xn_pass1`` gate-source 1.56 V at
+       ff_1v32 while the switch turned on or off
+     - the floating capacitor supplied the gate's charge and was dragged below ground
+     - ``release`` overlaps the start of boosting, ``xp_park`` holds ``xp_top`` off at
+       the end
+   * - Long-channel delay stages kicked 0.5 V beyond the rails
+     - their own gate-drain capacitance into a lightly loaded node
+     - minimum inverters loaded by 3 x 3 um capacitors
+   * - ``dac_settling`` failed at ff_1v32_85c (measure out of interval)
+     - the short is 50 ohm there, so the top plate never reached the fixed 0.5 V level
+     - levels taken relative to the first excursion

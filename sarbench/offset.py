@@ -1,0 +1,215 @@
+"""Comparator input offset at forced trim codes, by bisection inside one ngspice session."""
+
+import math
+import os
+import re
+from pathlib import Path
+
+from sarbench import ngspice
+
+RESOLUTION_MV = 0.01
+PERIOD_NS = 1e3 / 120.0
+FIRST_EDGE_NS = 1.5
+BITS = 7
+
+TRIAL = re.compile(r"^trial\b.*$", re.M)
+
+
+def kit_cells(names):
+    """Kit standard-cell subcircuits that the cells netlist does not already define."""
+    try:
+        library = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+        defined = Path(os.environ["SIGNOFF_NETLIST"]).read_text().lower()
+    except KeyError as missing:
+        raise ngspice.SimulationError(f"{missing} is not set") from None
+    text = library.read_text()
+    found = []
+    for name in names:
+        if f".subckt {name} " in defined:
+            continue
+        match = re.search(rf"^\.subckt {name} .*?^\.ends\b.*?$", text, re.M | re.S | re.I)
+        if not match:
+            raise ngspice.SimulationError(f"{name} is not in {library}")
+        found.append(match.group(0))
+    return "\n".join(found)
+
+
+def trim_bits(code):
+    """Unit counts of the two arrays for an 8-bit code, as trimp and trimn bit lists (bit 0 first)."""
+    if not 0 <= code <= 254:
+        raise ValueError(f"trim code {code} is outside 0..254")
+    units_p = (code + 1) >> 1
+    units_n = 127 - (code >> 1)
+    return ([(units_p >> k) & 1 for k in range(BITS)],
+            [(units_n >> k) & 1 for k in range(BITS)])
+
+
+def read_trials(text):
+    """Trials that the search printed, as {code: [(vin_mv, decision), ...]}.
+
+    Each line reads 'trial CODE VIN Q OUTP OUTN VDD' in volts. A trial counts only when the
+    comparator has resolved and the latch agrees with it; anything else raises ValueError.
+    """
+    trials = {}
+    for line in TRIAL.findall(text):
+        fields = line.split()
+        if len(fields) != 7:
+            raise ValueError(f"garbled trial line: {line!r}")
+        try:
+            code = int(fields[1])
+            vin, q, outp, outn, vdd = (float(field) for field in fields[2:])
+        except ValueError:
+            raise ValueError(f"garbled trial line: {line!r}") from None
+        if not all(math.isfinite(value) for value in (vin, q, outp, outn, vdd)) or vdd <= 0:
+            raise ValueError(f"garbled trial line: {line!r}")
+        high, low = 0.8 * vdd, 0.2 * vdd
+        if q > high and outn < low and outp > high:
+            decision = 1
+        elif q < low and outp < low and outn > high:
+            decision = 0
+        else:
+            raise ValueError(f"comparator unresolved or latch disagrees: {line!r}")
+        trials.setdefault(code, []).append((vin * 1e3, decision))
+    return trials
+
+
+def offset_mv(trials, resolution_mv=RESOLUTION_MV):
+    """Offset from one code's trials: the middle of the narrowest bracket between a 0 and a 1.
+
+    Raises ValueError when the decision never changed, when a 1 lies below a 0, or when the
+    bracket is wider than the resolution.
+    """
+    ones = [vin for vin, decision in trials if decision == 1]
+    zeros = [vin for vin, decision in trials if decision == 0]
+    if not ones or not zeros:
+        raise ValueError("the decision never changed inside the search window")
+    low, high = max(zeros), min(ones)
+    if high <= low:
+        raise ValueError(f"decisions are not monotonic: 0 at {low} mV, 1 at {high} mV")
+    if high - low > resolution_mv:
+        raise ValueError(f"bracket {low}..{high} mV is wider than {resolution_mv} mV")
+    return (low + high) / 2
+
+
+def steps_for(window_mv, resolution_mv=RESOLUTION_MV):
+    return math.ceil(math.log2(2 * window_mv / resolution_mv))
+
+
+def deck(codes, windows_mv):
+    """Netlist and control block that bisect the offset at each code in turn.
+
+    The input moves by alter on the differential sources, so only a new code needs reset. The
+    time step is held to 50 ps: at 100 ps the offsets at codes 126 and 128 moved by up to
+    0.09 mV at ff, 1.32 V, 85 C.
+    """
+    period = PERIOD_NS
+    first = FIRST_EDGE_NS
+    read = first + period + period / 2 - 0.1
+    lines = [
+        kit_cells(["sg13g2_buf_1", "sg13g2_buf_4"]),
+        "",
+        # comparator first, so that its mismatch draws do not depend on the rest of the deck
+        "xcmp inp inn clk outp outn " + " ".join(f"trimp{k}" for k in reversed(range(BITS)))
+        + " " + " ".join(f"trimn{k}" for k in reversed(range(BITS))) + " vdd 0 comparator_core",
+        "xlatch outn outp q qb vdd 0 sr_latch",
+        "xread decision q vdd 0 sg13g2_buf_1",
+        "",
+        "* trim code from parameters",
+        ".param code=127",
+        ".param units_p='floor((code+1)/2)' units_n='127-floor(code/2)'",
+    ]
+    for k in range(BITS):
+        lines.append(f".param bitp{k}='floor(units_p/{2 ** k})-2*floor(units_p/{2 ** (k + 1)})'"
+                     f" bitn{k}='floor(units_n/{2 ** k})-2*floor(units_n/{2 ** (k + 1)})'")
+    for side in "pn":
+        for k in range(BITS):
+            lines.append(f"vtrim{side}{k} trim{side}{k}_source 0 pwl(0 0 0.5n {{vdd*bit{side}{k}}})")
+            lines.append(f"rtrim{side}{k} trim{side}{k}_source trim{side}{k} 100")
+    lines += [
+        "",
+        "* supply ramp, then the clock through a kit buffer",
+        "vsupply vdd 0 pwl(0 0 0.5n {vdd})",
+        f"vclock clock_source 0 pulse(0 {{vdd}} {first - 0.05:.3f}n 100p 100p"
+        f" {period / 2 - 0.1:.4f}n {period:.4f}n)",
+        "rclock clock_source clock_in 100",
+        "xclock clk clock_in vdd 0 sg13g2_buf_4",
+        "",
+        "* inputs through a DAC-sized source",
+        "vcommonp inp_common 0 {vcm}",
+        "vcommonn inn_common 0 {vcm}",
+        "vdiffp inp_source inp_common 0",
+        "vdiffn inn_source inn_common 0",
+        "rinp inp_source inp 100",
+        "rinn inn_source inn 100",
+        "xdacp inp 0 cap_cmim w=47.6u l=47.6u",
+        "xdacn inn 0 cap_cmim w=47.6u l=47.6u",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save v(q) v(outp) v(outn) v(vdd)",
+    ]
+    for code, window in zip(codes, windows_mv):
+        steps = steps_for(window)
+        lines += [
+            f"alterparam code={code}",
+            "reset",
+            f"let low = {-window / 1e3:.6g}",
+            f"let high = {window / 1e3:.6g}",
+            f"repeat {steps}",
+            "  let trial_vin = (low + high) / 2",
+            "  let half_p = trial_vin / 2",
+            "  let half_n = -trial_vin / 2",
+            "  alter vdiffp dc = $&half_p",
+            "  alter vdiffn dc = $&half_n",
+            f"  tran 10p {read + 0.02:.4f}n 0 50p",
+            "  let level_q = 99",
+            "  let level_outp = 99",
+            "  let level_outn = 99",
+            "  let level_vdd = 99",
+            f"  meas tran level_q find v(q) at={read:.4f}n",
+            f"  meas tran level_outp find v(outp) at={read:.4f}n",
+            f"  meas tran level_outn find v(outn) at={read:.4f}n",
+            f"  meas tran level_vdd find v(vdd) at={read:.4f}n",
+            "  if level_q > 10 | level_outp > 10 | level_outn > 10 | level_vdd > 10",
+            f"    echo error: a measure failed at code {code}",
+            "    quit",
+            "  end",
+            f"  echo trial {code} $&trial_vin $&level_q $&level_outp $&level_outn $&level_vdd",
+            "  if level_q > level_vdd / 2",
+            "    let high = trial_vin",
+            "  else",
+            "    let low = trial_vin",
+            "  end",
+            "  destroy all",
+            "end",
+        ]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def offsets_mv(codes, window_mv=64.0, name="offset"):
+    """Input offset in mV at each trim code, all in one ngspice session (one mismatch draw).
+
+    window_mv is the half-width of the search, one value or one for each code. A code whose
+    decision does not change inside its window raises ValueError; ngspice errors raise
+    ngspice.SimulationError.
+    """
+    codes = list(codes)
+    if not codes:
+        raise ValueError("no trim codes given")
+    for code in codes:
+        trim_bits(code)
+    if len(set(codes)) != len(codes):
+        raise ValueError("each code may be searched once a session")
+    windows = [window_mv] * len(codes) if isinstance(window_mv, (int, float)) else list(window_mv)
+    if len(windows) != len(codes) or min(windows) <= 0:
+        raise ValueError("give one positive window, or one for each code")
+    text = ngspice.run(name, deck(codes, windows))
+    trials = read_trials(text)
+    results = []
+    for code, window in zip(codes, windows):
+        found = trials.get(code)
+        if not found or len(found) != steps_for(window):
+            raise ValueError(f"code {code}: expected {steps_for(window)} trials, found {len(found or [])}")
+        results.append(offset_mv(found))
+    return results

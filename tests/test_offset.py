@@ -1,0 +1,98 @@
+import random
+
+import pytest
+
+from sarbench.offset import offset_mv, read_trials, steps_for, trim_bits
+
+
+def bisect(offset, window=64.0, resolution=0.01):
+    """Trials of an ideal comparator searched as the ngspice loop does."""
+    low, high = -window, window
+    trials = []
+    for _ in range(steps_for(window, resolution)):
+        vin = (low + high) / 2
+        decision = int(vin > offset)
+        trials.append((vin, decision))
+        if decision:
+            high = vin
+        else:
+            low = vin
+    return trials
+
+
+def line(code, vin_mv, decision, vdd=1.08):
+    q, outp, outn = (vdd, vdd, 0.001) if decision else (0.0, 0.002, vdd)
+    return f"trial {code} {vin_mv / 1e3:.6e} {q:.6e} {outp:.6e} {outn:.6e} {vdd:.6e}"
+
+
+@pytest.mark.parametrize("offset", [3.217, -3.217, 41.5, -58.03, 0.0])
+def test_known_answer(offset):
+    assert offset_mv(bisect(offset)) == pytest.approx(offset, abs=0.01)
+
+
+def test_order_does_not_matter():
+    trials = bisect(-12.345)
+    shuffled = trials[:]
+    random.Random(1).shuffle(shuffled)
+    assert offset_mv(shuffled) == offset_mv(trials) == offset_mv(trials[::-1])
+
+
+def test_window_too_narrow_raises():
+    with pytest.raises(ValueError, match="never changed"):
+        offset_mv(bisect(70.0))
+    with pytest.raises(ValueError, match="never changed"):
+        offset_mv(bisect(-70.0))
+
+
+def test_bracket_wider_than_resolution_raises():
+    with pytest.raises(ValueError, match="wider"):
+        offset_mv(bisect(5.0)[:6])
+
+
+def test_non_monotonic_raises():
+    with pytest.raises(ValueError, match="monotonic"):
+        offset_mv([(1.0, 0), (0.995, 1), (2.0, 1), (-2.0, 0)])
+
+
+def test_empty_raises():
+    with pytest.raises(ValueError):
+        offset_mv([])
+
+
+def test_log_round_trip():
+    text = "\n".join(["Circuit: offset"] + [line(0, vin, d) for vin, d in bisect(-37.2)]
+                     + [line(254, vin, d) for vin, d in bisect(36.9)])
+    trials = read_trials(text)
+    assert offset_mv(trials[0]) == pytest.approx(-37.2, abs=0.01)
+    assert offset_mv(trials[254]) == pytest.approx(36.9, abs=0.01)
+
+
+@pytest.mark.parametrize("bad", [
+    "trial 127 1.0e-3 1.08 1.08",
+    "trial 127 nan 1.08 1.08 0.0 1.08",
+    "trial 127 1.0e-3 1.08 1.08 0.0 failed",
+    "trial x 1.0e-3 1.08 1.08 0.0 1.08",
+])
+def test_garbled_line_raises(bad):
+    with pytest.raises(ValueError, match="garbled"):
+        read_trials(bad)
+
+
+def test_unresolved_or_disagreeing_latch_raises():
+    with pytest.raises(ValueError, match="unresolved"):
+        read_trials("trial 127 1.0e-3 1.08 0.6 0.5 1.08")
+    with pytest.raises(ValueError, match="unresolved"):
+        read_trials("trial 127 1.0e-3 0.0 1.08 0.0 1.08")
+
+
+def test_missing_trials_give_nothing():
+    assert read_trials("no trials here") == {}
+
+
+def test_trim_bits():
+    assert trim_bits(127) == ([0, 0, 0, 0, 0, 0, 1], [0, 0, 0, 0, 0, 0, 1])
+    assert trim_bits(0) == ([0] * 7, [1] * 7)
+    assert trim_bits(254) == ([1] * 7, [0] * 7)
+    assert trim_bits(126) == ([1, 1, 1, 1, 1, 1, 0], [0, 0, 0, 0, 0, 0, 1])
+    with pytest.raises(ValueError):
+        trim_bits(255)
