@@ -2,7 +2,7 @@
 .subckt comparator_core inp inn clk outp outn trimp6 trimp5 trimp4 trimp3 trimp2 trimp1 trimp0 trimn6 trimn5 trimn4 trimn3 trimn2 trimn1 trimn0 vdd vss
 
 * input pair
-* 4u/0.5u gives an offset sigma near 5 mV. The long channel keeps the pair out of weak
+* 4u/0.5u keeps the offset sigma near 4 mV. The long channel keeps the pair out of weak
 * inversion at ss, -40 C, which holds the spread of I/gm, and so of the trim step, near 2.
 xinputp intp inp tail vss sg13_lv_nmos w=4u l=0.5u ng=4
 xinputn intn inn tail vss sg13_lv_nmos w=4u l=0.5u ng=4

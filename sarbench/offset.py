@@ -114,13 +114,9 @@ def deck(codes, windows_mv):
         "xlatch outn outp q qb vdd 0 sr_latch",
         "xread decision q vdd 0 sg13g2_buf_1",
         "",
-        "* trim code from parameters",
-        ".param code=127",
-        ".param units_p='floor((code+1)/2)' units_n='127-floor(code/2)'",
+        "* trim bits, set for each code by alterparam",
+        ".param " + " ".join(f"bit{side}{k}=0" for side in "pn" for k in range(BITS)),
     ]
-    for k in range(BITS):
-        lines.append(f".param bitp{k}='floor(units_p/{2 ** k})-2*floor(units_p/{2 ** (k + 1)})'"
-                     f" bitn{k}='floor(units_n/{2 ** k})-2*floor(units_n/{2 ** (k + 1)})'")
     for side in "pn":
         for k in range(BITS):
             lines.append(f"vtrim{side}{k} trim{side}{k}_source 0 pwl(0 0 0.5n {{vdd*bit{side}{k}}})")
@@ -150,8 +146,10 @@ def deck(codes, windows_mv):
     ]
     for code, window in zip(codes, windows_mv):
         steps = steps_for(window)
+        bits_p, bits_n = trim_bits(code)
+        lines += [f"alterparam bitp{k}={bit}" for k, bit in enumerate(bits_p)]
+        lines += [f"alterparam bitn{k}={bit}" for k, bit in enumerate(bits_n)]
         lines += [
-            f"alterparam code={code}",
             "reset",
             f"let low = {-window / 1e3:.6g}",
             f"let high = {window / 1e3:.6g}",
