@@ -196,7 +196,7 @@ Planted fault
 
 ``tests/faults/trim_arrays_swapped.patch`` wires the trimp units to ``intn`` and the trimn units
 to ``intp``. Applied to a copy of the project, trim_range at ss_1v08_m40c gave
-low_mv = +47.19 mV and high_mv = -47.19 mV, so trim_range_low and trim_range_high both fail.
+low_mv = +47.16 mV and high_mv = -47.16 mV, so trim_range_low and trim_range_high both fail.
 
 Design failures
 ---------------
