@@ -51,8 +51,9 @@ run that covers it. "Exists" says whether that test is in the project now.
        about 51 minutes against the 30-minute aim.
      - serious
      - One calibration per trim sample; a budget by phase.
-     - .ci/run prints the wall time of each phase; bench CPU times in
-       doc/cpu_time.rst
+     - .ci/run prints the wall time of each phase; bench CPU times in the CPU
+       time note. The first whole sign-off took 43.5 minutes, so the 30-minute
+       aim is still missed.
      - yes
    * - R5
      - At power-up the VREFN halves start on VREFP and then drop, pulling the

@@ -1,0 +1,115 @@
+Converter
+=========
+
+circuits/sar_adc.spice joins the blocks. Each input goes through its own bootstrapped switch
+onto the top plate of its cap_dac, the two top plates drive the comparator, and the comparator
+outputs set an sr_latch whose q reaches the logic through a kit buffer. The logic runs in
+ngspice through d_cosim behind XSPICE bridges (circuits/sar_logic_cosim.spice). The clock
+enters through sg13g2_buf_4, and the comparator clock is clk AND comp_en (sg13g2_and2_1), then
+sg13g2_buf_4. comp_en only moves on the falling edge, so the gate never clips a comparator
+clock pulse.
+
+Each side's DAC switches away from the common mode in opposite directions, so both top plates
+sit near VCM at every comparison and the trimmed offset is the offset the conversion sees. The
+top-plate parasitic attenuates every step (dac_gain about 0.967 at typical), so the converter's
+gain is slightly above one and it clips near 0.77 V differential.
+
+Testbenches
+-----------
+
+Every transistor bench starts from a supply ramp (50 ns for vdd, vrefp, vrefn and vcm
+together), clocks the circuit through 100 ohm and a kit buffer with 100 ps edges, and releases
+rst_n a quarter cycle after a rising edge. Bench buffers run from their own supply, so the
+power figure counts only the converter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Circuit
+     - What it prints
+   * - adc
+     - sar_adc, calibration, then a warm-up frame and one frame at each of -0.7 to +0.7 V in
+       0.2 V steps
+     - the eight codes, held_code, inl_lsb, offset_lsb, gain, power_uw
+   * - trim
+     - comparator_core, sr_latch and the logic, inputs through 100 ohm into 3.4 pF
+     - offset_before_mv (code 127), offset_after_mv (held code), held_code
+   * - trim_case
+     - the trim bench with +10 mV held between the inputs during calibration
+     - residue_mv, the offset after trim less 10 mV
+   * - trim_range
+     - comparator_core and sr_latch at forced codes
+     - low_mv (code 0), high_mv (code 254), step_mv (at code 127)
+   * - comparator
+     - comparator_core at code 127, loaded by sr_latch
+     - decision_ns, the worse of +0.8 and -0.8 mV
+   * - dac_settling, tracking
+     - two cap_dac, bootstrap_switch with a cap_dac load
+     - settle_lsb, dac_gain, cm_short_ohm; track_lsb, track_tau_ns, droop_lsb
+   * - walking_one, logic, logic_reset
+     - the bridges with a walking-one library; the RTL in Icarus
+     - walk_errors; failures; unknowns
+
+The adc bench relies on the fixed frame grid of the logic. The first frame starts at the falling
+edge of cycle 128 after reset release, so the bench applies each level 2.5 cycles before its
+frame starts tracking and checks, when it reads the result, that exactly one conversion was
+sampled inside each level's window and at least 1.5 cycles after the level changed. The code is
+read half a cycle after valid rises. The line fit, INL, offset and gain come from
+sarbench/linearity.py: the offset is the fitted line at zero input less code 511.5, and INL is
+the worst distance of a code from that line. Power is the mean of each supply and reference
+source's power over the eight converted frames, each counted at its magnitude.
+
+The trim bench calibrates once per mismatch sample and measures both offsets in the same
+transient, so both come from one draw. While rst_n is still low the logic holds code 127, and a
+bench enable (sg13g2_or2_1 into the clock gate) fires the comparator every cycle while the input
+ramps from -30 to +30 mV (1 mV a cycle). Then the inputs return to VCM and the logic is released
+and calibrates. From cycle 128 after release the bench enables the clock again and ramps the
+input from -5 to +5 mV (0.17 mV a cycle). Each offset is the middle of the band between the
+highest input judged 0 and the lowest judged 1 (sarbench/ramp.py), read 0.2 ns before the
+falling edge at which the logic would register it. The figure before trim is therefore good to
+about 0.5 mV and the one after trim to about 0.1 mV.
+
+Design failures
+---------------
+
+The sr_latch was first a NAND latch. Its input capacitance depends on the stored state, which
+gave the comparator about 2.1 mV of hysteresis. In the first trim run at typical the loop walked
+seven codes each way before its decision turned, and the offset after trim came out at +2.8 and
++3.1 mV. The latch is now an inverter on each input followed by a NOR pair, which leaves less
+than 2 uV.
+
+The first adc and trim decks held a ``.tran`` line and a ``run`` in the control block. ngspice
+in batch mode then ran the whole transient twice, which doubled the CPU time and lost the power
+measures in the second pass. The analysis now runs once, from the control block.
+
+The logic first started conversions one cycle after the code was held, so the frame phase
+depended on how long calibration took and a fixed input schedule could change level during
+tracking. The first frame now always starts at cycle 129 after reset release.
+
+Results
+-------
+
+From the whole sign-off run of this revision (schematic, no mismatch in the adc bench):
+
+============  ======================================================  =========  ======  =====  ========  ========
+Corner        Codes at -0.7 to +0.7 V                                 Held code  INL     Gain   Offset    Power
+============  ======================================================  =========  ======  =====  ========  ========
+tt_1v20_27c   50, 182, 314, 446, 577, 709, 841, 973                   127        0.40    1.030  0.00 LSB  82.6 uW
+ss_1v08_m40c  51, 183, 314, 446, 577, 709, 840, 972                   127        0.31    1.028  0.00 LSB  71.9 uW
+ss_1v08_85c   51, 183, 314, 446, 577, 709, 840, 972                   127        0.31    1.028  0.00 LSB  73.2 uW
+ff_1v32_85c   49, 181, 313, 445, 578, 710, 842, 974                   127        0.40    1.033  0.00 LSB  97.3 uW
+ff_1v32_m40c  49, 181, 313, 445, 578, 710, 842, 974                   127        0.40    1.033  0.00 LSB  94.4 uW
+============  ======================================================  =========  ======  =====  ========  ========
+
+At ss_1v08_m40c the converter started from the supply ramp, calibrated and held code 127 with
+cal_error low, so the top plates reached VCM through the cm_short gate before the loop started
+stepping (design review R5). The gain of about 1.03 is the top-plate attenuation of the DAC.
+The offset is exactly zero because the eight codes lie symmetrically about 511.5 at every
+corner. Without mismatch the comparator's own offset is far below one trim step, so the held
+code is 127 everywhere. The offset of the converter with mismatch is not measured by any bench
+yet.
+
+In the trim bench, over 8 mismatch samples at each of the 5 corners, the offset before trim
+ranged from -3.75 to +10.0 mV and the offset after trim from -0.55 to +0.61 mV. With +10 mV held
+between the inputs during calibration, the offset found after trim was 10 mV less 0.05 mV.

@@ -27,11 +27,44 @@ whole conversion, so the offset trimmed at power-up is the offset that every con
 
 ## Results
 
-RESULTS_TABLE
+All figures are from one whole `signoff run signoff/adc.toml` of this revision on the
+schematic netlists with estimated wire loads (no block is drawn or extracted yet), except the
+logic rows, which come from the RTL. The worst corner is given where a row runs at several.
 
-Every figure above is from a transistor-level schematic simulation in ngspice (no block is
-drawn or extracted yet) or, where it says so, from the RTL. The list of what is not met or not
-built yet is signoff/pending, which CI prints.
+| Row | Limit | Result | Worst at | Source |
+|---|---|---|---|---|
+| decision_time | at most 3.0 ns | 1.61 ns | ss_1v08_m40c | schematic |
+| trim_range_low | at most -30 mV | -47.2 mV | ss_1v08_m40c (5 corners, -99.5 to -47.2) | schematic |
+| trim_range_high | at least 30 mV | 47.2 mV | ss_1v08_m40c (5 corners, 47.2 to 99.5) | schematic |
+| offset_after_trim | within +-1.6 mV | 0.61 mV | ff_1v32_85c sample 8 (40 samples, -0.55 to 0.61) | schematic and RTL |
+| offset_before_trim | reported | -3.75 to 10.0 mV | 40 samples, 5 corners | schematic |
+| dc_linearity_typical | at most 1 LSB | 0.40 LSB | tt_1v20_27c | schematic and RTL |
+| dc_linearity | at most 1 LSB | 0.40 LSB | tt_1v20_27c (5 corners, 0.31 to 0.40) | schematic and RTL |
+| converter_offset | within +-2 LSB | 0.00 LSB | every corner | schematic and RTL |
+| converter_gain | reported | 1.028 to 1.033 | 5 corners | schematic and RTL |
+| power | at most 200 uW | 82.6 uW | tt_1v20_27c | schematic |
+| model_agreement | at most 1 LSB | not measured | | model not built |
+| sndr, sfdr | at least 56 dB, 65 dBc | not measured | | model not built |
+| logic_bench | 0 failures | 0 of 13786 checks | | RTL, Icarus |
+| logic_reset | 0 unknowns | 0 | | RTL, Icarus |
+| flow rows | | not measured | | flow not set up |
+
+The project's own rows, from the same run:
+
+| Row | Limit | Result | Worst at |
+|---|---|---|---|
+| trim_step | 0.28 to 1.0 mV | 0.363 to 0.770 mV | ss_1v08_m40c and ff_1v32_85c |
+| trim_loop_case (+10 mV held in calibration) | within +-1.0 mV | -0.05 mV | tt_1v20_27c |
+| dac_settling | at most 0.25 LSB | 0.00045 LSB | ff_1v32_85c |
+| tracking_tau | at most 1.2 ns | 0.91 ns | ss_1v08_85c |
+| walking_one | 0 misplaced bits | 0 | tt_1v20_27c |
+
+The converter codes at typical for -0.7 to +0.7 V in 0.2 V steps were 50, 182, 314, 446, 577,
+709, 841 and 973, with the trim code held at 127 (the adc bench runs without mismatch). The
+planted faults (trim arrays swapped, accumulator stepping the wrong way) both failed their rows.
+signoff ended in SIGNOFF OPEN: every row that failed is in signoff/pending.
+
+The list of what is not met or not built yet is signoff/pending, which CI prints.
 
 ## Tools
 
