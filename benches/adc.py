@@ -17,8 +17,8 @@ RESET_CYCLE = 12
 # the first frame starts at the 129th falling edge after reset release, whatever calibration took
 FIRST_FRAME_EDGE = 129
 SUPPLIES = ("vdd", "vrefp", "vrefn", "vcm")
-DATA = [f"data{bit}" for bit in range(9, -1, -1)]
-TRIM = [f"trimp{bit}" for bit in range(6, -1, -1)] + [f"trimn{bit}" for bit in range(6, -1, -1)]
+DATA = deck.DATA
+TRIM = deck.TRIM
 
 
 def rising(cycle):
@@ -53,8 +53,8 @@ def body(stop, window):
     windows = schedule()
     begin, end = window
     lines = [
-        f'.include "{deck.standard_cells()}"',
-        deck.project_file("circuits/sar_logic_cosim.spice"),
+        deck.kit_cells(["sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_and2_1"]),
+        deck.logic_netlist(),
         deck.project_file("circuits/sar_adc.spice"),
         deck.supplies(SUPPLIES),
         deck.clock("clk", CLOCK_START, stop, PERIOD),

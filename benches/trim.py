@@ -22,9 +22,9 @@ RELEASE_CYCLE = 70
 AFTER = (RELEASE_CYCLE + 130, RELEASE_CYCLE + 190, -5e-3, 5e-3)
 STOP_CYCLE = AFTER[1] + 2
 
-PAIRS = " ".join(f"{kind}_{side}{bit}" for side in "pn" for kind in ("down", "up") for bit in range(8, 0, -1))
-TRIM = " ".join(f"trimp{bit}" for bit in range(6, -1, -1)) + " " + " ".join(f"trimn{bit}" for bit in range(6, -1, -1))
-DATA = " ".join(f"data{bit}" for bit in range(9, -1, -1))
+PAIRS = " ".join(deck.PAIRS)
+TRIM = " ".join(deck.TRIM)
+DATA = " ".join(deck.DATA)
 
 
 def differential(cal_offset):
@@ -51,12 +51,11 @@ def inputs(cal_offset):
 def body(cal_offset):
     stop = STOP_CYCLE * PERIOD
     return "\n".join([
-        "* comparator first, so that its mismatch is drawn first",
         f"xcmp inp inn clk_cmp outp outn {TRIM} vdd 0 comparator_core",
         "xlatch outn outp decision_q decision_qb vdd 0 sr_latch",
         "xdecbuf decision decision_q vdd 0 sg13g2_buf_1",
-        f'.include "{deck.standard_cells()}"',
-        deck.project_file("circuits/sar_logic_cosim.spice"),
+        deck.kit_cells(["sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_and2_1", "sg13g2_or2_1"]),
+        deck.logic_netlist(),
         deck.supplies(SUPPLIES),
         deck.clock("clk", 10e-9, stop, PERIOD),
         deck.logic_input("reset", "rst_n", [((RELEASE_CYCLE + 0.25) * PERIOD + 10e-9, 1)]),

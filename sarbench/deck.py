@@ -1,11 +1,17 @@
 """Pieces shared by the converter-level benches."""
 
 import os
+import re
 from pathlib import Path
 
 from sarbench import ngspice
 
 RAMP = 50e-9
+
+# logic outputs, in the port order of sar_logic_a and sar_adc
+PAIRS = [f"{kind}_{side}{bit}" for side in "pn" for kind in ("down", "up") for bit in range(8, 0, -1)]
+TRIM = [f"trimp{bit}" for bit in range(6, -1, -1)] + [f"trimn{bit}" for bit in range(6, -1, -1)]
+DATA = [f"data{bit}" for bit in range(9, -1, -1)]
 
 
 def project_file(name):
@@ -14,15 +20,31 @@ def project_file(name):
     return text.replace("$ROOT", str(ngspice.root()))
 
 
-def standard_cells():
-    return Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+def kit_cells(names):
+    """Kit standard-cell subcircuits that the cells netlist does not already define."""
+    try:
+        library = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+        defined = Path(os.environ["SIGNOFF_NETLIST"]).read_text().lower()
+    except KeyError as missing:
+        raise ngspice.SimulationError(f"{missing} is not set") from None
+    text = library.read_text()
+    found = []
+    for name in names:
+        if f".subckt {name} " in defined:
+            continue
+        match = re.search(rf"^\.subckt {name} .*?^\.ends\b.*?$", text, re.M | re.S | re.I)
+        if not match:
+            raise ngspice.SimulationError(f"{name} is not in {library}")
+        found.append(match.group(0))
+    return "\n".join(found)
 
 
-def logic_library():
+def logic_netlist():
+    """The logic behind its bridges, once make has built the co-simulation library."""
     built = ngspice.root() / "build/sar_logic_cosim.so"
     if not built.exists():
         raise ngspice.SimulationError(f"{built} is missing; run make first")
-    return built
+    return project_file("circuits/sar_logic_cosim.spice")
 
 
 def supplies(names=("vdd", "vrefp", "vrefn", "vcm")):

@@ -1,11 +1,9 @@
 """Comparator input offset at forced trim codes, by bisection inside one ngspice session."""
 
 import math
-import os
 import re
-from pathlib import Path
 
-from sarbench import ngspice
+from sarbench import deck, ngspice, ramp
 
 RESOLUTION_MV = 0.01
 PERIOD_NS = 1e3 / 120.0
@@ -13,25 +11,6 @@ FIRST_EDGE_NS = 1.5
 BITS = 7
 
 TRIAL = re.compile(r"^trial\b.*$", re.M)
-
-
-def kit_cells(names):
-    """Kit standard-cell subcircuits that the cells netlist does not already define."""
-    try:
-        library = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-        defined = Path(os.environ["SIGNOFF_NETLIST"]).read_text().lower()
-    except KeyError as missing:
-        raise ngspice.SimulationError(f"{missing} is not set") from None
-    text = library.read_text()
-    found = []
-    for name in names:
-        if f".subckt {name} " in defined:
-            continue
-        match = re.search(rf"^\.subckt {name} .*?^\.ends\b.*?$", text, re.M | re.S | re.I)
-        if not match:
-            raise ngspice.SimulationError(f"{name} is not in {library}")
-        found.append(match.group(0))
-    return "\n".join(found)
 
 
 def trim_bits(code):
@@ -74,28 +53,18 @@ def read_trials(text):
 
 
 def offset_mv(trials, resolution_mv=RESOLUTION_MV):
-    """Offset from one code's trials: the middle of the narrowest bracket between a 0 and a 1.
-
-    Raises ValueError when the decision never changed, when a 1 lies below a 0, or when the
-    bracket is wider than the resolution.
-    """
-    ones = [vin for vin, decision in trials if decision == 1]
-    zeros = [vin for vin, decision in trials if decision == 0]
-    if not ones or not zeros:
-        raise ValueError("the decision never changed inside the search window")
-    low, high = max(zeros), min(ones)
-    if high <= low:
-        raise ValueError(f"decisions are not monotonic: 0 at {low} mV, 1 at {high} mV")
-    if high - low > resolution_mv:
-        raise ValueError(f"bracket {low}..{high} mV is wider than {resolution_mv} mV")
-    return (low + high) / 2
+    """Offset from one code's trials, (vin_mv, decision) pairs: the middle of the bracket between a 0 and a 1."""
+    if not trials:
+        raise ValueError("no trials for this code")
+    inputs, decisions = zip(*trials)
+    return ramp.offset(inputs, decisions, widest=resolution_mv)
 
 
 def steps_for(window_mv, resolution_mv=RESOLUTION_MV):
     return math.ceil(math.log2(2 * window_mv / resolution_mv))
 
 
-def deck(codes, windows_mv):
+def search_deck(codes, windows_mv):
     """Netlist and control block that bisect the offset at each code in turn.
 
     The input moves by alter on the differential sources, so only a new code needs reset. The
@@ -106,7 +75,7 @@ def deck(codes, windows_mv):
     first = FIRST_EDGE_NS
     read = first + period + period / 2 - 0.1
     lines = [
-        kit_cells(["sg13g2_buf_1", "sg13g2_buf_4"]),
+        deck.kit_cells(["sg13g2_buf_1", "sg13g2_buf_4"]),
         "",
         # comparator first, so that its mismatch draws do not depend on the rest of the deck
         "xcmp inp inn clk outp outn " + " ".join(f"trimp{k}" for k in reversed(range(BITS)))
@@ -202,7 +171,7 @@ def offsets_mv(codes, window_mv=64.0, name="offset"):
     windows = [window_mv] * len(codes) if isinstance(window_mv, (int, float)) else list(window_mv)
     if len(windows) != len(codes) or min(windows) <= 0:
         raise ValueError("give one positive window, or one for each code")
-    text = ngspice.run(name, deck(codes, windows))
+    text = ngspice.run(name, search_deck(codes, windows))
     trials = read_trials(text)
     results = []
     for code, window in zip(codes, windows):
