@@ -2,8 +2,8 @@ CPU time
 ========
 
 The first whole ``signoff run signoff/adc.toml`` of this revision took 43.5 minutes of wall time
-and 295 CPU-minutes on 8 cores, while other simulations shared the machine. The CI run on a clean
-clone then took 37.2 minutes (install 2 s, build 17 s, unit tests under 1 s, sign-off 36.8
+and 295 CPU-minutes on 8 cores, while other simulations shared the machine. The last CI run on a clean
+clone took 35.3 minutes (install 2 s, build 15 s, unit tests under 1 s, sign-off 35.0
 minutes). Both miss the 30-minute aim for CI. The times below are the wall time
 of one run while eight ran side by side (one ngspice thread each), read from the run folders.
 
