@@ -3,7 +3,8 @@
 .param vdiff=0.8m
 
 * comparator at code 127 (trimp and trimn both 1000000), its latch and the logic's buffer
-xcmp inp inn clk outp outn high low low low low low low high low low low low low low vdd 0 comparator_core
+xcmp inp inn clk outp outn platep6 platep5 platep4 platep3 platep2 platep1 platep0 platen6 platen5 platen4 platen3 platen2 platen1 platen0 vdd 0 comparator_core
+xtrim high low low low low low low high low low low low low low platep6 platep5 platep4 platep3 platep2 platep1 platep0 platen6 platen5 platen4 platen3 platen2 platen1 platen0 vdd 0 trim_driver
 xlatch outn outp q qb vdd 0 sr_latch
 xread decision q vdd 0 sg13g2_buf_1
 xtiehigh high vdd 0 sg13g2_tiehi

@@ -24,6 +24,7 @@ STOP_CYCLE = AFTER[1] + 2
 
 PAIRS = " ".join(deck.PAIRS)
 TRIM = " ".join(deck.TRIM)
+PLATES = " ".join(deck.PLATES)
 DATA = " ".join(deck.DATA)
 
 
@@ -51,7 +52,8 @@ def inputs(cal_offset):
 def body(cal_offset):
     stop = STOP_CYCLE * PERIOD
     return "\n".join([
-        f"xcmp inp inn clk_cmp outp outn {TRIM} vdd 0 comparator_core",
+        f"xcmp inp inn clk_cmp outp outn {PLATES} vdd 0 comparator_core",
+        f"xtrim {TRIM} {PLATES} vdd 0 trim_driver",
         "xlatch outn outp decision_q decision_qb vdd 0 sr_latch",
         "xdecbuf decision decision_q vdd 0 sg13g2_buf_1",
         deck.kit_cells(["sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_and2_1", "sg13g2_or2_1"]),

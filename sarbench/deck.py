@@ -11,6 +11,7 @@ RAMP = 50e-9
 # logic outputs, in the port order of sar_logic_a and sar_adc
 PAIRS = [f"{kind}_{side}{bit}" for side in "pn" for kind in ("down", "up") for bit in range(8, 0, -1)]
 TRIM = [f"trimp{bit}" for bit in range(6, -1, -1)] + [f"trimn{bit}" for bit in range(6, -1, -1)]
+PLATES = [name.replace("trim", "plate") for name in TRIM]
 DATA = [f"data{bit}" for bit in range(9, -1, -1)]
 
 

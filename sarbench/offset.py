@@ -78,8 +78,8 @@ def search_deck(codes, windows_mv):
         deck.kit_cells(["sg13g2_buf_1", "sg13g2_buf_4"]),
         "",
         # comparator first, so that its mismatch draws do not depend on the rest of the deck
-        "xcmp inp inn clk outp outn " + " ".join(f"trimp{k}" for k in reversed(range(BITS)))
-        + " " + " ".join(f"trimn{k}" for k in reversed(range(BITS))) + " vdd 0 comparator_core",
+        "xcmp inp inn clk outp outn " + " ".join(deck.PLATES) + " vdd 0 comparator_core",
+        "xtrim " + " ".join(deck.TRIM) + " " + " ".join(deck.PLATES) + " vdd 0 trim_driver",
         "xlatch outn outp q qb vdd 0 sr_latch",
         "xread decision q vdd 0 sg13g2_buf_1",
         "",
