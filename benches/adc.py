@@ -17,6 +17,8 @@ RESET_CYCLE = 12
 # the first frame starts at the 129th falling edge after reset release, whatever calibration took
 FIRST_FRAME_EDGE = 129
 SUPPLIES = ("vdd", "vrefp", "vrefn", "vcm")
+REFERENCES = SUPPLIES[1:]
+REFERENCE_OHMS = 10.0
 DATA = deck.DATA
 TRIM = deck.TRIM
 
@@ -49,6 +51,12 @@ def input_sources(windows):
     return "\n".join(lines)
 
 
+def references():
+    """vrefp, vrefn and vcm ramped with the supply, each through the buffer impedance that dac_settling assumes."""
+    return "\n".join(f"v{name} {name}_source 0 pwl(0 0 {deck.RAMP:g} {{{name}}})\n"
+                      f"r{name} {name}_source {name} {REFERENCE_OHMS:g}" for name in REFERENCES)
+
+
 def body(stop, window):
     windows = schedule()
     begin, end = window
@@ -56,23 +64,37 @@ def body(stop, window):
         deck.kit_cells(["sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_and2_1"]),
         deck.logic_netlist(),
         deck.project_file("circuits/sar_adc.spice"),
-        deck.supplies(SUPPLIES),
+        deck.supplies(["vdd"]),
+        references(),
         deck.clock("clk", CLOCK_START, stop, PERIOD),
         deck.logic_input("reset", "rst_n", [(rising(0.25), 1)]),
         input_sources(windows),
         "xadc vinp vinn clk rst_n vrefp vrefn vcm " + " ".join(DATA) + " valid cal_done cal_error vdd 0 sar_adc",
     ]
+    # reltol 1e-3 and a 500 ps step limit take half the time steps of 1e-4 and 200 ps
+    # (CPU time note, Speed changes and their checks). The run starts from zero with uic,
+    # because at ff, 1.32 V, 85 C and reltol 1e-3 the first step after the operating point
+    # failed ('timestep too small') on the switch's isolation-well diodes. Every supply and
+    # reference is zero at t = 0, so zero is the true start.
+    lines.append(".options reltol=1e-3")
+
     # one analysis, from the control block only, so that batch mode does not run it twice
     lines += [
         ".control",
         "save v(xadc.sample) v(valid) v(cal_done) v(cal_error) "
-        + " ".join(f"v({name}) i(v{name})" for name in SUPPLIES) + " "
+        + " ".join(f"v({name}) v({name}_source) i(v{name})" for name in SUPPLIES) + " "
         + " ".join(f"v({name})" for name in DATA) + " " + " ".join(f"v(xadc.{name})" for name in TRIM),
-        f"tran 20p {stop:.6g} 0 200p",
+        f"tran 20p {stop:.6g} 0 500p uic",
     ]
+    # power at each source, so the reference resistors' loss counts as the buffers' own
     for name in SUPPLIES:
-        lines += [f"let supply_{name} = v({name}) * i(v{name})",
+        node = name if name == "vdd" else f"{name}_source"
+        lines += [f"let supply_{name} = v({node}) * i(v{name})",
                   f"meas tran power_{name} avg supply_{name} from={begin:.6g} to={end:.6g}"]
+    for name in REFERENCES:
+        lines += [f"meas tran mean_{name} avg i(v{name}) from={begin:.6g} to={end:.6g}",
+                  f"meas tran most_{name} max i(v{name}) from={begin:.6g} to={end:.6g}",
+                  f"meas tran least_{name} min i(v{name}) from={begin:.6g} to={end:.6g}"]
     for name in TRIM + ["cal_done", "cal_error"]:
         node = name if name.startswith("cal") else f"xadc.{name}"
         lines.append(f"meas tran end_{name} find v({node}) at={stop - PERIOD:.6g}")
@@ -93,7 +115,9 @@ def main():
     text = ngspice.run("adc", body(stop, power_window), minutes=40)
 
     measured = {}
-    for name in [f"power_{s}" for s in SUPPLIES] + [f"end_{t}" for t in TRIM + ["cal_done", "cal_error"]]:
+    names = [f"power_{s}" for s in SUPPLIES] + [f"end_{t}" for t in TRIM + ["cal_done", "cal_error"]]
+    names += [f"{kind}_{r}" for r in REFERENCES for kind in ("mean", "most", "least")]
+    for name in names:
         found = ngspice.values(text, name)
         if len(found) != 1:
             raise ngspice.SimulationError(f"the measure {name} gave {found}")
@@ -119,6 +143,11 @@ def main():
     print(f"offset_lsb = {offset:.4f}")
     print(f"gain = {gain:.5f}")
     print(f"power_uw = {power * 1e6:.3f}")
+    # source currents are negative when they deliver, so a reference that sinks reads positive
+    for name in REFERENCES:
+        peak = max(abs(measured[f"most_{name}"]), abs(measured[f"least_{name}"]))
+        print(f"{name}_mean_ua = {-measured[f'mean_{name}'] * 1e6:.3f}")
+        print(f"{name}_peak_ma = {peak * 1e3:.4f}")
 
 
 if __name__ == "__main__":

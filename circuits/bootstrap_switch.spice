@@ -38,21 +38,34 @@ xp_charge top gate vdd top sg13_lv_pmos w=0.3u l=1u ng=1
 
 * gate drive
 * xp_park holds xp_top's gate on vdd in hold, so for low inputs xp_top turns off as soon
-* as boost falls. For high inputs xp_top is kept weak, so the gate falls faster than the
-* capacitor's top plate and xp_pass turns xp_top off before it dumps the boost charge into
-* the falling gate. While boosting, xp_top's gate follows the bottom plate, so it sees
-* vdd, never vin + vdd.
+* as boost falls. For high inputs xp_top stays on until release lowers the top plate, so it
+* is kept weak (1 um) against the gate pull-down. While boosting, xp_top's gate follows the
+* bottom plate, so it sees vdd, never vin + vdd. In hold xp_park and xp_pass recharge the
+* capacitor from vdd, and xp_park turns off at once when boost rises.
 xp_top gate pass top top sg13_lv_pmos w=1u l=0.13u ng=1
 xp_pass pass gate top top sg13_lv_pmos w=0.3u l=0.13u ng=1
-xp_park pass boost vdd top sg13_lv_pmos w=0.5u l=0.13u ng=1
+* Well on vdd: on the top plate it held 2.0 V to the gate for 0.4 ns after boost fell.
+* Against xp_pass (0.3 um) it keeps pass within 0.07 V of vdd, so its drain junction is off.
+xp_park pass boost vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xn_pass1 pass boost bottom vss sg13_lv_nmos w=1u l=0.13u ng=1
 xn_pass2 pass gate bottom vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xn_input bottom gate vin vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * gate discharge
-* The cascode holds the lower device's drain below vdd while the gate is at vin + vdd.
-xn_cascode gate vdd gate_low vss sg13_lv_nmos w=3u l=0.13u ng=2
-xn_off gate_low hold vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+* The cascode keeps xn_off's drain below vdd while the gate is at vin + vdd. Its drain is
+* the gate (up to 2.15 V), so it sits in an isolated p-well tied to its source; on the
+* substrate that junction would exceed the kit's 1.6 V.
+* 10 um against xn_off's 2 um: gate_low falls only as far as the cascode needs to carry
+* xn_off's current, so the cascode holds at most 1.40 V at ff (1.68 V with 3 um each).
+* A weaker xn_off slows the fall at low inputs and adds to the differential pedestal.
+xn_cascode gate vdd gate_low gate_low sg13_lv_nmos w=10u l=0.13u ng=4
+* the cascode's p-well and tap: nBuLay with an n-well ring on vdd (size estimated)
+xiso gate_low vdd vss isolbox w=6u l=7u
+* Holds gate_low on vdd while tracking: the discharge starts with 0.8 V on the cascode, and
+* the p-well (about 25 fF) charges from vdd, not from the boost. At 0.3 um it was still
+* charging when boost rose, which cost about 20 mV of boost.
+xp_low gate_low hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xn_off gate_low hold vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * switch
 * About 150 ohm at ss with a 1.0 V input: 0.9 ns with the 100 ohm source on 3.7 pF.

@@ -11,6 +11,9 @@ xrstbuf rst_buf rst_n vdd vss sg13g2_buf_1
 xgate clk_gated clk_buf comp_en vdd vss sg13g2_and2_1
 xcmpbuf clk_cmp clk_gated vdd vss sg13g2_buf_4
 
+* gate and buffer sit beside the comparator, about 40 um of clock route
+cw_clk_cmp clk_cmp vss 6f
+
 * sampling switches
 xsw_p vinp top_p sample vdd vss bootstrap_switch
 xsw_n vinn top_n sample vdd vss bootstrap_switch
@@ -25,6 +28,8 @@ xcmp top_p top_n clk_cmp outp outn platep6 platep5 platep4 platep3 platep2 plate
 xtrim trimp6 trimp5 trimp4 trimp3 trimp2 trimp1 trimp0 trimn6 trimn5 trimn4 trimn3 trimn2 trimn1 trimn0 platep6 platep5 platep4 platep3 platep2 platep1 platep0 platen6 platen5 platen4 platen3 platen2 platen1 platen0 vdd vss trim_driver
 xlatch outn outp decision_q decision_qb vdd vss sr_latch
 xdecbuf decision decision_q vdd vss sg13g2_buf_1
+* the decision crosses to the logic, about 150 um
+cw_decision decision vss 20f
 
 * logic
 xlogic clk_buf rst_buf decision sample cm_short comp_en

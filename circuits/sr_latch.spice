@@ -20,4 +20,14 @@ xqbn1 qb set vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xqbn2 qb q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xqbp1 qbstack set vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xqbp2 qb q qbstack vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* estimated wire loads
+* inputs: the route from the comparator outputs beside the latch
+cw_s_n s_n vss 1.5f
+cw_r_n r_n vss 1.5f
+cw_set set vss 0.5f
+cw_reset reset vss 0.5f
+* q also runs to the logic's input buffer
+cw_q q vss 1f
+cw_qb qb vss 0.5f
 .ends sr_latch

@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the
 requirements and the plan. They worked concrete cases through it by hand and
-ran no simulation. A second review of the plan added cases S1 and S2. The
-table keeps each fault they could show, its severity, the fix and the test or
-run that covers it. "Exists" says whether that test is in the project now.
+ran no simulation. A second review of the plan added cases S1 and S2, and a
+review of the first cut (the whole converter on schematic netlists) added
+cases C1 to C6. The table keeps each fault they could show, its severity, the
+fix and the test or run that covers it. "Exists" says whether that test is in
+the project now.
 
 .. list-table::
    :header-rows: 1
@@ -100,6 +102,70 @@ run that covers it. "Exists" says whether that test is in the project now.
        the falling edge, and the DAC controls 0.6 ns after the falling edge.
      - flow (not built yet)
      - no
+
+   * - C1
+     - At ff, 1.32 V, -40 C with a 1.0 V input, xn_off pulled gate_low down
+       before the switch gate fell, so xn_cascode saw 1.67 V drain to source
+       while it conducted and xp_park 1.98 V gate to well. The kit allows
+       1.5 V drain to source and 1.6 V across every other terminal pair of
+       an sg13_lv device, and ngspice never warns.
+     - serious
+     - xn_off is weaker (2 um) against a 10 um cascode, and a small PMOS
+       holds gate_low on vdd while tracking, so the cascode holds at most
+       1.40 V. The stress bench found one more fault: the cascode's drain is
+       the boosted gate, 2.13 V over the substrate, so the cascode sits in
+       an isolated p-well tied to its source. xp_park's well moved to vdd.
+       The boosted gate over the substrate of the switch devices while their
+       channel is inverted stays an exception (DAC design note, Device
+       voltages).
+     - stress bench, rows switch_stress_vds and switch_stress_pairs at
+       ff_1v32_m40c and ff_1v32_85c
+     - yes
+   * - C2
+     - The adc bench ran without mismatch, so the held code was always 127 and
+       converter_offset was exactly 0.00 LSB at every corner. The row could
+       not fail and the trim was never seen at work inside the converter.
+     - serious
+     - The adc bench also runs two fixed-seed mismatch draws at typical and
+       prints the held code.
+     - rows converter_offset_mismatch and dc_linearity_mismatch
+     - yes
+   * - C3
+     - The adc bench drove vrefp, vrefn and vcm from ideal sources while
+       dac_settling assumed 10 ohm, so reference bounce never reached a
+       converted code.
+     - moderate
+     - The adc bench feeds the references through 10 ohm and prints each
+       reference's mean and peak current.
+     - adc bench at every corner
+     - yes
+   * - C4
+     - sr_latch, clk_cmp and the decision net had no wire load, so the
+       decision and the clock edges were optimistic.
+     - minor
+     - Estimates in sr_latch and in the top level. The drawn comparator core
+       gets extracted capacitance instead of estimates.
+     - comparator, decision_trim and adc benches
+     - yes
+   * - C5
+     - decision_ns was measured only at code 127. Away from it the trim
+       units load one integration node more than the other, which slows that
+       side.
+     - moderate
+     - The decision is also measured 0.8 mV beyond the offset at codes 82 and
+       172, about 45 codes either side, which a 4-sigma offset before trim
+       reaches at ss, -40 C.
+     - decision_trim bench, row decision_time_trimmed at ss_1v08_m40c
+     - yes
+   * - C6
+     - The whole sign-off cost about 295 CPU-minutes, so a 2-core machine
+       could not finish it inside CI's 120-minute limit.
+     - serious
+     - Fewer devices (trim drivers, small DAC drivers), a short calibration
+       transient plus bisection in the trim bench, and a looser tolerance
+       where the figures do not move.
+     - CPU time note, with the sum of the last whole run
+     - yes
 
 Minor findings
 --------------
