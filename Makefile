@@ -3,9 +3,9 @@
 COSIM_LIBRARIES := build/sar_logic_cosim.so build/walking_one_cosim.so
 PYTHON ?= python3
 
-.PHONY: all clean deps logic logic-bench logic-reset typical unit test
+.PHONY: all clean deps gds layout-picture logic logic-bench logic-reset typical unit test
 
-all: $(COSIM_LIBRARIES)
+all: $(COSIM_LIBRARIES) gds extract
 
 # vlnggen names the library after the first .v argument and writes it, with its
 # Verilator folder, into the working directory.
@@ -20,6 +20,24 @@ build/walking_one_cosim.so: rtl/walking_one_cosim.v
 	rm -rf $@ build/walking_one_cosim_obj_dir
 	cd build && ngspice vlnggen ../rtl/walking_one_cosim.v
 	test -f $@
+
+# the drawn comparator core: the kit's PCells placed and wired by layout/comparator_core.py
+# (KLayout, PDK_ROOT from the environment). Always rebuilt: it takes seconds, and a planted
+# layout fault must reach the GDS whatever the files' times.
+KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+gds:
+	mkdir -p build/gds
+	$(KLAYOUT_ENV) klayout -zz -r layout/comparator_core.py
+
+# the core extracted by Magic with its fingers merged, which both configurations simulate
+.PHONY: extract
+extract: gds
+	$(PYTHON) layout/extract_comparator_core.py
+
+# doc/comparator_core_layout.png from the GDS (not part of all)
+layout-picture: gds
+	$(KLAYOUT_ENV) klayout -zz -r layout/plot_comparator_core.py
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -44,12 +62,15 @@ typical: deps all
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-# unit tests, then the whole sign-off; only a last line of SIGNOFF PASS is signed off
+# unit tests, then both configurations whole; only a last line of SIGNOFF PASS is signed off
 test: deps all
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; status=$$?; \
 	echo "phase unit tests: $$(( $$(date +%s) - start )) s"; exit $$status
-	@start=$$(date +%s); signoff run signoff/adc.toml; status=$$?; \
-	echo "phase signoff run: $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); signoff run signoff/comparator.toml; status=$$?; \
+	echo "phase signoff run comparator: $$(( $$(date +%s) - start )) s"; \
+	start=$$(date +%s); signoff run signoff/adc.toml; adc=$$?; \
+	echo "phase signoff run adc: $$(( $$(date +%s) - start )) s"; \
+	[ $$status -eq 0 ] && [ $$adc -eq 0 ]
 
 clean:
 	rm -rf $(COSIM_LIBRARIES) build/sar_logic_cosim_obj_dir build/walking_one_cosim_obj_dir build/tb

@@ -71,20 +71,15 @@ def body(stop, window):
         input_sources(windows),
         "xadc vinp vinn clk rst_n vrefp vrefn vcm " + " ".join(DATA) + " valid cal_done cal_error vdd 0 sar_adc",
     ]
-    # reltol 1e-3 and a 500 ps step limit take half the time steps of 1e-4 and 200 ps
-    # (CPU time note, Speed changes and their checks). The run starts from zero with uic,
-    # because at ff, 1.32 V, 85 C and reltol 1e-3 the first step after the operating point
-    # failed ('timestep too small') on the switch's isolation-well diodes. Every supply and
-    # reference is zero at t = 0, so zero is the true start.
-    lines.append(".options reltol=1e-3")
-
     # one analysis, from the control block only, so that batch mode does not run it twice
     lines += [
         ".control",
         "save v(xadc.sample) v(valid) v(cal_done) v(cal_error) "
         + " ".join(f"v({name}) v({name}_source) i(v{name})" for name in SUPPLIES) + " "
         + " ".join(f"v({name})" for name in DATA) + " " + " ".join(f"v(xadc.{name})" for name in TRIM),
-        f"tran 20p {stop:.6g} 0 500p uic",
+        # Started from zero with uic: at ss, 1.08 V, -40 C the operating point at t = 0 failed
+        # on the switch's isolation-well diodes. Every supply and reference is zero then.
+        f"tran 20p {stop:.6g} 0 200p uic",
     ]
     # power at each source, so the reference resistors' loss counts as the buffers' own
     for name in SUPPLIES:

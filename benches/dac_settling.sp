@@ -51,7 +51,9 @@ ccomparator_n top_n 0 15f
 
 .control
 save v(top_p) v(top_n) v(vcm_p) v(vcm_n) i(vsense_p) i(vsense_n) v(vrefp_ideal) v(vrefn_ideal)
-tran 10p 155.6n
+* Without a limit of its own the step is held to tstep (10 ps). At 20 ps the run takes
+* about half the time and settle_tau_ns moves by 1%, at 50 ps by 3%.
+tran 10p 155.6n 0 20p
 
 * a measure that fails leaves its marker, and the run stops
 foreach name span rest_p rest_n dip_p peak_n cross_p current_p drop_at_p cross_n current_n drop_at_n held edge8 final8 edge7 final7 edge6 final6 tail_far tail_near last8 last7 last6

@@ -40,7 +40,9 @@ ccomparator_n top_n 0 15f
 
 .control
 save v(top_p) v(top_n) v(inp_ideal) v(inn_ideal) v(vrefp_ideal) v(vrefn_ideal) i(vsense) v(vdd_bench)
-tran 10p 250n
+* Without a limit of its own the step is held to tstep (10 ps). At 50 ps the run takes a
+* quarter of the time and track_tau_ns moves by 0.3%.
+tran 10p 250n 0 50p
 
 let span_wave = v(vrefp_ideal) - v(vrefn_ideal)
 let error = (v(top_p) - v(top_n)) - (v(inp_ideal) - v(inn_ideal))

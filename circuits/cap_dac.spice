@@ -41,8 +41,8 @@ x2 top bottom cap_dac_units64
 .ends cap_dac_units128
 
 * bottom-plate driver for a half that starts on vrefp (control high: vrefn)
-* Two inverters on vdd ahead of the reference inverter keep the polarity. The first is
-* minimum size because the logic's bridge drives it directly.
+* The bridge sees only the minimum first inverter. The buffer (wbn/wbp) grows with the
+* reference inverter so that it drives it at a fan-out of about 5 (pairs 6 to 8).
 .subckt cap_dac_drive_down in bottom vrefp vrefn vdd vss wn=0.3u wp=0.5u ng=1 wbn=0.3u wbp=0.6u
 xn1 first in vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xp1 first in vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
@@ -54,6 +54,8 @@ xp3 bottom gate vrefp vrefp sg13_lv_pmos w={wp} l=0.13u ng={ng}
 .ends cap_dac_drive_down
 
 * bottom-plate driver for a half that starts on vrefn (control high: vrefp)
+* One inverter more than cap_dac_drive_down for the polarity. On pairs 7 and 8 the second
+* (wan/wap) sits between the minimum first inverter and the buffer, for fan-outs of 2 to 5.
 .subckt cap_dac_drive_up in bottom vrefp vrefn vdd vss wn=0.3u wp=0.5u ng=1 wan=0.3u wap=0.6u wbn=0.3u wbp=0.6u
 xn1 first in vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xp1 first in vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
@@ -64,6 +66,23 @@ xp3 gate second vdd vdd sg13_lv_pmos w={wbp} l=0.13u ng=1
 xn4 bottom gate vrefn vss sg13_lv_nmos w={wn} l=0.13u ng={ng}
 xp4 bottom gate vrefp vrefp sg13_lv_pmos w={wp} l=0.13u ng={ng}
 .ends cap_dac_drive_up
+
+* small halves (pairs 1 to 4, lsb), control high: vrefn
+* The reference inverter is the bridge's first stage, which is why only halves whose inverter
+* is at most 0.75/1.25 um use it.
+.subckt cap_dac_drive_down_small in bottom vrefp vrefn vss wn=0.3u wp=0.5u
+xn1 bottom in vrefn vss sg13_lv_nmos w={wn} l=0.13u ng=1
+xp1 bottom in vrefp vrefp sg13_lv_pmos w={wp} l=0.13u ng=1
+.ends cap_dac_drive_down_small
+
+* small halves (pairs 1 to 4), control high: vrefp
+* A minimum inverter sets the polarity and drives the reference inverter at a fan-out of 2.2 or less.
+.subckt cap_dac_drive_up_small in bottom vrefp vrefn vdd vss wn=0.3u wp=0.5u
+xn1 first in vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xp1 first in vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xn2 bottom first vrefn vss sg13_lv_nmos w={wn} l=0.13u ng=1
+xp2 bottom first vrefp vrefp sg13_lv_pmos w={wp} l=0.13u ng=1
+.ends cap_dac_drive_up_small
 
 .subckt cap_dac top down8 down7 down6 down5 down4 down3 down2 down1 up8 up7 up6 up5 up4 up3 up2 up1 lsb
 + cm_short vrefp vrefn vcm vdd vss
@@ -93,29 +112,29 @@ xc5b top bottom5b cap_dac_units16
 xd5a down5 bottom5a vrefp vrefn vdd vss cap_dac_drive_down wn=1.5u wp=2.5u
 xd5b up5 bottom5b vrefp vrefn vdd vss cap_dac_drive_up wn=1.5u wp=2.5u
 
-* pairs 4 to 1 and the lsb unit on minimum drivers
+* pairs 4 to 1 and the lsb unit on the short drivers
 xc4a top bottom4a cap_dac_units8
 xc4b top bottom4b cap_dac_units8
-xd4a down4 bottom4a vrefp vrefn vdd vss cap_dac_drive_down wn=0.75u wp=1.25u
-xd4b up4 bottom4b vrefp vrefn vdd vss cap_dac_drive_up wn=0.75u wp=1.25u
+xd4a down4 bottom4a vrefp vrefn vss cap_dac_drive_down_small wn=0.75u wp=1.25u
+xd4b up4 bottom4b vrefp vrefn vdd vss cap_dac_drive_up_small wn=0.75u wp=1.25u
 
 xc3a top bottom3a cap_dac_units4
 xc3b top bottom3b cap_dac_units4
-xd3a down3 bottom3a vrefp vrefn vdd vss cap_dac_drive_down wn=0.4u wp=0.6u
-xd3b up3 bottom3b vrefp vrefn vdd vss cap_dac_drive_up wn=0.4u wp=0.6u
+xd3a down3 bottom3a vrefp vrefn vss cap_dac_drive_down_small wn=0.4u wp=0.6u
+xd3b up3 bottom3b vrefp vrefn vdd vss cap_dac_drive_up_small wn=0.4u wp=0.6u
 
 xc2a top bottom2a cap_dac_units2
 xc2b top bottom2b cap_dac_units2
-xd2a down2 bottom2a vrefp vrefn vdd vss cap_dac_drive_down
-xd2b up2 bottom2b vrefp vrefn vdd vss cap_dac_drive_up
+xd2a down2 bottom2a vrefp vrefn vss cap_dac_drive_down_small
+xd2b up2 bottom2b vrefp vrefn vdd vss cap_dac_drive_up_small
 
 xc1a top bottom1a cap_dac_units1
 xc1b top bottom1b cap_dac_units1
-xd1a down1 bottom1a vrefp vrefn vdd vss cap_dac_drive_down
-xd1b up1 bottom1b vrefp vrefn vdd vss cap_dac_drive_up
+xd1a down1 bottom1a vrefp vrefn vss cap_dac_drive_down_small
+xd1b up1 bottom1b vrefp vrefn vdd vss cap_dac_drive_up_small
 
 xclsb top bottomlsb cap_dac_units1
-xdlsb lsb bottomlsb vrefp vrefn vdd vss cap_dac_drive_down
+xdlsb lsb bottomlsb vrefp vrefn vss cap_dac_drive_down_small
 
 * termination unit
 xcterm top vrefn cap_dac_units1

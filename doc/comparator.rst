@@ -127,6 +127,36 @@ input moves by ``alter`` on the differential sources, which saves the reset time
 The search halves its window until the bracket is below 0.01 mV, and fails when the decision
 never changed inside the window, when decisions are not monotonic or when a measure failed.
 
+Trim bench
+----------
+
+``benches/trim.py`` runs the power-up calibration once for each mismatch sample and then finds
+the offset at code 127 and at the code that the logic held. It needs two ngspice sessions,
+because the co-simulated logic cannot be trusted across a ``reset`` or a second ``tran``.
+
+The first session is the calibration. The comparator is clocked from ``comp_en`` through
+sg13g2_and2_1 and sg13g2_buf_4 as in the converter, its inputs sit at VCM through 100 ohm
+into 3.4 pF as in the search, and rst_n is released 5.25 cycles after the clock starts,
+just after the 50 ns supply ramp. The run stops 1.5 ns after the 128th falling edge after
+release, where the logic holds its code at the latest, and the bench reads ``cal_done``,
+``cal_error`` and the 14 trim bits there. cal_done low, or any of these between 20% and 80% of
+vdd, fails the bench.
+
+The second session is the offset search above, at code 127 over +-40 mV and at the held code
+over +-5 mV (one search when the held code is 127). Both sessions build the comparator, the
+trim drivers, the latch and its read buffer first and in the same order, so they draw the same
+mismatch for these blocks. Each session prints the drawn thresholds of the read buffer's four
+devices, which agree only if the same seed drew the same number of values before them, and the
+bench fails unless they agree to all ten digits. The trim_case bench holds +10 mV between the
+inputs during calibration and centres the search at the held code on +10 mV. It prints
+``residue_mv``, the offset after trim less the held input.
+
+The calibration runs at the configuration's reltol 1e-4 with a 200 ps limit on the time step,
+and the search at reltol 1e-3 with its 50 ps limit. At reltol 1e-3 the calibration took
+decisions against the offset at ff_1v32_85c and held another code on both samples tried, while
+the search moved by at most 0.03 mV. The checks of this bench against the single transient it
+replaced are in ``doc/cpu_time.rst``.
+
 Measured figures
 ----------------
 
@@ -234,6 +264,143 @@ Search time step
 Search window
    At ff_1v32_85c the ends of the range reach about 100 mV. trim_range searches codes 0 and 254
    over +-160 mV and codes 126 and 128 over +-8 mV.
+
+Layout
+------
+
+``layout/comparator_core.py`` places the kit's nmos, pmos, ptap1 and ntap1 PCells (SG13_dev)
+and wires them by coordinates; ``make gds`` (part of ``make all``) writes
+``build/gds/comparator_core.gds``. ``signoff/comparator.toml`` signs the extracted core off alone,
+and its ``[[cell]]`` entry in ``signoff/adc.toml`` makes every converter bench simulate the
+extracted core (capacitance only). ``doc/comparator_core_layout.png`` is drawn from the GDS by
+``layout/plot_comparator_core.py`` (``make layout-picture``).
+
+.. image:: comparator_core_layout.png
+
+Floorplan, 53 um by 16 um. Everything is drawn once as a distance from the centre line and placed
+on both sides, so the intp half (left) and the intn half (right) are mirror images.
+
+- The input pair is a common-centroid quad in two rows, A B over B A (A: inputp, B: inputn), each
+  device a 2u/0.5u half with two fingers, and a 1u/0.5u dummy with all terminals on vss at both
+  ends of each row, beside a substrate tie. The tail strap runs between the rows, the tail
+  device sits below. LVS merges each pair of halves into the schematic's 4u/0.5u instance, so
+  the schematic is unchanged.
+- Above the quad, each side's latch NMOS and PMOS share one poly gate; the reset PMOS and the
+  n-well tie sit in one n-well under the vdd rail.
+- Outwards on each side: the fixed capacitor, then the trim array, eight rows of two 8-finger
+  slots (bit 6 in rows 1 to 4, bit 5 in rows 5 and 6, bit 4 in row 7, bits 0 to 3 in row 0).
+  Rows are paired, the upper row turned over, so that a pair shares one poly gate bar, contacted
+  only at the inner end where a Metal2 spine joins the four bars, and facing rows share one
+  plate strap. The plates leave at the outer edge, where they are labelled. A bar is up to
+  14 um of 0.3 um poly, about 330 ohm if it is silicided like the kit's rsil (7 ohm a square),
+  against about 20 fF of gates: a time constant of a few ps. The extraction is capacitance
+  only and does not hold it.
+- Metal3 trunks, at this distance either side of the centre line: inp and inn 6.5 um, intp and
+  intn 7.3 um, clk 2.0 um from the tail's gate to the reset gates (reached from above the vdd
+  rail), tail 2.8 um.
+- The two crossings that a mirror cannot avoid, the quad's bottom row (gates and drains) and the
+  cross-coupled outputs, are twisted: each net runs on the lower track on its own side and on
+  the upper track on the other, and one of the two passes under the other on a Metal1 bridge
+  about 1 um long at the centre.
+
+The trim bits' plate drivers live in ``circuits/trim_driver.spice`` and stay schematic. The bits
+are static through every conversion and sit at logic levels, so the drivers only hold each plate
+at a rail, one finger a unit as the schematic has it. Their wiring would load only the plates,
+which the drivers hold at a rail through every conversion, and no node that the comparator
+swings. In ``signoff/comparator.toml`` their
+schematic and sr_latch's come in through ``[spice] include``: listed as cells with no layout they
+would turn the extracted row into a failure ("has no layout yet").
+
+Extracted figures, ss_1v08_m40c, with the run folder of each (schematic for comparison):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Extracted
+     - Schematic
+     - Run folders (extracted, schematic)
+   * - decision_time_extracted (at most 3.0 ns), signoff/comparator.toml
+     - 1.846 ns
+     - 1.543 ns (the same deck, next row)
+     - build/signoff/comparator/spec/comparator/ss_1v08_m40c
+   * - comparator.decision_ns in signoff/adc.toml
+     - 1.845 ns
+     - 1.543 ns
+     - build/work/layout/cmp_ss, build/work/layout/cmp_ss_sch
+   * - trim_range low_mv / high_mv (limits -30 / +30)
+     - -38.46 / 38.75 mV
+     - -49.01 / 49.00 mV
+     - build/work/layout/tr_ss, build/work/layout/tr_ss_sch
+   * - trim_range step_mv (0.28 to 1.0)
+     - 0.301 mV
+     - 0.379 mV
+     - build/work/layout/tr_ss, build/work/layout/tr_ss_sch
+
+From the same whole run of ``signoff/comparator.toml`` (SIGNOFF PASS, about 75 s of CPU and
+41 to 46 s of wall time on the shared machine): comparator_core.area_um2 = 852.9 (the bounding
+box) and comparator_core.wiring_fF = 78.7, all nets. Each integration node carries 19.3 fF of
+wiring (intp 19.30, intn 19.18 fF), 13.6 fF of it in the trim array and its spine; of the whole,
+4.1 fF runs to the node's own plates and 12.1 fF to vss. Each output carries 2.2 fF (outn 2.20,
+outp 2.25 fF). The wiring is why the step falls from 0.379 to 0.301 mV, 7% above its limit, and
+the decision time rises by 0.30 ns.
+
+The extracted core, with no mismatch, has an offset at code 127 of +0.20 mV at tt_1v20_27c and
++0.14 mV at ss_1v08_m40c (a scratch search with sarbench.offset, not a row;
+build/work/layout/off_tt, build/work/layout/off_ss). The extracted netlist holds one device for
+each finger, 280 in all, so the benches cost more: at ss_1v08_m40c the comparator bench took
+31 to 38 s of analysis against 11 s, trim_range 319 s of CPU against 88 s (runs on the shared
+machine).
+
+Layout failures met
+~~~~~~~~~~~~~~~~~~~
+
+pSD.b
+   A pSD rectangle over the PMOS row started 0.05 um above the PCells' own pSD and left four
+   notches, at (-1.855, 12.725), (-3.155, 12.725) and their mirror images. It now starts at the
+   PCells' edge.
+
+M1.a and M2.a
+   Wires drawn to the centre line of the wire that they met left 0.08 um steps at the corners of
+   the twisted crossings. Every wire now ends square by half its width.
+
+M1.b and M2.b
+   At (0.725, 11.65) the via pads of the outputs' bridge came 0.16 um from the out line's via.
+   The bridge's vias now have pads as narrow as the enclosure rules allow across the track, and
+   the bridge ends at +-0.45 um.
+
+M1.d
+   A trial with a via on every trim strip and the plate straps on Metal2 left strips with
+   0.061 um2 of Metal1 (0.09 needed) and pads 0.175 um from the gate bar. It saved only 0.3 fF a
+   node and was dropped.
+
+LVS, tail split in two
+   With the tail strap stopped short of the centre, LVS found 24 NMOS against 21 and 25 nets
+   against 24: the tail device's two drains were joined only through that strap. Metal2 at
+   y 1.9 um now joins both drains and both tail trunks.
+
+Offset of the first cut
+   The first extracted core failed the comparator bench (q never rose at +0.8 mV) and had an
+   offset of -7.66 mV at tt. clk reached the reset gates on Metal2 0.55 um above the crossing
+   track of outp, which gave outp 0.59 fF to clk against 0.26 fF for outn; a schematic test gave
+   -23.5 mV for each fF from clk to outp. clk now comes in from above the vdd rail. The quad's
+   bottom row, crossed plainly on one track a net, gave intn 0.45 fF more to the inputs than
+   intp; its crossings were twisted. The intp bridge then ran 0.225 um from the tail's source
+   strips and under the tail strap (0.23 fF more intp to tail than intn), so the quad's centre
+   gap was widened and the strap stopped at the devices (0.05 fF). That left -0.52 mV: the
+   outputs' plain crossing still put 0.02 fF more from clk on the output on the upper track. With
+   that crossing twisted too and the clk trunks moved out to 2.0 um, the offset is +0.20 mV (tt).
+   What is left: intp 0.12 fF above intn, outp 0.05 fF above outn, outn 0.011 fF more to clk.
+
+Trim step below its limit
+   The first arrays, one gate bar a row at 1.9 um pitch and every strip run 0.37 um to a plate
+   strap of its own row, put 40.6 fF of wiring on each integration node. trim_range at
+   ss_1v08_m40c gave a step of 0.264 mV (limit 0.28), and one search stopped on a trial that had
+   not resolved in time (code 126 at -0.094 mV, q at 0.77 V when read). Pairs of rows that share
+   the gate bar and the plate straps, with the bar at the fingers' ends, brought the node to
+   26.4 fF and the step to 0.285 mV. Metal1 over each poly bar, 0.19 um from the ends of both
+   rows' strips, still coupled 7.4 fF more to the plates: the bars are now poly alone, contacted
+   at the spine, and the node carries 19.3 fF (step 0.301 mV).
 
 CPU time
 --------

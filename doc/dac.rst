@@ -42,11 +42,15 @@ Bottom-plate drivers
 ~~~~~~~~~~~~~~~~~~~~
 
 Each half has its own inverter whose PMOS source is ``vrefp`` and NMOS source is
-``vrefn``. Its input comes from the control through a minimum inverter (0.3/0.6 um,
-the only load the logic's bridge sees) and, where the driver is large, a buffer. Half A
-has two inverters ahead of the reference inverter and half B has three, which sets the
-polarity in the table above. The reference PMOS sits in its own well on ``vrefp``, so
-the well never forward biases while the supply and references ramp.
+``vrefn``. On pairs 5 to 8 its input comes from the control through a minimum inverter
+(0.3/0.6 um, the only load the logic's bridge sees) and a buffer. Half A has two inverters
+ahead of the reference inverter and half B has three, which sets the polarity in the table
+above. On pairs 1 to 4 and the lsb unit the reference inverter is at most 0.75/1.25 um, small
+enough to be the bridge's first stage itself, so half A has no inverter ahead of it and half B
+one minimum inverter (``cap_dac_drive_down_small`` and ``cap_dac_drive_up_small``). This
+saves 36 devices a side, which every transient of the arrays pays at each time step. The
+reference PMOS sits in its own well on ``vrefp``, so the well never forward biases while the
+supply and references ramp.
 
 The drivers are scaled with the half they drive, so every pair settles with about the
 same time constant. Pair 8 is the hard one: its half (128 units) sees about 96 units in
@@ -80,15 +84,15 @@ typical and 0.8 pF at cap wcs, and it slews over most of 0.8 V. At 12/20 um it i
    * - 4
      - 8
      - 0.75 / 1.25
-     - minimum
+     - none (half B: one minimum inverter)
    * - 3
      - 4
      - 0.4 / 0.6
-     - minimum
+     - none (half B: one minimum inverter)
    * - 2, 1, lsb
      - 2, 1, 1
      - 0.3 / 0.5
-     - minimum
+     - none (half B: one minimum inverter)
 
 Top-plate short
 ~~~~~~~~~~~~~~~
@@ -145,7 +149,8 @@ The switch is a 14 um sg13_lv NMOS (4 fingers) whose gate is held at about vin +
 while ``sample`` is high. A 16 x 16 um ``cap_cmim`` (about 390 fF) is charged to vdd
 while ``sample`` is low and is then placed between ``vin`` and the gate. The boosted gate
 sits 0.95 V above vin at ss, 1.08 V and 1.12 V above at ff, 1.32 V, because the gate
-node itself (about 60 fF) shares the capacitor's charge. With 100 ohm of source, the
+node itself (about 60 fF) shares the capacitor's charge; holding the cascode's source on
+vdd while tracking (below) added 10 to 20 mV to that. With 100 ohm of source, the
 switch (about 150 ohm) and 3.7 pF of load, the tracking time constant is 0.91 ns at the
 worst corner.
 
@@ -158,7 +163,8 @@ worst corner.
      - Function
      - Timing
    * - ``hold``
-     - pulls the gate down through a cascode (3 um each)
+     - pulls the gate down through a cascode (10 um, in an isolated p-well) and
+       ``xn_off`` (2 um); while low, holds the cascode's source on vdd
      - third stage, sets the sampling instant
    * - ``boost``
      - ties the gate of ``xp_top`` to the capacitor's bottom plate
@@ -174,27 +180,91 @@ At the start of tracking ``release`` stays high for about 0.4 ns after ``boost``
 so the gate charges from the capacitor while its bottom plate is still grounded. Without
 that overlap the capacitor floats and the gate's charge drags it 0.5 V below ground. At
 the end of tracking ``xp_park`` (gated by ``boost``) parks the gate of ``xp_top`` on vdd,
-so ``xp_top`` turns off at once for low inputs, and ``xp_top`` is kept weak (1 um) so
-that for high inputs the gate falls faster than the capacitor and ``xp_pass`` turns it
-off. The PMOS wells of the boosted devices sit on the capacitor's top plate.
+so ``xp_top`` turns off at once for low inputs. For high inputs ``xp_top`` stays on until
+``release`` grounds the bottom plate and the top plate falls to vdd, so it is kept weak
+(1 um) against the gate pull-down. The wells of ``xp_top``, ``xp_pass``
+and ``xp_charge`` sit on the capacitor's top plate; the well of ``xp_park`` sits on vdd,
+and ``xp_park`` holds ``pass`` within 0.07 V of vdd against ``xp_pass``.
 
-In steady state no gate-source or gate-drain voltage exceeds vdd. Transients reach vdd +
-0.15 V for under 0.1 ns a cycle at ss and ff (``xp_pass``, ``xn_pass2``). The
-cascode's drain-source voltage reaches 1.6 V while the gate is boosted, and the switch's
-gate sits up to 2.1 V above the substrate under its formed channel, as usual for this
-circuit. The capacitor's bottom plate stays above -0.07 V.
+The cascode's drain is the boosted gate, so the cascode stands in an isolated p-well
+(``isolbox``, nBuLay with an n-well ring on vdd, 6 x 7 um estimated) tied to its source
+``gate_low``. While tracking, ``xp_low`` holds ``gate_low`` on vdd, so the cascode holds
+only gate - vdd (at most 0.9 V) and the p-well (about 25 fF) charges from vdd rather than
+from the boost capacitor. When ``hold`` rises, ``xn_off`` (2 um) pulls ``gate_low`` down
+only as far as the cascode (10 um) needs to carry its current, so the gate falls before
+``gate_low`` does. The gate reaches vin + 0.5 V 55 to 65 ps after ``hold`` at ff and 100
+to 125 ps at ss (35 to 70 ps in the first cut).
+
+Device voltages
+~~~~~~~~~~~~~~~
+
+The kit gives sg13_lv devices a maximum drain-source voltage of 1.5 V and 1.6 V between
+any other two terminals (VGS_MAX, VGD_MAX, VGB_MAX, VDB_MAX, VSB_MAX in
+``sg13g2_moslv_parm.lib``). ngspice does not check them (SWSOA = 0), so the ``stress``
+bench reads every terminal of every MOS device of the switch from its netlist and reports
+the worst drain-source voltage (``vds_max_v``, row ``switch_stress_vds``, max 1.5 V) and
+the worst of the other pairs (``pair_max_v``, row ``switch_stress_pairs``, max 1.6 V), at
+ff_1v32_m40c and ff_1v32_85c, where the gate is boosted highest and the edges are fastest.
+
+**Exception.** While the switch tracks, its gate sits at vin + 1.15 V (2.15 V at a 1.0 V
+input, ff) over a grounded p-substrate, and so do the gates of ``xn_input`` and
+``xn_pass2``, which share it. That gate-bulk voltage exceeds 1.6 V for inputs above about
+0.45 V, and it cannot be lower without a lower boost: it is what bootstrapping is. It is
+left out of ``pair_max_v`` only for NMOS devices whose gate is the boosted node ``gate``,
+and only while their channel is inverted, which the bench takes as the gate more than
+0.55 V above the lower of source and drain (the threshold with 1 V of source-bulk bias is
+0.46 to 0.54 V at the ff corners). With the channel formed, the oxide holds at most the
+gate-source or gate-drain voltage, and the depletion under the channel at most the
+source-bulk or drain-bulk voltage, and those four stay in ``pair_max_v``. Where the
+channel forms or vanishes between two time points, the gate-bulk voltage at the crossing
+counts in ``pair_max_v``. The bench prints the excluded voltage as ``gate_bulk_on_v``
+(2.14 V at ff_1v32_m40c); no row judges it. Every other pair of every device, including
+the PMOS devices on the boosted nodes, stays in ``pair_max_v``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - first cut, ff_1v32_m40c
+     - first cut, ff_1v32_85c
+     - now, ff_1v32_m40c
+     - now, ff_1v32_85c
+   * - ``stress.vds_max_v`` (max 1.5)
+     - 1.68 (cascode)
+     - 1.62 (cascode)
+     - 1.40 (cascode)
+     - 1.37 (``xp_hold`` overshoot)
+   * - ``stress.pair_max_v`` (max 1.6)
+     - 2.13 (cascode drain to substrate)
+     - 2.13 (cascode drain to substrate)
+     - 1.51 (switch gate-bulk as its channel vanishes)
+     - 1.52 (the same)
+   * - ``stress.gate_bulk_on_v`` (exception)
+     - 2.13
+     - 2.13
+     - 2.14
+     - 2.14
+
+In the first cut ``xp_park``'s well on the top plate also held 1.99 V to its gate for
+about 0.4 ns a cycle at ff_1v32_m40c (1.97 V at ff_1v32_85c), the worst pair after the
+cascode's drain. At the corners where no row runs, the bench gives ``vds_max_v`` 1.46 V
+at ss_1v08_m40c, 1.38 V at ss_1v08_85c and 1.39 V at tt_1v20_27c (the first cut: 1.67 V
+at ss_1v08_m40c). The capacitor's bottom plate stays above -0.07 V, and from the first
+tracking cycle on no junction is forward biased by more than 0.25 V (``xp_charge``'s
+source while the top plate recharges).
 
 Charge injection leaves a common-mode pedestal of about 5 mV and a differential one of
-0.5 to 0.7 LSB at full scale, which is a gain error. Leakage in hold is small (0.017 LSB
+0.66 to 0.76 LSB at full scale, which is a gain error (0.58 to 0.67 LSB in the first cut:
+the gate now falls more slowly at low inputs). Leakage in hold is small (0.017 LSB
 over 83 ns at ff, 85 C).
 
 Testbenches
 -----------
 
-Both benches ramp the supply and the references together from zero in 20 ns, with
-10 ohm of reference impedance and logic inputs from bench pulses (100 ps edges) through
-100 ohm and ``sg13g2_buf_1``. Every measure starts from a marker value and the deck
-stops with an error if any marker survives.
+``dac_settling`` and ``tracking`` ramp the supply and the references together from zero in
+20 ns, with 10 ohm of reference impedance and logic inputs from bench pulses (100 ps
+edges) through 100 ohm and ``sg13g2_buf_1``. Every measure starts from a marker value and
+the deck stops with an error if any marker survives.
 
 ``dac_settling`` holds two arrays with their top plates loaded by a sampling switch in
 hold and 15 fF for the comparator. Clock falling edges are at 30 ns + n x 8.333 ns and
@@ -213,10 +283,26 @@ differential error at the end of tracking (``track_lsb``), the time constant fro
 1% of each step (``track_tau_ns``), the hold pedestal, the droop over the hold with the
 input swinging (``droop_lsb``) and the two switches' supply power.
 
+``stress`` (a command bench, ``benches/stress.py``, with ``sarbench/stress.py``) drives one
+switch into a 46.5 x 46.5 um ``cap_cmim`` (3.24 pF, one side's array) and 55 fF (top-plate
+wiring and comparator) from 100 ohm, with the supply ramped from zero in 20 ns and
+``sample`` through 100 ohm and ``sg13g2_buf_1`` with 100 ps edges, high for 16.667 ns
+every 100 ns. It tracks 1.0 V, 0.2 V and 1.0 V (the ends of the input's range), and 3.3 ns
+into each hold the input steps to the other end. The devices and their nodes come from
+the cells netlist, so a device added to the switch is checked too. It saves those nodes,
+fails if the top plate misses the input by more than 2 mV at the end of a tracking phase,
+if the gate is boosted less than 0.6 vdd or if it is not back below 0.05 V in hold, and
+prints ``vds_max_v``, ``pair_max_v`` and ``gate_bulk_on_v``, each followed by the device,
+pair and time of the worst. Its 20 ps print step gives the same figures as 5 ps within
+8 mV. Inputs of 0.8, 0.4 and 0.6 V stress every pair less than the ends.
+
 Measured figures
 ----------------
 
-All figures are from the schematic with the estimated wire loads.
+All figures are from the schematic with the estimated wire loads. The ``tracking`` and
+``stress`` rows are from the switch with its reworked gate discharge (one ``signoff sim``
+a corner); the ``dac_settling`` rows are from the first cut, whose switch only loads the
+arrays in hold.
 
 .. list-table::
    :header-rows: 1
@@ -258,23 +344,23 @@ All figures are from the schematic with the estimated wire loads.
      - 53
      - 67
    * - tracking.track_lsb
-     - 5e-5
-     - 6e-5
-     - 1e-4
-     - 4e-4
-     - 5e-5
+     - 1e-5
+     - 1e-5
+     - 8e-5
+     - 1e-3
+     - 1e-5
    * - tracking.track_tau_ns (budget 1.2)
      - 0.67
-     - 0.90
+     - 0.89
      - 0.91
      - 0.57
      - 0.53
    * - tracking.pedestal_lsb
-     - 0.61
-     - 0.58
-     - 0.58
+     - 0.70
      - 0.67
-     - 0.65
+     - 0.66
+     - 0.76
+     - 0.75
    * - tracking.droop_lsb
      - 0.001
      - 0.000
@@ -282,11 +368,29 @@ All figures are from the schematic with the estimated wire loads.
      - 0.017
      - 0.001
    * - tracking.bootstrap_uw (two switches)
-     - 3.8
-     - 3.1
-     - 3.1
-     - 4.8
      - 4.7
+     - 3.7
+     - 3.8
+     - 5.9
+     - 5.7
+   * - stress.vds_max_v (max 1.5 at ff)
+     - 1.39
+     - 1.46
+     - 1.38
+     - 1.37
+     - 1.40
+   * - stress.pair_max_v (max 1.6 at ff)
+     - 1.53
+     - 1.54
+     - 1.54
+     - 1.52
+     - 1.51
+   * - stress.gate_bulk_on_v (exception)
+     - 2.05
+     - 1.96
+     - 1.96
+     - 2.14
+     - 2.14
 
 The settling error at the rising edge is below what the deck resolves (1e-4 LSB), so
 ``settle_ns`` is the useful margin. ``cm_short_ohm`` is read at 0.54 V at ss, -40 C,
@@ -299,6 +403,8 @@ of four conversions with an ideal decision sequence (inputs +0.31, -0.52, +0.07 
 
 CPU time, one thread, ``signoff sim`` user time at ss_1v08_m40c: ``dac_settling`` 84 to
 88 s, ``tracking`` 101 to 145 s (the spread follows the load on the machine).
+``stress`` takes 10 to 15 s of user time at ff_1v32_m40c and ff_1v32_85c (one switch, about
+13,000 time points), with the machine loaded by eight other simulations.
 
 Design failures
 ---------------
@@ -332,6 +438,15 @@ Design failures
    * - Long-channel delay stages kicked 0.5 V beyond the rails
      - their own gate-drain capacitance into a lightly loaded node
      - minimum inverters loaded by 3 x 3 um capacitors
+   * - Review of the first cut, ff_1v32_m40c, 1.0 V input: the cascode held 1.68 V drain to
+       source for about 16 ps, its drain 2.13 V to the substrate through the whole tracking
+       phase, and ``xp_park`` 1.99 V gate to well for about 0.4 ns (kit limits 1.5 and
+       1.6 V)
+     - ``xn_off`` (3 um) pulled ``gate_low`` to ground before the gate fell; the cascode's
+       drain junction is the boosted gate; ``boost`` fell 0.4 ns before the top plate
+     - cascode 10 um in an isolated p-well tied to its source, ``xn_off`` 2 um,
+       ``xp_low`` holds ``gate_low`` on vdd while tracking, ``xp_park``'s well on vdd;
+       ``stress`` bench and rows
    * - ``dac_settling`` failed at ff_1v32_85c (measure out of interval)
      - the short is 50 ohm there, so the top plate never reached the fixed 0.5 V level
      - levels taken relative to the first excursion

@@ -11,6 +11,7 @@ FIRST_EDGE_NS = 1.5
 BITS = 7
 
 TRIAL = re.compile(r"^trial\b.*$", re.M)
+DRAWN = re.compile(r"^(@\S+\[\w+\])\s*=\s*(\S+)\s*$", re.M)
 
 
 def trim_bits(code):
@@ -64,13 +65,51 @@ def steps_for(window_mv, resolution_mv=RESOLUTION_MV):
     return math.ceil(math.log2(2 * window_mv / resolution_mv))
 
 
-def search_deck(codes, windows_mv):
+def drawn_lines(parameters):
+    """Control lines that print device parameters, such as @n.xcmp.xinputp.nsg13_lv_nmos[delvto]."""
+    return [f"print {parameter}" for parameter in parameters]
+
+
+def read_drawn(text, parameters):
+    """Values of the printed device parameters, as {parameter: value}.
+
+    A parameter that was not printed, or printed twice with different values, raises ValueError.
+    """
+    found = {}
+    for name, value in DRAWN.findall(text):
+        try:
+            number = float(value)
+        except ValueError:
+            raise ValueError(f"garbled parameter line: {name} = {value}") from None
+        if not math.isfinite(number):
+            raise ValueError(f"garbled parameter line: {name} = {value}")
+        if found.setdefault(name.lower(), number) != number:
+            raise ValueError(f"{name} changed inside one session")
+    missing = [parameter for parameter in parameters if parameter.lower() not in found]
+    if missing:
+        raise ValueError(f"not printed: {', '.join(missing)}")
+    return {parameter: found[parameter.lower()] for parameter in parameters}
+
+
+def same_draw(first, second):
+    """Raise ValueError unless two sessions printed exactly the same device parameters."""
+    if set(first) != set(second):
+        raise ValueError("the two sessions printed different device parameters")
+    differ = [name for name in first if first[name] != second[name]]
+    if differ:
+        name = differ[0]
+        raise ValueError(f"mismatch draws differ between sessions: {name} is {first[name]:.10g} "
+                         f"and {second[name]:.10g}")
+
+
+def search_deck(codes, windows_mv, centres_mv=None, parameters=(), options=""):
     """Netlist and control block that bisect the offset at each code in turn.
 
     The input moves by alter on the differential sources, so only a new code needs reset. The
     time step is held to 50 ps: at 100 ps the offsets at codes 126 and 128 moved by up to
     0.09 mV at ff, 1.32 V, 85 C.
     """
+    centres_mv = centres_mv or [0.0] * len(codes)
     period = PERIOD_NS
     first = FIRST_EDGE_NS
     read = first + period + period / 2 - 0.1
@@ -109,19 +148,20 @@ def search_deck(codes, windows_mv):
         "xdacp inp 0 cap_cmim w=47.6u l=47.6u",
         "xdacn inn 0 cap_cmim w=47.6u l=47.6u",
         "",
+        *([f".options {options}"] if options else []),
         ".control",
         "set num_threads=1",
         "save v(q) v(outp) v(outn) v(vdd)",
     ]
-    for code, window in zip(codes, windows_mv):
+    for code, window, centre in zip(codes, windows_mv, centres_mv):
         steps = steps_for(window)
         bits_p, bits_n = trim_bits(code)
         lines += [f"alterparam bitp{k}={bit}" for k, bit in enumerate(bits_p)]
         lines += [f"alterparam bitn{k}={bit}" for k, bit in enumerate(bits_n)]
         lines += [
             "reset",
-            f"let low = {-window / 1e3:.6g}",
-            f"let high = {window / 1e3:.6g}",
+            f"let low = {(centre - window) / 1e3:.6g}",
+            f"let high = {(centre + window) / 1e3:.6g}",
             f"repeat {steps}",
             "  let trial_vin = (low + high) / 2",
             "  let half_p = trial_vin / 2",
@@ -150,15 +190,18 @@ def search_deck(codes, windows_mv):
             "  destroy all",
             "end",
         ]
+    lines += drawn_lines(parameters)
     lines.append(".endc")
     return "\n".join(lines)
 
 
-def offsets_mv(codes, window_mv=64.0, name="offset"):
-    """Input offset in mV at each trim code, all in one ngspice session (one mismatch draw).
+def search(codes, window_mv=64.0, name="offset", centre_mv=0.0, parameters=(), options=""):
+    """Offsets in mV at each trim code and the printed device parameters, from one session.
 
-    window_mv is the half-width of the search, one value or one for each code. A code whose
-    decision does not change inside its window raises ValueError; ngspice errors raise
+    window_mv is the half-width of the search and centre_mv its middle, one value or one for each
+    code. parameters are device parameters to print after the search (see read_drawn), and
+    options a .options line that overrides the configuration's for this session. A code
+    whose decision does not change inside its window raises ValueError; ngspice errors raise
     ngspice.SimulationError.
     """
     codes = list(codes)
@@ -168,10 +211,11 @@ def offsets_mv(codes, window_mv=64.0, name="offset"):
         trim_bits(code)
     if len(set(codes)) != len(codes):
         raise ValueError("each code may be searched once a session")
-    windows = [window_mv] * len(codes) if isinstance(window_mv, (int, float)) else list(window_mv)
-    if len(windows) != len(codes) or min(windows) <= 0:
+    windows = per_code(window_mv, codes)
+    centres = per_code(centre_mv, codes)
+    if min(windows) <= 0:
         raise ValueError("give one positive window, or one for each code")
-    text = ngspice.run(name, search_deck(codes, windows))
+    text = ngspice.run(name, search_deck(codes, windows, centres, parameters, options))
     trials = read_trials(text)
     results = []
     for code, window in zip(codes, windows):
@@ -179,4 +223,21 @@ def offsets_mv(codes, window_mv=64.0, name="offset"):
         if not found or len(found) != steps_for(window):
             raise ValueError(f"code {code}: expected {steps_for(window)} trials, found {len(found or [])}")
         results.append(offset_mv(found))
-    return results
+    return results, read_drawn(text, parameters)
+
+
+def per_code(value, codes):
+    values = [value] * len(codes) if isinstance(value, (int, float)) else list(value)
+    if len(values) != len(codes):
+        raise ValueError("give one value, or one for each code")
+    return [float(item) for item in values]
+
+
+def offsets_mv(codes, window_mv=64.0, name="offset"):
+    """Input offset in mV at each trim code, all in one ngspice session (one mismatch draw).
+
+    window_mv is the half-width of the search, one value or one for each code. A code whose
+    decision does not change inside its window raises ValueError; ngspice errors raise
+    ngspice.SimulationError.
+    """
+    return search(codes, window_mv, name)[0]

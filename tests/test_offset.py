@@ -2,7 +2,8 @@ import random
 
 import pytest
 
-from sarbench.offset import offset_mv, read_trials, steps_for, trim_bits
+from sarbench import offset
+from sarbench.offset import offset_mv, read_drawn, read_trials, same_draw, search_deck, steps_for, trim_bits
 
 
 def bisect(offset, window=64.0, resolution=0.01):
@@ -96,3 +97,53 @@ def test_trim_bits():
     assert trim_bits(126) == ([1, 1, 1, 1, 1, 1, 0], [0, 0, 0, 0, 0, 0, 1])
     with pytest.raises(ValueError):
         trim_bits(255)
+
+
+def test_centred_search_finds_offset_off_zero():
+    trials = bisect(10.3 - 10.0, window=5.0)
+    shifted = [(vin + 10.0, decision) for vin, decision in trials]
+    assert offset_mv(shifted) == pytest.approx(10.3, abs=0.01)
+
+
+@pytest.fixture
+def no_kit(monkeypatch):
+    monkeypatch.setattr(offset.deck, "kit_cells", lambda names: "")
+
+
+def test_centre_moves_the_deck_window(no_kit):
+    text = search_deck([127, 140], [40.0, 5.0], [0.0, 10.0])
+    assert "let low = -0.04" in text and "let high = 0.04" in text
+    assert "let low = 0.005" in text and "let high = 0.015" in text
+
+
+PARAMETERS = ["@n.xcmp.xinputp.nsg13_lv_nmos[delvto]", "@n.xcmp.xinputn.nsg13_lv_nmos[delvto]"]
+
+
+def printed(first, second):
+    return (f"Circuit: trim\n@n.xcmp.xinputp.nsg13_lv_nmos[delvto] = {first:.9e}\n"
+            f"@n.xcmp.xinputn.nsg13_lv_nmos[delvto] = {second:.9e}\n")
+
+
+def test_drawn_parameters_read_back(no_kit):
+    drawn = read_drawn(printed(-2.260036679e-3, 1.5e-3), PARAMETERS)
+    assert drawn == {PARAMETERS[0]: pytest.approx(-2.260036679e-3, rel=1e-12),
+                     PARAMETERS[1]: pytest.approx(1.5e-3, rel=1e-12)}
+    assert all(f"print {name}" in search_deck([127], [8.0], parameters=PARAMETERS) for name in PARAMETERS)
+
+
+def test_same_draw_passes_and_fails():
+    one = read_drawn(printed(-2.26e-3, 1.5e-3), PARAMETERS)
+    same_draw(one, read_drawn(printed(-2.26e-3, 1.5e-3), PARAMETERS))
+    with pytest.raises(ValueError, match="differ"):
+        same_draw(one, read_drawn(printed(-2.26e-3, 1.6e-3), PARAMETERS))
+    with pytest.raises(ValueError, match="differ"):
+        same_draw(read_drawn(printed(1.5e-3, -2.26e-3), PARAMETERS), one)
+
+
+def test_missing_or_garbled_parameter_raises():
+    with pytest.raises(ValueError, match="not printed"):
+        read_drawn(printed(1e-3, 2e-3).splitlines()[1], PARAMETERS)
+    with pytest.raises(ValueError, match="garbled"):
+        read_drawn("@n.xcmp.xinputp.nsg13_lv_nmos[delvto] = nan\n", PARAMETERS)
+    with pytest.raises(ValueError, match="changed"):
+        read_drawn(printed(1e-3, 2e-3) + printed(1.1e-3, 2e-3), PARAMETERS)

@@ -1,0 +1,268 @@
+# comparator_core extracted by Magic, capacitance only, with the fingers of each device merged.
+#
+# Run from the project's root after make gds (PDK_ROOT from the environment):
+#   python3 layout/extract_comparator_core.py
+# It writes build/extracted/comparator_core_merged.spice.
+
+import math
+import os
+import re
+import subprocess
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+CELL = "comparator_core"
+GDS = Path("build/gds/comparator_core.gds")
+SCHEMATIC = Path("circuits/comparator_core.spice")
+OUT = Path("build/extracted/comparator_core_merged.spice")
+WORK = Path("build/extracted/comparator_core_magic")
+
+# The kit draws one length and one width error for each instance, whatever its fingers, so
+# a merged device keeps at most 8 fingers, the size of the schematic's trim devices. Merging
+# a whole 64-unit bit into one instance would give all its units one length error.
+FINGERS = 8
+
+# The kit's wrapper divides the outer gate fringe (cfrw in sg13g2_moslv_parm.lib) by ng, so a
+# device has one fringe of cfrw * (w/ng + dwq) a side however many fingers it has. Magic's
+# netlist has one device a finger, so for every finger merged away we put that fringe back as
+# gate-drain and gate-source capacitors, which keeps the simulation that of Magic's netlist.
+FRINGE = {"sg13_lv_nmos": (2e-16 / 1e-6, -10e-9), "sg13_lv_pmos": (1e-16 / 1e-6, 15e-9)}
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+JUNCTIONS = ("as", "ad", "ps", "pd")
+
+MAGIC_SCRIPT = """crashbackups stop
+if {{[catch {{
+drc off
+gds readonly true
+gds read {gds}
+load {cell}
+select top cell
+expand
+flatten {cell}_flat
+load {cell}_flat
+select top cell
+extract no resistance
+extract do aliases
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice merge none
+ext2spice -o {cell}_fingers.spice
+}} problem]}} {{ puts "Error: $problem" }} else {{ puts "EXTRACTION DONE" }}
+quit -noprompt
+"""
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.lower())
+    if not match:
+        raise NetlistError(f"not a number: {text}")
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
+def cards(text):
+    lines = []
+    for line in text.splitlines():
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("continuation with no card before it")
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line.strip())
+    return lines
+
+
+def read_subcircuit(text):
+    """(ports, devices, capacitors) of the one .subckt in text.
+
+    A device is a dict with its nets d, g, s, b, its model and its parameters as floats."""
+    ports, devices, capacitors, inside, ended = None, [], [], False, False
+    for card in cards(text):
+        words = card.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if inside or ports is not None:
+                raise NetlistError("more than one .subckt")
+            ports, inside = words[2:], True
+        elif keyword == ".ends":
+            if not inside:
+                raise NetlistError(".ends with no .subckt")
+            inside, ended = False, True
+        elif not inside:
+            raise NetlistError(f"card outside the subcircuit: {card}")
+        elif keyword[0] == "x":
+            nets = [word for word in words[1:] if "=" not in word]
+            values = [word.split("=", 1) for word in words[1:] if "=" in word]
+            if len(nets) != 5 or nets[4] not in FRINGE:
+                raise NetlistError(f"not a four-terminal kit MOS: {card}")
+            parameters = {key.lower(): number(value) for key, value in values}
+            if "w" not in parameters or "l" not in parameters or parameters.get("m", 1) != 1:
+                raise NetlistError(f"a device needs w and l, and no m: {card}")
+            devices.append(dict(zip("dgsb", nets[:4]), model=nets[4], **parameters))
+        elif keyword[0] == "c" and len(words) == 4:
+            capacitors.append((words[1], words[2], number(words[3])))
+        else:
+            raise NetlistError(f"unexpected card: {card}")
+    if not ended:
+        raise NetlistError("no complete .subckt")
+    return ports, devices, capacitors
+
+
+def oriented(device):
+    """The device with drain and source in name order, its junctions swapped with them."""
+    if device["d"] <= device["s"]:
+        return dict(device)
+    swapped = dict(device, d=device["s"], s=device["d"])
+    for source, drain in (("as", "ad"), ("ps", "pd")):
+        swapped[source], swapped[drain] = device.get(drain, 0.0), device.get(source, 0.0)
+    return swapped
+
+
+def group_key(device):
+    fingers = device.get("ng", 1)
+    return (device["model"], device["d"], device["g"], device["s"], device["b"],
+            round(device["l"] * 1e9, 1), round(device["w"] / fingers * 1e9, 1))
+
+
+def merge(devices, fingers=FINGERS):
+    """Parallel fingers summed into devices of at most `fingers` fingers, in a fixed order.
+
+    Junction areas and perimeters are totals, as the kit's wrapper takes them when as is given,
+    and each device of a split group takes its share by fingers."""
+    groups = defaultdict(lambda: dict.fromkeys(("w", "ng", *JUNCTIONS), 0.0))
+    for device in map(oriented, devices):
+        total = groups[group_key(device)]
+        total["l"] = device["l"]
+        total["w"] += device["w"]
+        total["ng"] += device.get("ng", 1)
+        for key in JUNCTIONS:
+            total[key] += device.get(key, 0.0)
+    merged = []
+    for key in sorted(groups):
+        model, drain, gate, source, bulk, _, _ = key
+        total = groups[key]
+        count = round(total["ng"])
+        pieces = math.ceil(count / fingers)
+        for piece in range(pieces):
+            share = (count // pieces + (piece < count % pieces)) / count
+            merged.append({"d": drain, "g": gate, "s": source, "b": bulk, "model": model, "l": total["l"],
+                           "ng": round(share * count), **{name: total[name] * share for name in ("w", *JUNCTIONS)}})
+    return merged
+
+
+def schematic_names(devices, schematic, ports):
+    """{extracted net: schematic net} for the ports and for every inner net that one device pins down.
+
+    A schematic device names the nets of an extracted device when that is the only unnamed
+    device of its model and size whose named nets agree with it."""
+    def signature(device):
+        return device["model"], round(device["l"] * 1e9, 1), round(device["w"] / device.get("ng", 1) * 1e9, 1)
+
+    def ways(device):
+        yield [device[terminal] for terminal in "dgsb"]
+        yield [device[terminal] for terminal in "sgdb"]
+
+    names = {port: port for port in ports}
+    taken = set(ports)
+    progress = True
+    while progress:
+        progress = False
+        for wanted in schematic:
+            target = [wanted[terminal] for terminal in "dgsb"]
+            found = set()
+            for device in devices:
+                if signature(device) != signature(wanted):
+                    continue
+                for nets in ways(device):
+                    pairs = set(zip(nets, target))
+                    consistent = len({net for net, _ in pairs}) == len({name for _, name in pairs}) == len(pairs)
+                    agree = all(names[net] == name if net in names else name not in taken for net, name in pairs)
+                    if consistent and agree:
+                        found.add(frozenset(pairs))
+            if len(found) == 1:
+                new = {net: name for net, name in next(iter(found)) if net not in names}
+                if new:
+                    names.update(new)
+                    taken.update(new.values())
+                    progress = True
+    return names
+
+
+def fringes(merged, rename=lambda net: net):
+    """{(gate, drain or source): farads} for the fringes of the fingers that merge() took away."""
+    found = defaultdict(float)
+    for device in merged:
+        per_width, offset = FRINGE[device["model"]]
+        farads = (device["ng"] - 1) * per_width * (device["w"] / device["ng"] + offset)
+        gate = rename(device["g"])
+        for side in (rename(device["d"]), rename(device["s"])):
+            if farads > 0 and side != gate:
+                found[gate, side] += farads
+    return found
+
+
+def netlist(ports, devices, capacitors, schematic, source):
+    """The merged subcircuit as SPICE text, nets named as in the schematic wherever they can be."""
+    merged = merge(devices)
+    names = schematic_names(merged, merge(schematic), ports)
+
+    def rename(net):
+        return names.get(net, net)
+
+    wiring = defaultdict(float)
+    for a, b, farads in capacitors:
+        a, b = sorted((rename(a), rename(b)))
+        if a != b and farads > 0:
+            wiring[a, b] += farads
+    lines = [f"* generated by layout/extract_comparator_core.py from {source}: Magic, capacitance only, fingers merged",
+             f".subckt {CELL} {' '.join(ports)}"]
+    for n, device in enumerate(merged):
+        nets = " ".join(rename(device[terminal]) for terminal in "dgsb")
+        sizes = " ".join(f"{key}={device[key]:.6g}" for key in ("w", "l", *JUNCTIONS))
+        lines.append(f"X{n} {nets} {device['model']} {sizes} ng={device['ng']} pre_layout=0")
+    lines += [f"Cw{n} {a} {b} {farads:.6g}" for n, ((a, b), farads) in enumerate(sorted(wiring.items()))]
+    lines += [f"Cfringe{n} {a} {b} {farads:.6g}" for n, ((a, b), farads) in enumerate(sorted(fringes(merged, rename).items()))]
+
+    # ngspice needs a DC path from metal that only capacitors reach
+    wired = {device[terminal] for device in merged for terminal in "dgsb"} | set(ports)
+    loose = sorted({rename(net) for pair in wiring for net in pair} - {rename(net) for net in wired})
+    lines += [f"Rfloat{n} {net} vss 1e15" for n, net in enumerate(loose)]
+    lines += [f".ends {CELL}", ""]
+    return "\n".join(lines)
+
+
+def run_magic():
+    WORK.mkdir(parents=True, exist_ok=True)
+    script = WORK / "extract.tcl"
+    script.write_text(MAGIC_SCRIPT.format(gds=GDS.resolve(), cell=CELL))
+    rc = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+    log = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), script.name],
+                         cwd=WORK, capture_output=True, text=True, timeout=600).stdout
+    (WORK / "extract.log").write_text(log)
+    result = WORK / f"{CELL}_fingers.spice"
+    if "EXTRACTION DONE" not in log or not result.exists():
+        sys.exit(f"Magic did not finish; see {WORK / 'extract.log'}")
+    return result.read_text()
+
+
+def main():
+    if not GDS.exists():
+        sys.exit(f"{GDS} is missing: run make gds first")
+    _, devices, capacitors = read_subcircuit(run_magic())
+    ports, schematic, _ = read_subcircuit(SCHEMATIC.read_text())
+    OUT.parent.mkdir(parents=True, exist_ok=True)
+    OUT.write_text(netlist(ports, devices, capacitors, schematic, GDS))
+    print(f"{OUT}: {len(merge(devices))} devices from {len(devices)} fingers")
+
+
+if __name__ == "__main__":
+    main()
