@@ -3,9 +3,10 @@ Comparator
 
 The comparator is a strong-arm latch with an NMOS input pair. Each integration node (the drain
 of an input device) carries a fixed MOS capacitor and a 7-bit binary array of MOS trim
-capacitors, and an SR latch holds the decision while the strong-arm resets. All figures below
-are from the schematic netlists (``circuits/comparator_core.spice``, ``circuits/sr_latch.spice``)
-with estimated wire loads.
+capacitors, and an SR latch holds the decision while the strong-arm resets. The core is drawn
+(Layout, below), and every bench of the converter simulates its extracted netlist. Figures
+marked schematic come from ``circuits/comparator_core.spice`` before the layout existed, with
+its estimated wire loads.
 
 Operation
 ---------
@@ -33,9 +34,25 @@ raise the offset, the differential input at which the decision changes.
    * - outp, outn
      - out
      - high in reset, outn falls when inp > inn
+   * - platep6..platep0, platen6..platen0
+     - in
+     - plates of the trim units on intp and intn, low adds a bit's units (from trim_driver)
+   * - vdd, vss
+     - supply
+     -
+
+.. list-table:: trim_driver ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
    * - trimp6..trimp0, trimn6..trimn0
      - in
-     - unit counts of the two arrays, each into a minimum inverter
+     - unit counts of the two arrays, from the logic
+   * - platep6..platep0, platen6..platen0
+     - out
+     - the inverted bits, one inverter a bit with one finger a unit
    * - vdd, vss
      - supply
      -
@@ -103,10 +120,18 @@ channel is inverted over the whole integration swing. With the bit clear, the pl
 and the channel stays depleted. The difference is 0.46 fF at typical (0.64 against 0.18 fF), far
 below the kit's smallest MIM capacitor of about 2 fF, which is why a MOS unit is used.
 
-Each bit passes a minimum inverter (the only load on the logic's bridge), a second minimum
-inverter, and a driver with one finger for each unit, so every unit sees the same driver
-impedance. Bit k has 2^k units. Bits 0 to 2 are one device of 2^k fingers, and bits 3 to 6 are
-groups of 8-finger devices.
+The plates are driven by ``trim_driver``, a leaf of its own that stays schematic. It holds one
+inverter a bit with one finger for each unit, so every unit sees the same driver impedance.
+Bit k has 2^k units. Bits 0 to 2 are one device of 2^k fingers, and bits 3 to 6 are groups of
+8-finger devices. The two polarity inverters that once stood ahead of each driver were
+removed to save 56 devices in every comparator bench. The logic's bridge now drives the
+driver's gate directly (about 20 fF for bit 6), which breaks the rule that a bridge only
+drives a minimum first stage. We accept it here because the trim bits are static through every
+conversion, so the edge that the bridge gives them never reaches a decision.
+
+The drivers stay out of the drawn core because they set neither offset nor speed: they are
+logic-level, static after calibration, and their only link to the integration nodes is the
+plate voltage, which sits on a rail.
 
 The 8-bit code sets the unit counts as ``trimp = (code + 1) >> 1`` and
 ``trimn = 127 - (code >> 1)``. Code 127 puts 64 units on each side, and one code step adds or
@@ -155,7 +180,7 @@ The calibration runs at the configuration's reltol 1e-4 with a 200 ps limit on t
 and the search at reltol 1e-3 with its 50 ps limit. At reltol 1e-3 the calibration took
 decisions against the offset at ff_1v32_85c and held another code on both samples tried, while
 the search moved by at most 0.03 mV. The checks of this bench against the single transient it
-replaced are in ``doc/cpu_time.rst``.
+replaced are in the CPU time note.
 
 Measured figures
 ----------------
@@ -272,7 +297,7 @@ Layout
 and wires them by coordinates; ``make gds`` (part of ``make all``) writes
 ``build/gds/comparator_core.gds``. ``signoff/comparator.toml`` signs the extracted core off alone,
 and its ``[[cell]]`` entry in ``signoff/adc.toml`` makes every converter bench simulate the
-extracted core (capacitance only). ``doc/comparator_core_layout.png`` is drawn from the GDS by
+extracted core (capacitance only). The layout picture (``doc/comparator_core_layout.png``) is drawn from the GDS by
 ``layout/plot_comparator_core.py`` (``make layout-picture``).
 
 .. image:: comparator_core_layout.png
@@ -351,6 +376,63 @@ build/work/layout/off_tt, build/work/layout/off_ss). The extracted netlist holds
 each finger, 280 in all, so the benches cost more: at ss_1v08_m40c the comparator bench took
 31 to 38 s of analysis against 11 s, trim_range 319 s of CPU against 88 s (runs on the shared
 machine).
+
+Merged extraction
+~~~~~~~~~~~~~~~~~
+
+The cost of a transient follows the number of PSP instances, so both configurations simulate our
+own extraction, ``build/extracted/comparator_core_merged.spice``, through the ``extracted`` key
+of the core's cell entry. signoff checks that it matches the schematic and holds at least half
+of the wiring capacitance that Magic finds. ``make extract`` (part of ``make all``) runs
+``layout/extract_comparator_core.py``. It extracts the GDS with Magic, capacitance only with no
+threshold, and merges the fingers that share model, length, finger width and nets into devices
+of at most 8 fingers, summing w, ng and the junction areas and perimeters. Magic's own merge
+writes m, which shares one mismatch draw among the copies, so it is not used. The limit of 8 is
+the size of the schematic's trim devices, because the kit draws one length and width error for
+each instance, and a whole bit in one instance would give all its units the same error. The
+inner nets get the schematic's names (intp, intn, tail), and the 280 fingers become 50 devices.
+
+Merging alone made the core decide faster than Magic's netlist does. The kit's wrapper divides
+the outer gate fringe by ng (cfrw in sg13g2_moslv_parm.lib), so every instance carries one
+fringe whatever its fingers, 0.056 fF for a 0.15u finger and 0.40 fF for a 1u NMOS finger. Each
+finger merged away took its fringe with it, 6.1 fF from the trim arrays on each integration node
+and 0.6 fF from the pair between input and integration node. The generator puts these back as
+gate-drain and gate-source capacitors (15.8 fF in all), so the merged core simulates as Magic's
+does. signoff counts them as wiring, and comparator_core.wiring_fF reads 94.4 fF in place of
+78.7 fF. Note that the schematic has one fringe an instance too, so about 6 fF of the difference
+between the schematic's integration node and the extracted one is this fringe and not wiring.
+
+Extracted figures at ss_1v08_m40c, one thread, CPU as user plus system time of the whole
+``signoff sim`` (run folders under build/work/extract/):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Magic's netlist (base_cmp_ss, base_tr_ss)
+     - Merged (cmp_ss, tr_ss)
+     - Merged without fringe (cmp_ss_nofringe, tr_ss_merged_nofringe)
+   * - comparator decision_ns
+     - 1.8453
+     - 1.8448
+     - 1.7347
+   * - trim_range low_mv / high_mv
+     - -38.462 / 38.745
+     - -38.491 / 38.774
+     - -40.767 / 41.069
+   * - trim_range step_mv
+     - 0.3008
+     - 0.3008
+     - 0.3203
+   * - CPU, comparator / trim_range
+     - 26.4 s / 320.3 s
+     - 12.1 s / 95.4 s
+     - 11.2 s / 93.2 s
+
+The baseline ran in a copy of the tree without the ``extracted`` key. A whole
+``signoff run signoff/comparator.toml`` on the merged core (build/work/extract/run_comparator)
+ended in SIGNOFF PASS with decision_time_extracted at 1.846 ns, and LVS still caught the planted
+input-quad fault, whose build is now ``make extract``.
 
 Layout failures met
 ~~~~~~~~~~~~~~~~~~~

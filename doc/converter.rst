@@ -31,7 +31,8 @@ power figure counts only the converter.
    * - adc
      - sar_adc, calibration, then a warm-up frame and one frame at each of -0.7 to +0.7 V in
        0.2 V steps
-     - the eight codes, held_code, inl_lsb, offset_lsb, gain, power_uw
+     - the eight codes, held_code, inl_lsb, offset_lsb, gain, power_uw, each reference's mean
+       and peak current
    * - trim
      - comparator_core, sr_latch and the logic, inputs through 100 ohm into 3.4 pF
      - offset_before_mv (code 127), offset_after_mv (held code), held_code
@@ -44,6 +45,12 @@ power figure counts only the converter.
    * - comparator
      - comparator_core at code 127, loaded by sr_latch
      - decision_ns, the worse of +0.8 and -0.8 mV
+   * - decision_trim
+     - comparator_core at codes 82 and 172, loaded by sr_latch
+     - the offset at each code, then decision_ns 0.8 mV either side of it
+   * - stress
+     - one bootstrap_switch into a DAC-sized load, 1.0, 0.2 and 1.0 V
+     - vds_max_v, pair_max_v and gate_bulk_on_v over every device of the switch
    * - dac_settling, tracking
      - two cap_dac, bootstrap_switch with a cap_dac load
      - settle_lsb, dac_gain, cm_short_ohm; track_lsb, track_tau_ns, droop_lsb
@@ -60,15 +67,21 @@ sarbench/linearity.py: the offset is the fitted line at zero input less code 511
 the worst distance of a code from that line. Power is the mean of each supply and reference
 source's power over the eight converted frames, each counted at its magnitude.
 
-The trim bench calibrates once per mismatch sample and measures both offsets in the same
-transient, so both come from one draw. While rst_n is still low the logic holds code 127, and a
-bench enable (sg13g2_or2_1 into the clock gate) fires the comparator every cycle while the input
-ramps from -30 to +30 mV (1 mV a cycle). Then the inputs return to VCM and the logic is released
-and calibrates. From cycle 128 after release the bench enables the clock again and ramps the
-input from -5 to +5 mV (0.17 mV a cycle). Each offset is the middle of the band between the
-highest input judged 0 and the lowest judged 1 (sarbench/ramp.py), read 0.2 ns before the
-falling edge at which the logic would register it. The figure before trim is therefore good to
-about 0.5 mV and the one after trim to about 0.1 mV.
+The references reach the converter through 10 ohm each, the output impedance that the
+dac_settling bench assumes for an on-chip buffer with decoupling, and the bench prints each
+reference's mean and peak current over the eight frames. The run starts from zero with ``uic``:
+every supply and reference is zero at t = 0, and at ss, 1.08 V, -40 C the operating point failed
+on the isolation-well diodes of the sampling switch's cascode.
+
+The corners run without mismatch, so their held code is 127 and their offset is the
+converter's systematic one. Two fixed-seed mismatch samples at typical give the trim an offset
+to remove (rows converter_offset_mismatch and dc_linearity_mismatch), and the held code must
+then move away from 127.
+
+The trim bench calibrates once per mismatch sample in a short transient that stops just after
+the 128th falling edge after reset release, reads the held code there, and then finds the
+offset at code 127 and at the held code by bisection in a second ngspice session on the same
+draw (Comparator note, Trim bench).
 
 Design failures
 ---------------

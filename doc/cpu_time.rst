@@ -48,7 +48,7 @@ Trim bench
 ~~~~~~~~~~
 
 The single 262-cycle transient became a calibration session of 134 cycles and an offset search
-in a second session (``doc/comparator.rst``, trim bench). The calibration keeps reltol 1e-4 and
+in a second session (Comparator note, Trim bench). The calibration keeps reltol 1e-4 and
 its 200 ps step limit, and the search runs at reltol 1e-3. The figures are held code, offset
 before trim and offset after trim (mV) for each sample, and the held code, offset after trim and
 residue (mV) for trim_case, which runs without mismatch.
@@ -116,7 +116,7 @@ DAC drivers and the DAC decks
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The drivers of pairs 1 to 4 and the lsb unit lost their two polarity inverters (36 devices a
-DAC, ``doc/dac.rst``). dac_settling and tracking then got a step limit of their own, 20 ps and
+DAC, Capacitive DAC and sampling switch note, Bottom-plate drivers). dac_settling and tracking then got a step limit of their own, 20 ps and
 50 ps, because without one ngspice holds the step to the 10 ps tstep. The figures are
 settle_lsb, settle_ns, settle_tau_ns, dac_gain and cm_short_ohm for dac_settling, and track_lsb,
 track_tau_ns, pedestal_lsb, droop_lsb and bootstrap_uw for tracking.

@@ -33,7 +33,8 @@ the project now.
        null the trial input, so the decision at cycle 128 flipped at every step.
      - serious
      - Calibrate once per sample with both inputs at VCM, then find the offset
-       at the held code with a slow ramp in the same transient.
+       at the held code by forced-code bisection on the same mismatch draw,
+       without calibrating again.
      - trim bench; trim_case bench, which holds +10 mV during calibration and
        must end within one trim step (1.0 mV, the largest step of the budget)
        of it
@@ -162,10 +163,12 @@ the project now.
        could not finish it inside CI's 120-minute limit.
      - serious
      - Fewer devices (trim drivers, small DAC drivers), a short calibration
-       transient plus bisection in the trim bench, and a looser tolerance
-       where the figures do not move.
-     - CPU time note, with the sum of the last whole run
-     - yes
+       transient plus bisection in the trim bench, a looser tolerance only in
+       the offset search, step limits in the DAC decks, and an extraction of
+       the drawn core with its parallel fingers merged. The budget is not met
+       yet.
+     - CPU time note, with the sum of the last whole run; pending row ci_time
+     - part
 
 Minor findings
 --------------

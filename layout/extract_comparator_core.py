@@ -1,8 +1,4 @@
-# comparator_core extracted by Magic, capacitance only, with the fingers of each device merged.
-#
-# Run from the project's root after make gds (PDK_ROOT from the environment):
-#   python3 layout/extract_comparator_core.py
-# It writes build/extracted/comparator_core_merged.spice.
+# comparator_core extracted by Magic, capacitance only, with parallel fingers merged (make extract)
 
 import math
 import os
@@ -32,6 +28,8 @@ FRINGE = {"sg13_lv_nmos": (2e-16 / 1e-6, -10e-9), "sg13_lv_pmos": (1e-16 / 1e-6,
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 JUNCTIONS = ("as", "ad", "ps", "pd")
 
+# Magic's own merge writes m, which shares one mismatch draw among all the copies, so Magic
+# writes every finger and merge() below joins them.
 MAGIC_SCRIPT = """crashbackups stop
 if {{[catch {{
 drc off
