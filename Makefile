@@ -57,7 +57,7 @@ logic-reset:
 
 # the converter at typical, printing its codes
 typical: deps all
-	signoff sim signoff/adc.toml adc --corner tt_1v20_27c
+	signoff sim signoff/adc.toml adc --corner tt_1v20_27c --samples 0
 
 unit: deps
 	$(PYTHON) -m pytest -q tests

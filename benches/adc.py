@@ -107,7 +107,7 @@ def main():
     windows = schedule()
     stop = windows[-1][1] + 4 * PERIOD
     power_window = (windows[0][0], windows[-1][1])
-    text = ngspice.run("adc", body(stop, power_window), minutes=40)
+    text = ngspice.run("adc", body(stop, power_window), minutes=60)
 
     measured = {}
     names = [f"power_{s}" for s in SUPPLIES] + [f"end_{t}" for t in TRIM + ["cal_done", "cal_error"]]

@@ -7,6 +7,8 @@ binary trim capacitors, so the converter's own DC offset stays within 2 LSB with
 step. The input is sampled on the top plates of a split binary-weighted cap_cmim DAC through
 bootstrapped switches, and the DAC keeps the comparator input at the common mode through the
 whole conversion, so the offset trimmed at power-up is the offset that every conversion sees.
+The comparator core is drawn from the kit's PCells with a common-centroid input quad, passes
+DRC and LVS, and its extracted netlist replaces the schematic in every converter bench.
 
 | Item | Value |
 |---|---|
@@ -18,7 +20,7 @@ whole conversion, so the offset trimmed at power-up is the offset that every con
 ```
  vinp --[bootstrap_switch]--+-- top_p --[cap_dac P]-- vrefp vrefn vcm
                             |                ^ down_p up_p lsb_p cm_short
-                            +--> comparator_core (strong-arm, trimp/trimn caps)
+                            +--> comparator_core (strong-arm, trim caps; drawn) <-- trim_driver
                             |        ^ clk_cmp = clk & comp_en (kit cells)
  vinn --[bootstrap_switch]--+-- top_n --[cap_dac N]       |
                                      outp/outn --> sr_latch --> decision
@@ -74,6 +76,8 @@ The project needs these on the machine:
   judges every row of the specification. Only a last line of `SIGNOFF PASS` is signed off.
   `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 - ngspice 45 with d_cosim, Verilator 5 and Icarus Verilog 13.
+- KLayout (with its Python) for the layout script and Magic for the extraction that the benches
+  simulate.
 - The IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`.
 - Python 3.11 with the packages in requirements.txt (numpy, scipy, pytest).
 
@@ -85,7 +89,7 @@ the co-simulation library):
 | Command | What it does |
 |---|---|
 | `make typical` | the whole converter at typical: supply ramp, calibration, eight DC levels; prints the codes, the held trim code, INL, offset, gain and power |
-| `make test` | the unit tests, then `signoff run signoff/adc.toml` whole |
+| `make test` | the unit tests, then `signoff run` whole on signoff/comparator.toml and signoff/adc.toml |
 
 `signoff sim signoff/adc.toml BENCH --corner NAME` runs one bench at one corner.
 
@@ -94,6 +98,7 @@ the co-simulation library):
 | Path | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the top level sar_adc.spice |
+| layout/ | the comparator core's layout script, its merged extraction and its picture |
 | rtl/ | sar_logic.sv and its co-simulation wrappers |
 | tb/ | RTL testbench and reset test (Icarus) |
 | benches/ | ngspice decks and the command benches |
