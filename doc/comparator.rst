@@ -185,7 +185,9 @@ replaced are in the CPU time note.
 Measured figures
 ----------------
 
-All from the schematic.
+All from the schematic of the first cut, before the core was drawn, with the trim drivers
+still inside the core and its estimated wire loads. The figures with the extracted core are
+in the Layout section below and in the README's results.
 
 .. list-table::
    :header-rows: 1
@@ -487,21 +489,7 @@ Trim step below its limit
 CPU time
 --------
 
-One thread, on the shared machine.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Corner
-     - CPU
-   * - comparator
-     - ss_1v08_m40c
-     - 8 s
-   * - trim_range
-     - ss_1v08_m40c
-     - 60 s (52 trials, 56 to 64 s at the other corners)
-
-trim_range spends its time in 52 transients of 14 ns. With reltol 1e-3 in place of 1e-4 it takes
-about two thirds of that and gives the same steps, with the ends within 0.09 mV. The planted
-fault reruns trim_range at all five corners, about 5 CPU-minutes.
+With the merged extraction, one run of the comparator bench takes about 7 s and one run of
+trim_range 1.3 to 1.4 minutes (52 transients of 14 ns) in the last whole run, where eight runs
+shared the machine. The planted fault of the trim arrays reruns trim_range at all five corners.
+The CPU time note has every bench.

@@ -1,37 +1,71 @@
 CPU time
 ========
 
-The first whole ``signoff run signoff/adc.toml`` of this revision took 43.5 minutes of wall time
-and 295 CPU-minutes on 8 cores, while other simulations shared the machine. The last CI run on a clean
-clone took 35.3 minutes (install 2 s, build 15 s, unit tests under 1 s, sign-off 35.0
-minutes). Both miss the 30-minute aim for CI. The times below are the wall time
-of one run while eight ran side by side (one ngspice thread each), read from the run folders.
+The whole sign-off must stay within 120 CPU-minutes, both configurations and every planted
+fault included, so that a machine with two cores finishes CI inside its 120 minutes. The
+architecture's budgets for one run on one thread are 7 CPU-minutes for an adc corner and 1.2
+for a trim sample.
 
-==============  ================================  ====================
-Bench           Runs in a whole sign-off          Time of one run
-==============  ================================  ====================
-adc             5 corners                         18 to 19 min
-trim            5 corners x 8 samples             4.3 min
-trim_case       1                                 about 4 min
-trim_range      5 corners, and 5 more for a fault 1.0 to 1.1 min
-comparator      1 corner                          8 s
-dac_settling    5 corners                         1.5 min
-tracking        5 corners                         1.7 to 2.4 min
-walking_one     1 corner                          40 s
-logic           1                                 about 5 s
-logic_reset     1                                 about 1 s
-==============  ================================  ====================
+The last whole run, the clean-clone CI of commit fe5c5a1 on 8 cores, took 48 minutes of wall
+time and 303 CPU-minutes (301.4 user and 1.2 system, from ``time`` around ``.ci/run``; .ci/run
+now prints the same sum itself). That is 2.5 times the budget, and on two cores it would take
+at least 151 minutes. The budget is not met, and the pending row ci_time says so.
 
-The adc runs set the floor: the five start together once the trim samples are done and take
-about 19 minutes. Each cap_cmim carries an internal 55 mohm resistor, so the two DACs alone add
-about 2,000 nodes, and the converter has about 400 PSP devices. The trim samples cost most in
-total (about 170 CPU-minutes) because each simulates about 260 clock cycles, most of them in
-calibration and in the idle cycles up to the fixed first frame.
+The times of one run below were read from the CI run's folders (build/signoff/adc/spec/BENCH/RUN,
+the span of the files' times), one ngspice thread each, while eight ran side by side. The
+first cut's figures come from its first whole run.
 
-Ways to reach the aim that have not been tried yet: fewer devices in the trim-bit drivers of
-the comparator and in the small DAC drivers, the offset before trim found by bisection in a
-short session of its own instead of a 60-cycle ramp, and reltol 1e-3 for the long transients,
-which first needs a check that the offsets and codes do not move.
+==============  ==================================  ===============  ===============  ==========
+Bench           Runs in a whole sign-off            First cut        Now, one run     Now, total
+==============  ==================================  ===============  ===============  ==========
+adc             5 corners and 2 samples at tt       18 to 19 min     24.6 to 28.4     184 min
+trim            5 corners x 8 samples               4.3 min          2.05 to 2.48     90 min
+trim_case       1                                   about 4 min      2.2 min          2.2 min
+trim_range      5 corners, and 5 more for a fault   1.0 to 1.1 min   1.33 to 1.44     about 14
+dac_settling    5 corners                           1.5 min          1.0 to 1.35      6.1 min
+tracking        5 corners                           1.7 to 2.4 min   0.72 to 0.82     3.8 min
+decision_trim   1                                   (new)            0.97 min         1.0 min
+stress          2 corners                           (new)            0.14 to 0.18     0.3 min
+walking_one     1 corner                            40 s             1.5 min          1.5 min
+comparator      1 corner                            8 s              7 s              0.1 min
+comparator      DRC, LVS, extraction, 1 row, fault  (new)            25 s wall        about 1
+configuration
+==============  ==================================  ===============  ===============  ==========
+
+The adc runs set both the sum and the floor of the wall time. One run simulates 250 clock
+cycles: 12 in reset, 16 while the top plates settle, about 50 of calibration, 61 idle cycles up
+to the fixed first frame, and 9 frames of 12 cycles. In the typical run of the converter with
+mismatch (build/work/main/adc_tt2, not committed) ngspice kept 171 to 241 time points a cycle
+in reset, calibration and the idle cycles, and 357 a cycle in the frames, which hold 58% of all
+points. A 250 ns piece of the same deck spent 87% of its time evaluating devices (ngspice's
+matrix load), about 4.1 ms for each Newton iteration of about 360 PSP devices, and the sparse
+solver KLU saved nothing.
+
+Attempts at the budget
+----------------------
+
+1. Fewer devices. The two polarity inverters of each trim bit (56 devices) and of the small DAC
+   halves (72 devices in the two DACs) were removed. The DAC drivers alone took dac_settling
+   from 162 to 135 and tracking from 259 to 196 CPU seconds at ss_1v08_m40c (figures below).
+   The trim-bit inverters went with the split of the drawn core, and their saving was not
+   measured apart here.
+2. The trim bench as a 134-cycle calibration plus bisection in a second session on the same
+   draw, and step limits in the DAC decks. A trim sample fell from about 5.5 to 2.5 CPU-minutes
+   on the schematic (the figures below), tracking from 4.3 to 0.9.
+3. reltol 1e-3. It was kept only in the offset search. In the trim calibration at ff_1v32_85c
+   both samples took decisions against their offset and held other codes. In the adc bench,
+   together with a 500 ps step limit, it stopped with 'timestep too small' on the isolation-well
+   diodes of the sampling switch, at the first time point and, with uic, at 1.44 us
+   (ff_1v32_85c). reltol 5e-4 also failed at the first time point. The adc bench stays at
+   reltol 1e-4 and 200 ps.
+4. The extracted core with merged fingers. Magic writes one device a finger, 280 in all, which
+   tripled the comparator benches (trim_range 320 against 95 CPU seconds at ss_1v08_m40c). The
+   project's own extraction merges them (Comparator note, Merged extraction).
+
+What is left to try: end the trim calibration just after cal_done instead of cycle 128 (the
+code no longer changes, and a session stopped at cycle 40 took 56 instead of about 120 s), start
+the first frame right after calibration instead of at the fixed 129th edge (61 idle cycles, 16%
+of an adc run), and find why a frame costs twice the time points of a calibration cycle.
 
 Speed changes and their checks
 ------------------------------
@@ -40,8 +74,8 @@ Every change below was checked on copies of commit bb031a1 outside the tree, one
 change and one without, with ``signoff sim`` on the schematic netlists at ss_1v08_m40c and
 ff_1v32_85c (and trim_case also at tt_1v20_27c, its row's corner). CPU is the user time of the
 ``signoff sim`` command in seconds, for both samples where a run has two. The machine was
-shared with other simulations, and the same bench read 1.3 to 1.9 times the CPU time of the
-table above, so compare times within a row only (walking_one, which none of these changes
+shared with other simulations, and the same bench read 1.3 to 1.9 times the first cut's
+times in the table above, so compare times within a row only (walking_one, which none of these changes
 touches, read 95 and 102 s).
 
 Trim bench
@@ -187,5 +221,5 @@ The drawn comparator core changes this. Its extracted netlist holds 280 devices 
 the schematic, because every finger of the trim units and of the pair comes out as a device of
 its own. With it, in the working tree after commit 4a309c0, the trim bench took 896 s for the
 two samples at ss_1v08_m40c and trim_case 440 s at tt_1v20_27c, three times the schematic
-figures above (build/work/runtime/tree_trim_ss and tree_case_tt). trim_range, decision_trim and
-the converter bench carry the same core.
+figures above (build/work/runtime/tree_trim_ss and tree_case_tt, not committed). The merged
+extraction brought a trim sample back to 2.05 to 2.48 minutes in the last whole run.

@@ -29,22 +29,27 @@ DRC and LVS, and its extracted netlist replaces the schematic in every converter
 
 ## Results
 
-All figures are from one whole `signoff run signoff/adc.toml` of this revision on the
-schematic netlists with estimated wire loads (no block is drawn or extracted yet), except the
-logic rows, which come from the RTL. The worst corner is given where a row runs at several.
+All figures are from the clean-clone CI run of commit fe5c5a1 (`make test`: `signoff run` on
+signoff/comparator.toml, then on signoff/adc.toml). The comparator core is drawn, and every
+converter bench simulates its extracted netlist (capacitance only, parallel fingers merged);
+the other blocks are schematics with estimated wire loads. signoff's own table labels those
+rows "schematic" because some of their blocks are, and the Source column below says which
+part is extracted. The logic rows come from the RTL. The worst corner is given where a row runs
+at several.
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
-| decision_time | at most 3.0 ns | 1.61 ns | ss_1v08_m40c | schematic |
-| trim_range_low | at most -30 mV | -47.2 mV | ss_1v08_m40c (5 corners, -99.5 to -47.2) | schematic |
-| trim_range_high | at least 30 mV | 47.2 mV | ss_1v08_m40c (5 corners, 47.2 to 99.5) | schematic |
-| offset_after_trim | within +-1.6 mV | 0.61 mV | ff_1v32_85c sample 8 (40 samples, -0.55 to 0.61) | schematic and RTL |
-| offset_before_trim | reported | -3.75 to 10.0 mV | 40 samples, 5 corners | schematic |
-| dc_linearity_typical | at most 1 LSB | 0.40 LSB | tt_1v20_27c | schematic and RTL |
-| dc_linearity | at most 1 LSB | 0.40 LSB | tt_1v20_27c (5 corners, 0.31 to 0.40) | schematic and RTL |
-| converter_offset | within +-2 LSB | 0.00 LSB | every corner | schematic and RTL |
-| converter_gain | reported | 1.028 to 1.033 | 5 corners | schematic and RTL |
-| power | at most 200 uW | 82.6 uW | tt_1v20_27c | schematic |
+| decision_time_extracted (comparator config) | at most 3.0 ns | 1.846 ns | ss_1v08_m40c | extracted |
+| decision_time | at most 3.0 ns | 1.845 ns | ss_1v08_m40c | extracted core |
+| trim_range_low | at most -30 mV | -38.5 mV | ss_1v08_m40c (5 corners, -82.9 to -38.5) | extracted core |
+| trim_range_high | at least 30 mV | 38.8 mV | ss_1v08_m40c (5 corners, 38.8 to 83.4) | extracted core |
+| offset_after_trim | within +-1.6 mV | -0.63 mV | ff_1v32_85c sample 2 (40 samples, -0.63 to 0.59) | extracted core and RTL |
+| offset_before_trim | reported | -5.57 to 5.62 mV | 40 samples, 5 corners | extracted core |
+| dc_linearity_typical | at most 1 LSB | 0.46 LSB | tt_1v20_27c | extracted core and RTL |
+| dc_linearity | at most 1 LSB | 0.49 LSB | ss_1v08_m40c (5 corners, 0.40 to 0.49) | extracted core and RTL |
+| converter_offset | within +-2 LSB | -0.25 LSB | tt_1v20_27c (5 corners, -0.25 to 0) | extracted core and RTL |
+| converter_gain | reported | 1.029 to 1.035 | 5 corners | extracted core and RTL |
+| power | at most 200 uW | 88.4 uW | tt_1v20_27c | extracted core |
 | model_agreement | at most 1 LSB | not measured | | model not built |
 | sndr, sfdr | at least 56 dB, 65 dBc | not measured | | model not built |
 | logic_bench | 0 failures | 0 of 13786 checks | | RTL, Icarus |
@@ -55,16 +60,29 @@ The project's own rows, from the same run:
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
-| trim_step | 0.28 to 1.0 mV | 0.363 to 0.770 mV | ss_1v08_m40c and ff_1v32_85c |
-| trim_loop_case (+10 mV held in calibration) | within +-1.0 mV | -0.05 mV | tt_1v20_27c |
-| dac_settling | at most 0.25 LSB | 0.00045 LSB | ff_1v32_85c |
+| trim_step | 0.28 to 1.0 mV | 0.301 to 0.648 mV | ss_1v08_m40c and ff_1v32_85c |
+| trim_loop_case (+10 mV held in calibration) | within +-1.0 mV | -0.14 mV | tt_1v20_27c |
+| decision_time_trimmed (codes 82 and 172) | at most 3.0 ns | 1.839 ns | ss_1v08_m40c |
+| converter_offset_mismatch | within +-2 LSB | 0.50 LSB | tt_1v20_27c sample 2 (2 samples, -0.375 and 0.50) |
+| dc_linearity_mismatch | at most 1 LSB | 0.58 LSB | tt_1v20_27c sample 1 (2 samples, 0.58 and 0) |
+| switch_stress_vds | at most 1.5 V | 1.401 V | ff_1v32_m40c |
+| switch_stress_pairs | at most 1.6 V | 1.519 V | ff_1v32_85c |
+| dac_settling | at most 0.25 LSB | 0.00058 LSB | ff_1v32_85c |
 | tracking_tau | at most 1.2 ns | 0.91 ns | ss_1v08_85c |
 | walking_one | 0 misplaced bits | 0 | tt_1v20_27c |
 
-The converter codes at typical for -0.7 to +0.7 V in 0.2 V steps were 50, 182, 314, 446, 577,
-709, 841 and 973, with the trim code held at 127 (the adc bench runs without mismatch). The
-planted faults (trim arrays swapped, accumulator stepping the wrong way) both failed their rows.
-signoff ended in SIGNOFF OPEN: every row that failed is in signoff/pending.
+The converter codes at typical for -0.7 to +0.7 V in 0.2 V steps were 49, 181, 313, 445, 577,
+709, 842 and 974, with the trim code held at 127 (the corners run without mismatch). On the two
+mismatch samples at typical the logic held codes 101 and 127. With the references fed through
+10 ohm, each reference delivers about 27 uA on average at typical and up to 4.7 mA at the
+moment pair 8 switches (6.7 mA at ff_1v32_m40c). The drawn core is 852.9 um2 and carries
+94.4 fF of extracted wiring and restored gate fringe. The three planted faults (trim arrays
+swapped, accumulator stepping the wrong way, one input-quad device on the other gate) failed
+their rows. signoff/comparator.toml ended in SIGNOFF PASS and signoff/adc.toml in SIGNOFF OPEN:
+every row that failed is in signoff/pending. CI took 48 minutes of wall time and 303
+CPU-minutes on 8 cores, far over the 120 CPU-minute budget (CPU time note).
+
+![comparator core layout, generated by layout/plot_comparator_core.py](doc/comparator_core_layout.png)
 
 The list of what is not met or not built yet is signoff/pending, which CI prints.
 
@@ -88,7 +106,7 @@ the co-simulation library):
 
 | Command | What it does |
 |---|---|
-| `make typical` | the whole converter at typical: supply ramp, calibration, eight DC levels; prints the codes, the held trim code, INL, offset, gain and power |
+| `make typical` | the whole converter at typical: supply ramp, calibration, eight DC levels; prints the codes, the held trim code, INL, offset, gain, power and the reference currents. It takes about 28 minutes on one core (one ngspice thread) |
 | `make test` | the unit tests, then `signoff run` whole on signoff/comparator.toml and signoff/adc.toml |
 
 `signoff sim signoff/adc.toml BENCH --corner NAME` runs one bench at one corner.
