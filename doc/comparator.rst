@@ -283,6 +283,13 @@ Noise and step
    lengthening the unit to 0.32u and doubling the pair brought the node to about 110 fF, the step
    to 0.36 mV and the estimate to about 0.25 mV, at 45 uW instead of 21 uW.
 
+First decision after power-up
+   In the first decision_trim deck the comparator decided its first cycle, 1 ns after the end of
+   the supply ramp, at code 172 and ss_1v08_m40c with the input 0.8 mV below the offset that the
+   search finds in its second cycle, and the decision came out high. The deck now holds the low
+   input for two cycles and measures the decisions in cycles 3 and 4. The converter never
+   decides that early, because the logic waits 16 cycles after reset release.
+
 Search time step
    With a 100 ps limit on the time step, the offsets at codes 126 and 128 moved by up to 0.09 mV at
    ff_1v32_85c, and the step depended on the order of the netlist (0.727 or 0.750 mV against

@@ -86,6 +86,13 @@ draw (Comparator note, Trim bench).
 Design failures
 ---------------
 
+With the isolated p-well of the switch's cascode (Capacitive DAC and sampling switch note,
+Device voltages), the adc bench's operating point at t = 0 failed at ss_1v08_m40c ('timestep
+too small' on a diode of the isolation box), and at reltol 1e-3 the first time step failed at
+ff_1v32_85c as well. Every supply and reference is zero at t = 0, so the bench now starts from
+that state with ``uic`` and keeps reltol 1e-4, with which all seven runs of the last whole run
+went through.
+
 The sr_latch was first a NAND latch. Its input capacitance depends on the stored state, which
 gave the comparator about 2.1 mV of hysteresis. In the first trim run at typical the loop walked
 seven codes each way before its decision turned, and the offset after trim came out at +2.8 and
