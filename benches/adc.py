@@ -51,12 +51,6 @@ def input_sources(windows):
     return "\n".join(lines)
 
 
-def references():
-    """vrefp, vrefn and vcm ramped with the supply, each through the buffer impedance that dac_settling assumes."""
-    return "\n".join(f"v{name} {name}_source 0 pwl(0 0 {deck.RAMP:g} {{{name}}})\n"
-                      f"r{name} {name}_source {name} {REFERENCE_OHMS:g}" for name in REFERENCES)
-
-
 def body(stop, window):
     windows = schedule()
     begin, end = window
@@ -64,8 +58,8 @@ def body(stop, window):
         deck.kit_cells(["sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_and2_1"]),
         deck.logic_netlist(),
         deck.project_file("circuits/sar_adc.spice"),
-        deck.supplies(["vdd"]),
-        references(),
+        # references through the buffer impedance that dac_settling assumes
+        deck.supplies(SUPPLIES, ohms={name: REFERENCE_OHMS for name in REFERENCES}),
         deck.clock("clk", CLOCK_START, stop, PERIOD),
         deck.logic_input("reset", "rst_n", [(rising(0.25), 1)]),
         input_sources(windows),

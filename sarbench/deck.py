@@ -48,9 +48,20 @@ def logic_netlist():
     return project_file("circuits/sar_logic_cosim.spice")
 
 
-def supplies(names=("vdd", "vrefp", "vrefn", "vcm")):
-    """Supply and references ramped together from zero, plus a bench supply for the bench's own buffers."""
-    lines = [f"v{name} {name} 0 pwl(0 0 {RAMP:g} {{{name}}})" for name in names]
+def supplies(names=("vdd", "vrefp", "vrefn", "vcm"), ohms=None):
+    """Supply and references ramped together from zero, plus a bench supply for the bench's own buffers.
+
+    ohms maps a name to a source resistance, so that v<name> drives <name>_source and a
+    resistor takes it to the node.
+    """
+    ohms = ohms or {}
+    lines = []
+    for name in names:
+        if name in ohms:
+            lines += [f"v{name} {name}_source 0 pwl(0 0 {RAMP:g} {{{name}}})",
+                      f"r{name} {name}_source {name} {ohms[name]:g}"]
+        else:
+            lines.append(f"v{name} {name} 0 pwl(0 0 {RAMP:g} {{{name}}})")
     lines.append(f"vbench vdd_bench 0 pwl(0 0 {RAMP:g} {{vdd}})")
     return "\n".join(lines)
 
