@@ -243,10 +243,11 @@ def run_magic():
     script = WORK / "extract.tcl"
     script.write_text(MAGIC_SCRIPT.format(gds=GDS.resolve(), cell=CELL))
     rc = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+    result = WORK / f"{CELL}_fingers.spice"
+    result.unlink(missing_ok=True)
     log = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), script.name],
                          cwd=WORK, capture_output=True, text=True, timeout=600).stdout
     (WORK / "extract.log").write_text(log)
-    result = WORK / f"{CELL}_fingers.spice"
     if "EXTRACTION DONE" not in log or not result.exists():
         sys.exit(f"Magic did not finish; see {WORK / 'extract.log'}")
     return result.read_text()
