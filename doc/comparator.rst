@@ -497,6 +497,6 @@ CPU time
 --------
 
 With the merged extraction, one run of the comparator bench takes about 7 s and one run of
-trim_range 1.3 to 1.4 minutes (52 transients of 14 ns) in the last whole run, where eight runs
+trim_range 1.2 to 1.3 minutes (52 transients of 14 ns) in the last whole run, where eight runs
 shared the machine. The planted fault of the trim arrays reruns trim_range at all five corners.
 The CPU time note has every bench.

@@ -6,29 +6,31 @@ fault included, so that a machine with two cores finishes CI inside its 120 minu
 architecture's budgets for one run on one thread are 7 CPU-minutes for an adc corner and 1.2
 for a trim sample.
 
-The last whole run, the clean-clone CI of commit fe5c5a1 on 8 cores, took 48 minutes of wall
-time and 303 CPU-minutes (301.4 user and 1.2 system, from ``time`` around ``.ci/run``; .ci/run
-now prints the same sum itself). That is 2.5 times the budget, and on two cores it would take
-at least 151 minutes. The budget is not met, and the pending row ci_time says so.
+The last whole run, the clean-clone CI of commit 1f1084f on 8 cores, took 39 minutes of wall
+time and 249 CPU-minutes (248.4 user and 0.9 system, as .ci/run prints them). That is about
+twice the budget, and on two cores it would take at least 125 minutes. The budget is not met,
+and the pending row ci_time says so. An earlier clean-clone run of the same benches (commit
+fe5c5a1) took 48 minutes and 303 CPU-minutes, so the sum moves by about a fifth between runs
+on this machine.
 
-The times of one run below were read from the CI run's folders (build/signoff/adc/spec/BENCH/RUN,
-the span of the files' times), one ngspice thread each, while eight ran side by side. The
+The times of one run below were read from the last run's folders (build/signoff/adc/spec/BENCH/RUN,
+the span of the files' times), one ngspice thread each, while up to eight ran side by side. The
 first cut's figures come from its first whole run.
 
 ==============  ==================================  ===============  ===============  ==========
 Bench           Runs in a whole sign-off            First cut        Now, one run     Now, total
 ==============  ==================================  ===============  ===============  ==========
-adc             5 corners and 2 samples at tt       18 to 19 min     24.6 to 28.4     184 min
-trim            5 corners x 8 samples               4.3 min          2.05 to 2.48     90 min
-trim_case       1                                   about 4 min      2.2 min          2.2 min
-trim_range      5 corners, and 5 more for a fault   1.0 to 1.1 min   1.33 to 1.44     about 14
-dac_settling    5 corners                           1.5 min          1.0 to 1.35      6.1 min
-tracking        5 corners                           1.7 to 2.4 min   0.72 to 0.82     3.8 min
-decision_trim   1                                   (new)            0.97 min         1.0 min
-stress          2 corners                           (new)            0.14 to 0.18     0.3 min
-walking_one     1 corner                            40 s             1.5 min          1.5 min
-comparator      1 corner                            8 s              7 s              0.1 min
-comparator      DRC, LVS, extraction, 1 row, fault  (new)            25 s wall        about 1
+adc             5 corners and 2 samples at tt       18 to 19 min     20.2 to 22.4     150 min
+trim            5 corners x 8 samples               4.3 min          1.45 to 2.22     73 min
+trim_case       1                                   about 4 min      2.0 min          2.0 min
+trim_range      5 corners, and 5 more for a fault   1.0 to 1.1 min   1.17 to 1.33     about 12
+dac_settling    5 corners                           1.5 min          0.99 to 1.19     5.6 min
+tracking        5 corners                           1.7 to 2.4 min   0.61 to 0.74     3.4 min
+decision_trim   1                                   (new)            0.74 min         0.7 min
+stress          2 corners                           (new)            0.12 to 0.15     0.3 min
+walking_one     1 corner                            40 s             1.2 min          1.2 min
+comparator      1 corner                            8 s              8 s              0.1 min
+comparator      DRC, LVS, extraction, 1 row, fault  (new)            20 s wall        about 1
 configuration
 ==============  ==================================  ===============  ===============  ==========
 
@@ -222,4 +224,4 @@ the schematic, because every finger of the trim units and of the pair comes out 
 its own. With it, in the working tree after commit 4a309c0, the trim bench took 896 s for the
 two samples at ss_1v08_m40c and trim_case 440 s at tt_1v20_27c, three times the schematic
 figures above (build/work/runtime/tree_trim_ss and tree_case_tt, not committed). The merged
-extraction brought a trim sample back to 2.05 to 2.48 minutes in the last whole run.
+extraction brought a trim sample back to 1.45 to 2.22 minutes in the last whole run.
