@@ -3,7 +3,7 @@
 COSIM_LIBRARIES := build/sar_logic_cosim.so build/walking_one_cosim.so
 PYTHON ?= python3
 
-.PHONY: all clean deps gds layout-picture logic logic-bench logic-reset typical unit test
+.PHONY: all clean crossed deps gds layout-picture logic logic-bench logic-reset typical unit test
 
 all: $(COSIM_LIBRARIES) gds extract
 
@@ -47,7 +47,8 @@ logic: logic-bench logic-reset
 
 logic-bench:
 	@mkdir -p build/tb
-	@iverilog -g2012 -Wall -Wno-timescale -o build/tb/sar_logic_tb tb/sar_logic_tb.sv rtl/sar_logic.sv
+	@iverilog -g2012 -Wall -Wno-timescale -o build/tb/sar_logic_tb tb/sar_logic_tb.sv \
+	  model/sampler.sv model/cap_dac_model.sv model/comparator_model.sv rtl/sar_logic.sv
 	@vvp -n build/tb/sar_logic_tb
 
 logic-reset:
@@ -58,6 +59,17 @@ logic-reset:
 # the converter at typical, printing its codes
 typical: deps all
 	signoff sim signoff/adc.toml adc --corner tt_1v20_27c --samples 0
+
+# each block's shortest bench at the crossed corners of signoff/crossed.toml, two at a time (not in CI)
+CROSSED_CORNERS := x_ss_1v32_m40c x_ff_1v08_85c x_ss_1v08_m40c_bcs x_ff_1v32_85c_wcs
+CROSSED_BENCHES := comparator trim_range dac_settling tracking stress
+
+crossed: deps all
+	@for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
+	  echo "$$corner $$bench"; done; done | xargs -P 2 -L 1 sh -c \
+	  'signoff sim signoff/crossed.toml $$1 --corner $$0 --samples 0 --out build/crossed/$$0_$$1 \
+	   > build/crossed_$$0_$$1.txt 2>&1; echo "$$0 $$1 exit $$?"'
+	@cat build/crossed_*.txt
 
 unit: deps
 	$(PYTHON) -m pytest -q tests

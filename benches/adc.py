@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 
-from sarbench import deck, frames, linearity, ngspice  # noqa: E402
+from sarbench import blocks, deck, frames, linearity, model, ngspice  # noqa: E402
 
 LEVELS = np.round(np.arange(-0.7, 0.71, 0.2), 3)
 PERIOD = frames.PERIOD
@@ -132,6 +132,7 @@ def main():
     print(f"offset_lsb = {offset:.4f}")
     print(f"gain = {gain:.5f}")
     print(f"power_uw = {power * 1e6:.3f}")
+    agreement(codes)
     # source currents are negative when they deliver, so a reference that sinks reads positive
     for name in REFERENCES:
         peak = max(abs(measured[f"most_{name}"]), abs(measured[f"least_{name}"]))
@@ -139,9 +140,27 @@ def main():
         print(f"{name}_peak_ma = {peak * 1e3:.4f}")
 
 
+def agreement(codes):
+    """The model at the same eight levels, its parameters from block simulations of this run.
+
+    The transistor run has no noise, so neither has the model here.
+    """
+    values, summary = blocks.model_parameters({"kind": "levels", "levels_v": [float(level) for level in LEVELS]},
+                                              noise=False)
+    result = model.run(values, ngspice.folder() / "model")
+    if len(result["codes"]) != len(codes):
+        raise model.ModelError(f"the model gave {len(result['codes'])} codes for {len(codes)} levels")
+    for level, code in zip(LEVELS, result["codes"]):
+        print(f"model_code_{'m' if level < 0 else 'p'}{abs(level) * 1000:03.0f}mv = {code}")
+    print(f"model_held_code = {result['held_code']}")
+    print(f"model_top_gain = {summary['top_gain']:.5f}")
+    print(f"model_error_lsb = {max(abs(mine - theirs) for mine, theirs in zip(result['codes'], codes))}")
+
+
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, frames.WaveformError, linearity.MeasurementError, OSError, KeyError) as error:
+    except (ngspice.SimulationError, frames.WaveformError, linearity.MeasurementError, model.ModelError, ValueError,
+            OSError, KeyError) as error:
         print(f"adc bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -55,7 +55,7 @@ def inputs(held):
     return "\n".join(lines)
 
 
-def calibration_deck(held):
+def calibration_deck(held, temperature=None):
     # comparator, drivers, latch and read buffer first and in the order of sarbench.offset, so
     # that both sessions draw the same mismatch for them
     return "\n".join([
@@ -78,6 +78,7 @@ def calibration_deck(held):
         "* one analysis, from the control block only, so that batch mode does not run it twice",
         ".control",
         "save " + " ".join(f"v({name})" for name in FINAL),
+        *([f"option temp={temperature:g}"] if temperature is not None else []),
         f"tran 20p {STOP:.6g} 0 200p",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -23,6 +23,8 @@ def main():
     print(f"low_mv = {low:.4f}")
     print(f"high_mv = {high:.4f}")
     print(f"step_mv = {(above - below) / 2:.4f}")
+    print(f"code126_mv = {below:.4f}")
+    print(f"code128_mv = {above:.4f}")
     return 0
 
 

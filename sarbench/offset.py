@@ -28,7 +28,8 @@ def read_trials(text):
     """Trials that the search printed, as {code: [(vin_mv, decision), ...]}.
 
     Each line reads 'trial CODE VIN Q OUTP OUTN VDD' in volts. A trial counts only when the
-    comparator has resolved and the latch agrees with it; anything else raises ValueError.
+    comparator has resolved and the latch does not hold the opposite; anything else raises
+    ValueError.
     """
     trials = {}
     for line in TRIAL.findall(text):
@@ -43,9 +44,11 @@ def read_trials(text):
         if not all(math.isfinite(value) for value in (vin, q, outp, outn, vdd)) or vdd <= 0:
             raise ValueError(f"garbled trial line: {line!r}")
         high, low = 0.8 * vdd, 0.2 * vdd
-        if q > high and outn < low and outp > high:
+        # A trial within a few uV of the offset resolves late, and the latch may still be moving
+        # at the read. The comparator's own outputs then decide, unless the latch holds the opposite.
+        if outn < low and outp > high and q > low:
             decision = 1
-        elif q < low and outp < low and outn > high:
+        elif outp < low and outn > high and q < high:
             decision = 0
         else:
             raise ValueError(f"comparator unresolved or latch disagrees: {line!r}")
@@ -102,7 +105,8 @@ def same_draw(first, second):
                          f"and {second[name]:.10g}")
 
 
-def search_deck(codes, windows_mv, centres_mv=None, parameters=(), options=""):
+def search_deck(codes, windows_mv, centres_mv=None, parameters=(), options="", resolution_mv=RESOLUTION_MV,
+                temperature=None):
     """Netlist and control block that bisect the offset at each code in turn.
 
     The input moves by alter on the differential sources, so only a new code needs reset. The
@@ -154,12 +158,15 @@ def search_deck(codes, windows_mv, centres_mv=None, parameters=(), options=""):
         "save v(q) v(outp) v(outn) v(vdd)",
     ]
     for code, window, centre in zip(codes, windows_mv, centres_mv):
-        steps = steps_for(window)
+        steps = steps_for(window, resolution_mv)
         bits_p, bits_n = trim_bits(code)
         lines += [f"alterparam bitp{k}={bit}" for k, bit in enumerate(bits_p)]
         lines += [f"alterparam bitn{k}={bit}" for k, bit in enumerate(bits_n)]
+        lines.append("reset")
+        if temperature is not None:
+            # reset reloads the header's .temp, so the other temperature is set again after it
+            lines.append(f"option temp={temperature:g}")
         lines += [
-            "reset",
             f"let low = {(centre - window) / 1e3:.6g}",
             f"let high = {(centre + window) / 1e3:.6g}",
             f"repeat {steps}",
@@ -195,12 +202,14 @@ def search_deck(codes, windows_mv, centres_mv=None, parameters=(), options=""):
     return "\n".join(lines)
 
 
-def search(codes, window_mv=64.0, name="offset", centre_mv=0.0, parameters=(), options=""):
+def search(codes, window_mv=64.0, name="offset", centre_mv=0.0, parameters=(), options="",
+           resolution_mv=RESOLUTION_MV, temperature=None):
     """Offsets in mV at each trim code and the printed device parameters, from one session.
 
     window_mv is the half-width of the search and centre_mv its middle, one value or one for each
-    code. parameters are device parameters to print after the search (see read_drawn), and
-    options a .options line that overrides the configuration's for this session. A code
+    code. parameters are device parameters to print after the search (see read_drawn),
+    options a .options line that overrides the configuration's for this session, and
+    temperature one in C that replaces the corner's. A code
     whose decision does not change inside its window raises ValueError; ngspice errors raise
     ngspice.SimulationError.
     """
@@ -215,14 +224,18 @@ def search(codes, window_mv=64.0, name="offset", centre_mv=0.0, parameters=(), o
     centres = per_code(centre_mv, codes)
     if min(windows) <= 0:
         raise ValueError("give one positive window, or one for each code")
-    text = ngspice.run(name, search_deck(codes, windows, centres, parameters, options))
+    text = ngspice.run(name, search_deck(codes, windows, centres, parameters, options, resolution_mv,
+                                         temperature))
+    if temperature is not None and f"TEMP = {temperature:f}" not in text:
+        raise ngspice.SimulationError(f"{name}: ngspice never simulated at {temperature:g} C")
     trials = read_trials(text)
     results = []
     for code, window in zip(codes, windows):
         found = trials.get(code)
-        if not found or len(found) != steps_for(window):
-            raise ValueError(f"code {code}: expected {steps_for(window)} trials, found {len(found or [])}")
-        results.append(offset_mv(found))
+        steps = steps_for(window, resolution_mv)
+        if not found or len(found) != steps:
+            raise ValueError(f"code {code}: expected {steps} trials, found {len(found or [])}")
+        results.append(offset_mv(found, resolution_mv))
     return results, read_drawn(text, parameters)
 
 

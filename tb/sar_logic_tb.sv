@@ -1,4 +1,4 @@
-// Self-checking testbench of sar_logic around a behavioural comparator and DAC
+// Self-checking testbench of sar_logic around the real-number model's sampler, DAC and comparator
 `timescale 1ps / 1ps
 
 module sar_logic_tb;
@@ -12,7 +12,7 @@ module sar_logic_tb;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
-    logic       decision = 1'b0;
+    logic       decision;
     logic       sample, cm_short, comp_en;
     logic [8:1] down_p, up_p, down_n, up_n;
     logic       lsb_p, lsb_n;
@@ -39,33 +39,69 @@ module sar_logic_tb;
             fail($sformatf("%s is %0d, expected %0d", what, seen, wanted));
     endfunction
 
-    // behavioural comparator and DAC
+    // model blocks, ideal: equal units, no parasitic, no settling error, no noise
+    localparam real VCM = 0.6;
+    localparam real UNIT_FF = 6.3;
+
     real offset_mv = 0.0;
-    real vin_mv = 0.0;
-    real held_mv = 0.0;
+    real level = 0.0;
+    real held_p, held_n, top_p, top_n;
 
-    function automatic int dac_lsb();
-        int sum = 0;
-        for (int i = 1; i <= 8; i++)
-            sum += (int'(down_p[i]) + int'(up_n[i]) - int'(up_p[i]) - int'(down_n[i])) << (i - 1);
-        return sum + int'(lsb_p) - int'(lsb_n);
+    sampler #(.SIGN(1.0)) sampler_p (.sample, .cm_short, .level, .held(held_p));
+    sampler #(.SIGN(-1.0)) sampler_n (.sample, .cm_short, .level, .held(held_n));
+
+    cap_dac_model dac_p (.clk, .down(down_p), .up(up_p), .lsb(lsb_p), .cm_short, .sample,
+                         .held(held_p), .top(top_p));
+    cap_dac_model dac_n (.clk, .down(down_n), .up(up_n), .lsb(lsb_n), .cm_short, .sample,
+                         .held(held_n), .top(top_n));
+
+    comparator_model #(.DELAY_PS(200)) comparator (.clk, .comp_en, .top_p, .top_n, .trimp, .trimn,
+                                                   .decision);
+
+    task automatic configure_dac(int side);
+        for (int element = 0; element < 18; element++) begin
+            int count = element < 16 ? 1 << (7 - element / 2) : 1;
+            repeat (count)
+                if (side == 0)
+                    dac_p.add_unit(element, UNIT_FF);
+                else
+                    dac_n.add_unit(element, UNIT_FF);
+        end
+    endtask
+
+    real tau_levels[5] = '{0.2, 0.4, 0.6, 0.8, 1.0};
+    real taus[5] = '{0.85, 0.88, 0.9, 0.93, 0.97};
+
+    initial begin
+        foreach (tau_levels[i]) begin
+            sampler_p.add_tau(tau_levels[i], taus[i]);
+            sampler_n.add_tau(tau_levels[i], taus[i]);
+        end
+        sampler_p.configure(VCM, 2.0 * HALF_PERIOD * 1e-3, 0.25);
+        sampler_n.configure(VCM, 2.0 * HALF_PERIOD * 1e-3, 0.25);
+        configure_dac(0);
+        configure_dac(1);
+        dac_p.configure(1.0, 0.2, VCM);
+        dac_n.configure(1.0, 0.2, VCM);
+    end
+
+    // Input at which the comparator flips at a trim code: the trim moves it up by
+    // TRIM_STEP_MV a code, and offset_mv is what the trim has to take out. The residue
+    // printed below is offset_mv less the trim, so it has the opposite sign.
+    function automatic real threshold_mv(int code);
+        return (code - 127) * TRIM_STEP_MV - offset_mv;
     endfunction
 
-    function automatic real trim_mv();
-        return (int'(trimp) - int'(trimn)) * TRIM_STEP_MV;
+    function automatic real held_threshold_mv();
+        return threshold_mv(int'(trimp) + 127 - int'(trimn));
     endfunction
 
-    function automatic real top_plates_mv();
-        if (sample)
-            return vin_mv;
-        return cm_short ? 0.0 : held_mv;
-    endfunction
-
-    always @(negedge sample) held_mv = vin_mv;
-
-    always @(posedge clk)
-        if (comp_en === 1'b1)
-            decision <= #200 (top_plates_mv() - dac_lsb() * LSB_MV + offset_mv - trim_mv()) > 0.0;
+    task automatic set_offset(real offset);
+        offset_mv = offset;
+        comparator.clear_offsets();
+        comparator.add_offset(0, threshold_mv(0));
+        comparator.add_offset(254, threshold_mv(254));
+    endtask
 
     // outputs move only just after a falling edge
     time last_fall = 0;
@@ -121,7 +157,7 @@ module sar_logic_tb;
         if (cal_done === 1'b1) begin
             real x_lsb;
             int code;
-            x_lsb = (held_mv + offset_mv - trim_mv()) / LSB_MV;
+            x_lsb = (level * 1e3 - held_threshold_mv()) / LSB_MV;
             code = 512 + int'($ceil(x_lsb)) - 1;
             expected_codes.push_back(code < 0 ? 0 : code > 1023 ? 1023 : code);
         end
@@ -201,8 +237,8 @@ module sar_logic_tb;
         real residual_mv;
         int start_failures = failures;
 
-        offset_mv = offset;
-        vin_mv = 0.0;
+        set_offset(offset);
+        level = 0.0;
         rst_n = 1'b0;
         tracking = 1'b0;
         repeat (3) @(posedge clk);
@@ -222,7 +258,7 @@ module sar_logic_tb;
             return;
         end
 
-        residual_mv = offset_mv - trim_mv();
+        residual_mv = -held_threshold_mv();
         if (must_reach) begin
             checks++;
             if (residual_mv > TRIM_STEP_MV || residual_mv < -TRIM_STEP_MV)
@@ -236,14 +272,14 @@ module sar_logic_tb;
         foreach (targets[i]) begin
             @(posedge sample);
             if (targets[i] > 1023)
-                vin_mv = 700 * LSB_MV;
+                level = 700 * LSB_MV * 1e-3;
             else if (targets[i] < 0)
-                vin_mv = -700 * LSB_MV;
+                level = -700 * LSB_MV * 1e-3;
             else
-                vin_mv = (targets[i] - 511.5) * LSB_MV - residual_mv;
+                level = ((targets[i] - 511.5) * LSB_MV - residual_mv) * 1e-3;
         end
         @(posedge sample);
-        vin_mv = 0.0;
+        level = 0.0;
         repeat (14) @(posedge clk);
         expect_equal("conversions checked", conversions, targets.size() + 1);
 

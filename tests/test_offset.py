@@ -147,3 +147,8 @@ def test_missing_or_garbled_parameter_raises():
         read_drawn("@n.xcmp.xinputp.nsg13_lv_nmos[delvto] = nan\n", PARAMETERS)
     with pytest.raises(ValueError, match="changed"):
         read_drawn(printed(1e-3, 2e-3) + printed(1.1e-3, 2e-3), PARAMETERS)
+
+
+def test_a_late_latch_follows_the_resolved_comparator():
+    assert read_trials("trial 0 -3.8486e-2 0.621 1.08 0.023 1.08") == {0: [(-38.486, 1)]}
+    assert read_trials("trial 0 -3.8486e-2 0.45 0.02 1.08 1.08") == {0: [(-38.486, 0)]}

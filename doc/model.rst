@@ -1,0 +1,239 @@
+Real-number model
+=================
+
+The model in model/ runs the real ``sar_logic`` (rtl/sar_logic.sv) against real-valued
+stand-ins for the analog blocks: a sampler and a DAC on each side and one comparator. The
+logic runs its own calibration after reset and then converts, so the model shows the trim,
+the DAC mismatch and gain, the settling, the comparator noise and the switch's tracking
+distortion together, in 8192 conversions of a few CPU-seconds. Every block takes its
+figures from a parameter file that the model bench writes from block simulations of the
+same run, so a changed netlist moves the model.
+
+=========================  ======================  ================================================
+File                       Module                  Stands for
+=========================  ======================  ================================================
+model/sampler.sv           ``sampler``             bootstrap_switch on one side, tracking the input
+model/cap_dac_model.sv     ``cap_dac_model``       cap_dac on one side, charge conservation
+model/comparator_model.sv  ``comparator_model``    comparator_core, trim arrays and sr_latch
+model/sar_adc_model.sv     ``sar_adc_model``       the converter, with the blocks above and sar_logic
+=========================  ======================  ================================================
+
+Sampler
+-------
+
+While ``sample`` is high the top plate follows its input through the switch,
+
+    dv/dt = (vin(t) - v) / tau(vin),
+
+where tau is interpolated linearly in a table of single-ended levels (V) and time constants
+(ns), and held at the end values beyond it. At the falling edge of ``sample`` the top plate
+holds, and ``held`` takes its value. The P side sees vcm + vd/2 and the N side vcm - vd/2.
+
+The input is computed from the frame index n and the time inside the tracking window,
+never from ``$realtime``: sample instant n lies exactly n x 12 clock periods after instant 0.
+The model's clock runs on a 1 ps grid (4167 ps half period), and 12 x 8334 ps is 80 ppm
+off 100 ns, which would smear the spectrum of a coherent sine. The bench gives the clock
+period as 1000/120 ns at full precision, so the frame is 100 ns to within a rounding error.
+
+Each sub-step (``sampler_step_ns``, 0.25 ns unless given) is the exact exponential update
+for an input that moves linearly across it, with tau taken at its middle level:
+
+    v1 = u1 + (v0 - u0) e^(-h/tau) - (u1 - u0) tau (1 - e^(-h/tau)) / h
+
+To stay inside the CPU budget a sine is integrated only over the last five of the largest
+tau before the sample instant (4.85 ns for a largest tau of 0.97 ns), starting from the
+linear steady state of a first-order lowpass with the local tau. Whatever that start misses
+has decayed by e^-5 at the sample instant. The sub-step coefficients are read from a grid of
+8192 levels, 0.24 mV apart over vcm +-1 V, because a table search costs about 7 us in
+Icarus. A DC input (the levels run and the logic testbench) takes one exact step over the
+whole 16.7 ns window from the top plate's previous value. While ``cm_short`` is high the top
+plate is vcm.
+
+DAC
+---
+
+Every unit capacitor has its own value (fF). They are summed into elements, named as in
+circuits/cap_dac.spice:
+
+==============  ==============  ===========  ===========================
+Element         Nominal units   Start state  Moved by
+==============  ==============  ===========  ===========================
+pair k half a   2^(k-1)         VREFP        ``down[k]``, to VREFN
+pair k half b   2^(k-1)         VREFN        ``up[k]``, to VREFP
+lsb             1               VREFP        ``lsb``, to VREFN
+term            1               VREFN        never moves
+==============  ==============  ===========  ===========================
+
+The P side's DAC takes down_p, up_p and lsb_p, and the N side's takes down_n, up_n and
+lsb_n. The top-plate parasitic (fF to ground) counts in the total. After the sample opens,
+
+    top = held + sum over elements of dVbottom x C_element / (C_total + C_parasitic),
+
+with dVbottom the element's bottom-plate move from the start state. While ``cm_short`` is
+high the top is vcm. The unit counts follow from the parameter file alone, so a DAC with
+pair 7 at 32 units a half is modelled as drawn.
+
+Pairs 8, 7 and 6 can carry a residual fraction r_k, the part of the step not yet done at the
+next comparator rising edge. At that one decision the comparator sees the final value less
+r_k times the step, and the residue is cleared right after the edge. For example, with r8 =
+0.1 an input of 250.5 LSB, whose residue after pair 8 is -5.5 LSB, is seen at +20.1 LSB, so
+D8 becomes 1 and the code is 768 instead of 762.
+
+Comparator
+----------
+
+At every rising clock edge with ``comp_en`` high the comparator decides
+
+    decision = (top_p - top_n) > offset(code) + noise,
+
+with code = trimp + 127 - trimn, so code 127 balances the arrays and a higher code moves the
+offset up. offset(code) is interpolated linearly in a table of (code, mV), and held at the end
+values beyond it. The noise is Gaussian with the given rms, drawn with ``$dist_normal`` from
+the given seed, so a run is reproducible. The decision reaches the logic 1 ns after the edge,
+well before the falling edge that registers it.
+
+Top level and files
+-------------------
+
+``sar_adc_model`` reads ``+params=FILE`` at time zero, holds reset for four cycles, releases
+it on a rising edge (cycle 0) and lets the logic calibrate. The sine conversions start with
+the first frame (cycle 129). A levels run converts one warm-up frame at the first level and
+then one frame a level, as the converter bench does. The model writes one code a line to
+``+codes=FILE`` and the calibration to ``+calibration=FILE``.
+
+The parameter file holds one key a line and ends with ``end``. A missing key, an unknown
+key, a word where a number belongs or a file that ends early stops the run with ``$fatal``.
+
+=============================  ===========================================================
+Line                           Meaning
+=============================  ===========================================================
+``vdd``                        supply (V), only to check the references against
+``vrefp``, ``vrefn``           references (V)
+``vcm``                        common mode (V), with 0 <= vrefn < vcm < vrefp <= vdd
+``clock_period_ns``            clock period, 12 make a frame
+``sampler_step_ns``            integration sub-step
+``sampler_tau L T``            one table point: level L (V), tau T (ns), levels rising
+``dac S E N v1 .. vN``         side S (p or n), element E (8a .. 1b, lsb, term), N units (fF)
+``dac S parasitic_ff C``       top-plate parasitic of side S
+``settling K R``               residual fraction R of pair K (6, 7, 8)
+``comparator_offset C O``      one table point: trim code C, offset O (mV), codes rising
+``comparator_noise_mv_rms``    input-referred noise
+``comparator_seed``            seed of the noise
+``input sine A F N P``         differential amplitude A (V peak), F (Hz), N conversions,
+                               phase P (rad)
+``input levels N x1 .. xN``    N differential DC levels (V)
+=============================  ===========================================================
+
+==================  ============================================================
+Calibration line    Meaning
+==================  ============================================================
+``held_code``       trimp + 127 - trimn when cal_done was first seen
+``cal_done_cycle``  cycle at whose rising edge cal_done was first seen high
+``cal_error``       cal_error at the end of the run
+``decisions``       comparator decisions in the whole run
+==================  ============================================================
+
+Running it
+----------
+
+sarbench/model.py writes the parameter file from a dictionary, compiles the model with
+Icarus (``iverilog -g2012``) and runs it in the folder it is given. It raises ``ModelError``
+on a missing or malformed parameter, a compile or run error, a missing or short codes file,
+and any line it cannot read.
+
+.. code-block:: python
+
+   from sarbench import model
+   result = model.run(params, Path("build/work/model/example"))
+   result["codes"], result["held_code"], result["cal_done_cycle"], result["cal_error"]
+
+``params`` has the keys vdd, vrefp, vrefn, vcm, clock_period_ns, sampler (levels_v, tau_ns
+and an optional step_ns), dac (p and n, each with units_ff by element and parasitic_ff),
+settling (``"8"``, ``"7"``, ``"6"``), comparator (codes, offset_mv, noise_mv_rms, seed) and
+input. The unit counts follow from the lengths of the unit lists.
+
+Verification
+------------
+
+tests/test_model.py runs the model on known answers: ideal codes at DC levels of both signs
+(code = floor(vd / LSB) + 512, clipped), a +6.1 and a -9.4 mV offset trimmed to within one
+step, the gain of 8% and 16% parasitic, pair 7 with 32 units a half against a plain SAR of
+the same DAC (codes 704 to 831 never appear), the settling example above in both
+polarities, the tracking lag of a sine with a constant tau of 3 ns against the lowpass
+response at instants exactly 100 ns apart, the noise seed, and files that are missing,
+truncated or garbled. Planted into scratch copies of the model, a settling residue of the
+wrong sign, a time base of 12 x 8.333 ns, a parasitic left out of the total, a steady state
+with the wrong phase and an lsb unit moving the wrong way each failed at least one test.
+
+The figures below are from scratch runs of 8192 conversions of a -1 dBFS sine at 4013/8192 x
+10 MHz (4.8987 MHz), phase 0.3 rad, with SNDR from a plain numpy FFT (all bins but DC and the
+signal bin counted as noise). All are model figures.
+
+=====================================================  =========  =========
+Parameters                                             SNDR (dB)  Held code
+=====================================================  =========  =========
+ideal (equal units, no parasitic, no noise, tau 1 ps)  60.97      127
+ideal with 0.3 mV rms noise                            59.39      128
+made up, as below                                      59.94      120
+=====================================================  =========  =========
+
+An ideal 10-bit quantizer gives 60.96 dB at -1 dBFS, and 0.3 mV of noise beside its 0.45 mV
+of quantization noise gives 59.37 dB. The made-up case has units with a 0.5% sigma, a 240 fF
+parasitic (a gain of 1.074, which raises the signal against the quantization step), tau of
+0.85 to 0.97 ns, residues of 0.002, 0.001 and 0.0005 on pairs 8, 7 and 6, 0.25 mV rms of noise
+and an offset of +1.9 mV at code 127.
+
+The sampler was also run alone (a scratch testbench, 400 frames of the same sine) against a
+numpy integration of the same equation over the whole window with 5 ps steps. The largest
+error of a held value was 0.35 uV at 0.1 ns steps, 1.6 uV at 0.25 ns and 6.6 uV at 0.5 ns,
+and the same with every tau scaled to a largest of 1.2 ns. At 0.25 ns the error is 0.001 LSB.
+
+Logic testbench
+~~~~~~~~~~~~~~~
+
+tb/sar_logic_tb.sv now drives ``sar_logic`` with the model's two samplers, two DACs and
+comparator in place of its own behavioural comparator and DAC. The blocks are ideal (equal
+6.3 fF units, no parasitic, no settling error, no noise, tau 0.85 to 0.97 ns), so every
+code is known, and the comparator's offset table is a line of 0.25 mV a code through the
+offset of each run. Every check of the earlier testbench stays. ``make -s logic-bench``
+printed ``checks = 13786`` and ``failures = 0``, with the same held codes, cal_done cycles
+and residues as before. With tests/faults/accumulator_direction.patch applied to a copy it
+printed ``failures = 2021``.
+
+CPU time
+--------
+
+One thread, measured with /usr/bin/time while other jobs shared the machine, so the spread
+is about 15%. The model runs include Python, the compile (0.3 s) and calibration.
+
+===============================================================  ============
+Run                                                              CPU (s)
+===============================================================  ============
+model, made-up parameters, 8192 conversions, 0.25 ns steps       8.2 to 9.3
+the same, 0.1 ns steps                                           11.7
+model, tau 1 ps (one sub-step a frame), no noise                 4.7
+model, tau 1 ps, 0.3 mV rms                                      5.3
+tests/test_model.py (19 tests)                                   6.0
+make -s logic-bench                                              0.4 to 0.5
+===============================================================  ============
+
+Failures met
+------------
+
+- The first sine run took 81 CPU-s. Icarus spends about 0.3 us on each real operation and
+  7 us on the tau table search. The DAC moves and the comparator offsets are now tabulated
+  once, the sampler rotates the sine instead of calling ``$sin`` and reads its coefficients
+  from a grid, and a sine is integrated over the last five tau only (8 to 9 s).
+- Verilator was tried in place of Icarus. Its compile took 28 CPU-s, mostly its run-time
+  library, which left no room for the run, so the model stays in Icarus.
+- The DAC zeroed its capacitors in an ``initial`` block, which raced with the parameter
+  reading at time zero and sometimes wiped the units. The DAC never moved and the SNDR was
+  37 dB. The arrays now rely on the default zero of a real.
+- ``sample`` goes from X to 0 at reset, which is a falling edge, so the first frame index was
+  1 and every code was one frame late. A sample instant now needs a rising edge first.
+- Icarus 13 returned 1 from ``$isunknown`` of the DAC's concatenated control ports while
+  every bit was 0, so the top plate stayed at the held value. An XOR reduction compared with
+  X replaced it.
+- Icarus 13 stopped with ``%cmp/u operand width mismatch`` on a ``case`` over a string, and has
+  neither associative arrays nor ``getc``. The parameter reader uses an if chain and looks
+  element names up in a list.

@@ -1,0 +1,489 @@
+"""Block simulations that give the real-number model its parameters, at the corner and sample of the run."""
+
+import math
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from sarbench import deck, ngspice, offset
+
+PERIOD = 1e-9 * offset.PERIOD_NS
+RAMP = 10e-9
+UNIT_MISMATCH = 0.01
+ELEMENTS = [f"{bit}{half}" for bit in range(8, 0, -1) for half in "ab"] + ["lsb", "term"]
+TRACK_LEVELS = [0.2, 0.4, 0.6, 0.8, 1.0]
+TRACK_STEP = 0.05
+OFFSET_CODES = [0, 127, 254]
+OFFSET_WINDOWS_MV = [160.0, 40.0, 160.0]
+OFFSET_RESOLUTION_MV = 0.05
+# as in the trim bench's search, which moved no offset by more than 0.03 mV at 1e-3
+OFFSET_OPTIONS = "reltol=1e-3"
+NOISE_SEED = 20261
+
+
+# netlist
+
+def subcircuits(text):
+    """Subcircuits of a netlist as {name: (ports, instance lines)}, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+)\s+(.*?)$(.*?)^\.ends\b", joined, re.M | re.S | re.I):
+        ports = [port for port in match.group(2).split() if "=" not in port]
+        lines = [line.strip() for line in match.group(3).splitlines()
+                 if line.strip() and not line.lstrip().startswith("*")]
+        found[match.group(1).lower()] = (ports, lines)
+    return found
+
+
+def parameters(fields):
+    return {key.lower(): value for key, value in (field.split("=", 1) for field in fields if "=" in field)}
+
+
+def mim_units(cells, name):
+    """Every cap_cmim under subcircuit NAME, as (w, l) in metres."""
+    units = []
+    for line in cells[name][1]:
+        fields = line.split()
+        if not fields[0].lower().startswith("x"):
+            continue
+        nodes = [field for field in fields[1:] if "=" not in field]
+        child = nodes[-1].lower()
+        if child == "cap_cmim":
+            values = parameters(fields)
+            units.append((si(values["w"]), si(values["l"])))
+        elif child in cells:
+            units += mim_units(cells, child)
+    return units
+
+
+def si(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)\w*", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def dac_units(text):
+    """The units of one cap_dac side, {element: [(w, l), ...]}, and its explicit top-plate capacitance.
+
+    Elements are named as in the DAC: pair 8 half a is '8a' (bottom8a), the lsb unit 'lsb' and the
+    termination unit, tied to vrefn, 'term'.
+    """
+    cells = subcircuits(text)
+    if "cap_dac" not in cells:
+        raise ValueError("the netlist holds no cap_dac")
+    ports, lines = cells["cap_dac"]
+    elements = {}
+    explicit = 0.0
+    for line in lines:
+        fields = line.split()
+        nodes = [field for field in fields[1:] if "=" not in field]
+        kind = fields[0][0].lower()
+        if kind == "c" and "top" in nodes[:2]:
+            explicit += si(nodes[2])
+            continue
+        if kind != "x" or nodes[0] != "top":
+            continue
+        child = nodes[-1].lower()
+        units = mim_units(cells, child) if child in cells else []
+        if child == "cap_cmim":
+            units = [(si(parameters(fields)["w"]), si(parameters(fields)["l"]))]
+        if not units:
+            continue
+        bottom = nodes[1].lower()
+        match = re.fullmatch(r"bottom(\d)([ab])|bottom(lsb)|(vrefn)", bottom)
+        if not match:
+            raise ValueError(f"DAC units on an unknown bottom plate: {line}")
+        name = match.group(3) or ("term" if match.group(4) else match.group(1) + match.group(2))
+        elements.setdefault(name, []).extend(units)
+    missing = [name for name in ELEMENTS if name not in elements]
+    if missing:
+        raise ValueError(f"cap_dac has no units on {', '.join(missing)}")
+    return elements, explicit
+
+
+def mim_farads(w, l, area_scale):
+    """cap_cmim from the kit's model: area part scaled by the corner, fringe of 40 aF/um."""
+    width, length = w * 1e6, l * 1e6
+    return (1.5e-15 * area_scale * width * length + 40e-18 * 2 * (width + length))
+
+
+def header_text():
+    try:
+        return Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    except KeyError:
+        raise ngspice.SimulationError("SIGNOFF_HEADER is not set; run the bench through signoff") from None
+
+
+def cap_corner_scale(header):
+    """Area factor of cap_cmim in the header's capacitor corner (typ 1, wcs 1.1, bcs 0.9)."""
+    match = re.search(r"cornerCAP\.lib\s+cap_(typ|wcs|bcs)", header, re.I)
+    if not match:
+        raise ValueError("the header names no capacitor corner")
+    return {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}[match.group(1).lower()]
+
+
+def has_mismatch(header):
+    return "_mismatch" in header
+
+
+def unit_values_ff(elements, area_scale, seed, side):
+    """Each unit's capacitance in fF, with the kit's mismatch (1 % over the square root of the area in um2)
+    drawn from the sample's seed when the run has mismatch (seed not None)."""
+    generator = np.random.default_rng([seed, side]) if seed is not None else None
+    values = {}
+    for name in ELEMENTS:
+        units = []
+        for w, l in elements[name]:
+            nominal = mim_farads(w, l, area_scale) * 1e15
+            if generator is not None:
+                nominal *= 1 + UNIT_MISMATCH / math.sqrt(w * l * 1e12) * generator.standard_normal()
+            units.append(nominal)
+        values[name] = units
+    return values
+
+
+# decks
+
+def plates(code):
+    """DC plate levels of the two trim arrays at a code: a set bit pulls its plate to vss."""
+    bits_p, bits_n = offset.trim_bits(code)
+    lines = []
+    for side, bits in (("p", bits_p), ("n", bits_n)):
+        for k, bit in enumerate(bits):
+            lines.append(f"vplate{side}{k} plate{side}{k} 0 {'0' if bit else '{vdd}'}")
+    return "\n".join(lines)
+
+
+def ramped(name, node, value, resistance=None):
+    target = node if resistance is None else f"{node}_source"
+    line = f"v{name} {target} 0 pwl(0 0 {RAMP:g} {value})"
+    if resistance is not None:
+        line += f"\nr{name} {target} {node} {resistance:g}"
+    return line
+
+
+def edge_source(name, node, changes):
+    """A control through a kit buffer, 100 ps edges, changing at the given (time, high) points."""
+    return deck.logic_input(name, node, changes)
+
+
+def dac_step_deck(code):
+    """Pairs 8, 7 and 6 stepped as the logic does, 0.6 ns after falling edges, comparator in reset as load."""
+    falling = [20e-9 + k * PERIOD for k in range(4)]
+    steps = [edge + 0.6e-9 for edge in falling[:3]]
+    lines = [
+        deck.kit_cells(["sg13g2_buf_1"]),
+        ramped("dd", "vdd", "{vdd}"),
+        "vbench vdd_bench 0 pwl(0 0 10n {vdd})",
+        ramped("refp", "vrefp", "{vrefp}", 10),
+        ramped("refn", "vrefn", "{vrefn}", 10),
+        ramped("cm", "vcm", "{vcm}", 10),
+        edge_source("short", "cm_short", [(1e-9, True), (falling[0] - 5e-9, False)]),
+        edge_source("step8", "step8", [(steps[0], True)]),
+        edge_source("step7", "step7", [(steps[1], True)]),
+        edge_source("step6", "step6", [(steps[2], True)]),
+        "xdac_p top_p step8 step7 step6 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cm_short vrefp vrefn vcm vdd 0 cap_dac",
+        "xdac_n top_n 0 0 0 0 0 0 0 0 step8 step7 step6 0 0 0 0 0 0 cm_short vrefp vrefn vcm vdd 0 cap_dac",
+        "vin vin 0 pwl(0 0 10n {vcm})",
+        "rin_p vin vin_p 100",
+        "rin_n vin vin_n 100",
+        "xswitch_p vin_p top_p 0 vdd 0 bootstrap_switch",
+        "xswitch_n vin_n top_n 0 vdd 0 bootstrap_switch",
+        "xcmp top_p top_n 0 outp outn " + " ".join(deck.PLATES) + " vdd 0 comparator_core",
+        plates(code),
+        ".control",
+        "save v(top_p) v(top_n) v(vrefp_source) v(vrefn_source)",
+        f"tran 10p {falling[3] + 0.5e-9:.6g} 0 50p",
+        "let diff = v(top_p) - v(top_n)",
+        "let span_wave = v(vrefp_source) - v(vrefn_source)",
+    ]
+    probes = {"span": ("span_wave", falling[0])}
+    for k, bit in enumerate((8, 7, 6)):
+        probes[f"before{bit}"] = ("diff", steps[k] - 0.05e-9)
+        probes[f"edge{bit}"] = ("diff", falling[k] + PERIOD / 2)
+        probes[f"final{bit}"] = ("diff", steps[k + 1] - 0.05e-9 if k < 2 else falling[3] + 0.4e-9)
+    lines += measures(probes)
+    lines.append(".endc")
+    return "\n".join(lines), list(probes)
+
+
+def measures(probes):
+    """meas lines that print 'name = value', each checked: a failed measure stops the run."""
+    lines = []
+    for name, (vector, time) in probes.items():
+        lines += [f"let {name} = 1e30",
+                  f"meas tran {name} find {vector} at={time:.6g}",
+                  f"if {name} > 1e29",
+                  f"  echo error: measure {name} failed",
+                  "  quit 1",
+                  "end",
+                  f"echo {name} = $&{name}"]
+    return lines
+
+
+def printed(text, names):
+    found = {}
+    for name in names:
+        values = ngspice.values(text, name)
+        if not values:
+            raise ValueError(f"{name} was not printed")
+        found[name] = values[-1]
+    return found
+
+
+def dac_step(code=127):
+    """Top-plate gain of the pair 8 step and the unsettled fraction of pairs 8, 7 and 6 at the next rising edge."""
+    text, names = dac_step_deck(code)
+    result = printed(ngspice.run("model_dac", text), names)
+    ideal = -result["span"] / 2
+    gain = (result["final8"] - result["before8"]) / ideal
+    settling = {}
+    for bit in (8, 7, 6):
+        step = result[f"final{bit}"] - result[f"before{bit}"]
+        if abs(step) < 1e-6:
+            raise ValueError(f"pair {bit} did not step")
+        settling[str(bit)] = (result[f"final{bit}"] - result[f"edge{bit}"]) / step
+    if not 0.5 < gain < 1.0:
+        raise ValueError(f"top-plate gain {gain:.4f} is not a gain")
+    return gain, settling
+
+
+def tracking_deck(load_farads):
+    """One switch a level into the DAC's capacitance, a 50 mV step 5 ns into a 16.7 ns tracking window.
+
+    The window opens after a whole hold phase (83 ns), because the boost capacitor charges only
+    in hold, through a weak device.
+    """
+    start = RAMP + 10 * PERIOD
+    stop = start + 2 * PERIOD
+    step = start + 5e-9
+    lines = [
+        deck.kit_cells(["sg13g2_buf_1"]),
+        ramped("dd", "vdd", "{vdd}"),
+        "vbench vdd_bench 0 pwl(0 0 10n {vdd})",
+        edge_source("sample", "sample", [(start, True), (stop, False)]),
+    ]
+    probes = []
+    for index, level in enumerate(TRACK_LEVELS):
+        before = level - TRACK_STEP
+        lines += [f"vin{index} in{index}_source 0 pwl(0 0 {RAMP:g} {before:g} {step:g} {before:g}"
+                  f" {step + 100e-12:g} {level:g})",
+                  f"rin{index} in{index}_source in{index} 100",
+                  f"xswitch{index} in{index} top{index} sample vdd 0 bootstrap_switch",
+                  f"cload{index} top{index} 0 {load_farads:.6g}"]
+        probes.append((index, level))
+    lines += [".control",
+              "save " + " ".join(f"v(top{index})" for index, _ in probes),
+              f"tran 10p {stop:.6g} 0 50p"]
+    names = []
+    for index, level in probes:
+        for fraction, label in ((0.1, "far"), (0.01, "near")):
+            name = f"t{label}{index}"
+            threshold = level - TRACK_STEP * fraction
+            lines += [f"let {name} = 1e30",
+                      f"meas tran {name} when v(top{index})={threshold:.6g} rise=1 td={step:.6g}",
+                      f"if {name} > 1e29",
+                      f"  echo error: measure {name} failed",
+                      "  quit 1",
+                      "end",
+                      f"echo {name} = $&{name}"]
+            names.append(name)
+    lines.append(".endc")
+    return "\n".join(lines), names
+
+
+def tracking_tau(load_farads):
+    """Tracking time constant in ns at each input level, from 10 % to 1 % of a 50 mV step."""
+    text, names = tracking_deck(load_farads)
+    result = printed(ngspice.run("model_tracking", text), names)
+    taus = []
+    for index, _ in enumerate(TRACK_LEVELS):
+        tau = (result[f"tnear{index}"] - result[f"tfar{index}"]) / math.log(10) * 1e9
+        if not 0 < tau < 10:
+            raise ValueError(f"tracking time constant {tau:.3f} ns at {TRACK_LEVELS[index]} V")
+        taus.append(tau)
+    return taus
+
+
+def comparator_offsets():
+    """Offset in mV at the trim codes of the model's table, one session, so one mismatch draw."""
+    found, _ = offset.search(OFFSET_CODES, OFFSET_WINDOWS_MV, name="model_offset", options=OFFSET_OPTIONS,
+                             resolution_mv=OFFSET_RESOLUTION_MV)
+    return found
+
+
+# comparator noise
+
+def held_core(text):
+    """The netlist's comparator_core as comparator_core_held, with its integration nodes as ports."""
+    match = re.search(r"^\.subckt\s+comparator_core\s+(.*?)$(.*?)^\.ends\b.*?$", re.sub(r"\n\+", " ", text),
+                      re.M | re.S | re.I)
+    if not match:
+        raise ValueError("the netlist holds no comparator_core")
+    body = match.group(2)
+    for node in ("intp", "intn"):
+        if not re.search(rf"\s{node}\s", body):
+            raise ValueError(f"comparator_core has no net {node}")
+    return f".subckt comparator_core_held {match.group(1).strip()} intp intn{body}.ends comparator_core_held"
+
+
+def integration_deck(code):
+    """Two comparator cycles with 1 mV in: the time from the clock edge until the latch takes over,
+    and the integration nodes half-way through."""
+    first = 10e-9
+    lines = [
+        deck.kit_cells(["sg13g2_buf_1", "sg13g2_buf_4"]),
+        ramped("dd", "vdd", "{vdd}"),
+        "vbench vdd_bench 0 pwl(0 0 10n {vdd})",
+        deck.clock("clk", first, 0, PERIOD),
+        "vinp inp 0 pwl(0 0 10n {vcm+0.0005})",
+        "vinn inn 0 pwl(0 0 10n {vcm-0.0005})",
+        "xcmp inp inn clk outp outn " + " ".join(deck.PLATES) + " vdd 0 comparator_core",
+        "xlatch outn outp q qb vdd 0 sr_latch",
+        plates(code),
+        ".control",
+        "save v(clk) v(outp) v(outn) v(xcmp.intp) v(xcmp.intn) v(vdd)",
+        f"tran 10p {first + 1.5 * PERIOD:.6g} 0 20p",
+        "let out_mean = (v(outp) + v(outn)) / 2",
+        "let int_mean = (v(xcmp.intp) + v(xcmp.intn)) / 2",
+        "let supply = 1e30",
+        f"meas tran supply find v(vdd) at={first + PERIOD:.6g}",
+        "let half_supply = supply / 2",
+        "let latch_level = 0.95 * supply",
+        "let clock_edge = 1e30",
+        "let latch_start = 1e30",
+        f"meas tran clock_edge when v(clk)=half_supply rise=1 td={first + PERIOD / 2:.6g}",
+        f"meas tran latch_start when out_mean=latch_level fall=1 td={first + PERIOD / 2:.6g}",
+        "if clock_edge > 1e29 | latch_start > 1e29",
+        "  echo error: the comparator did not integrate and latch",
+        "  quit 1",
+        "end",
+        "let middle = (clock_edge + latch_start) / 2",
+        "let int_middle = 1e30",
+        "meas tran int_middle find int_mean at=middle",
+        "let integration = latch_start - clock_edge",
+        "echo integration_s = $&integration",
+        "echo int_middle_v = $&int_middle",
+        "echo supply_v = $&supply",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def noise_deck(code, held_text, int_volts):
+    """.noise at the integration bias held by sources: clock high, latch NMOS off (outputs at 0), the
+    integration nodes at the middle of their swing."""
+    lines = [
+        held_text,
+        "vdd vdd 0 {vdd}",
+        "vclk clk 0 {vdd}",
+        "vinp inp 0 dc {vcm} ac 1",
+        "vinn inn 0 {vcm}",
+        "voutp outp 0 0",
+        "voutn outn 0 0",
+        f"vholdp intp 0 {int_volts:.6g}",
+        f"vholdn intn 0 {int_volts:.6g}",
+        "hcurrent current 0 poly(2) vholdp vholdn 0 1 -1",
+        "xcmp inp inn clk outp outn " + " ".join(deck.PLATES) + " vdd 0 intp intn comparator_core_held",
+        plates(code),
+        ".control",
+        "noise v(current) vinp dec 20 1e5 1e13",
+        "setplot noise1",
+        "wrdata noise_input.txt inoise_spectrum",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+TRANSIENT_OP = re.compile(r"transient op|gmin stepping failed|source stepping failed", re.I)
+
+
+def comparator_noise(code=127):
+    """Input-referred comparator noise in V rms, a .noise estimate over the integration time."""
+    from sarbench import noise
+
+    text = ngspice.run("model_integration", integration_deck(code))
+    found = printed(text, ["integration_s", "int_middle_v", "supply_v"])
+    integration = found["integration_s"]
+    if not 50e-12 < integration < 4e-9:
+        raise ValueError(f"integration time {integration * 1e9:.3f} ns is not plausible")
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    log = ngspice.run("model_noise", noise_deck(code, held_core(netlist), found["int_middle_v"]))
+    if bad := TRANSIENT_OP.search(log):
+        raise ngspice.SimulationError(f"model_noise: the operating point fell back ('{bad.group(0)}')")
+    frequency, densities = noise.read_wrdata(ngspice.folder() / "noise_input.txt")
+    if len(densities) != 1:
+        raise ValueError(f"expected one noise vector, read {len(densities)}")
+    rms = noise.integrated_noise(frequency, densities[0], integration)
+    return rms, integration, found["int_middle_v"]
+
+
+# the model's parameters
+
+def sample_seed(header):
+    """The sample's seed, or None for a run without mismatch."""
+    if not has_mismatch(header):
+        return None
+    try:
+        return int(os.environ["SIGNOFF_SEED"])
+    except (KeyError, ValueError):
+        raise ngspice.SimulationError("a mismatch run without SIGNOFF_SEED") from None
+
+
+def model_parameters(stimulus, noise=True):
+    """Every model parameter from this run's netlist and block simulations, and a summary to print.
+
+    Without noise the comparator is noiseless and its .noise estimate is not run.
+    """
+    header = header_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    elements, explicit = dac_units(netlist)
+    scale = cap_corner_scale(header)
+    seed = sample_seed(header)
+    units = {side: unit_values_ff(elements, scale, seed, index) for index, side in enumerate("pn")}
+    total_ff = sum(sum(values) for values in units["p"].values())
+
+    # top-plate gain and settling, then the tracking load they imply
+    gain, settling = dac_step()
+    parasitic_ff = total_ff * (1 / gain - 1)
+    taus = tracking_tau((total_ff + parasitic_ff) * 1e-15)
+    offsets = comparator_offsets()
+    summary = {
+        "dac_units": sum(len(values) for values in units["p"].values()),
+        "dac_total_ff": total_ff,
+        "dac_explicit_top_ff": explicit * 1e15,
+        "top_gain": gain,
+        "parasitic_ff": parasitic_ff,
+        "settle8_fraction": settling["8"],
+        "settle7_fraction": settling["7"],
+        "settle6_fraction": settling["6"],
+        "tau_min_ns": min(taus),
+        "tau_max_ns": max(taus),
+        "offset_low_mv": offsets[0],
+        "offset_mid_mv": offsets[1],
+        "offset_high_mv": offsets[2],
+    }
+    noise_mv = 0.0
+    if noise:
+        rms, integration, middle = comparator_noise()
+        noise_mv = rms * 1e3
+        summary.update(noise_estimate_mv=noise_mv, integration_ns=integration * 1e9, integration_node_v=middle)
+
+    values = {
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "vrefp": float(os.environ["SIGNOFF_VREFP"]),
+        "vrefn": float(os.environ["SIGNOFF_VREFN"]),
+        "vcm": float(os.environ["SIGNOFF_VCM"]),
+        "clock_period_ns": 1e3 / 120.0,
+        "sampler": {"levels_v": TRACK_LEVELS, "tau_ns": taus},
+        "dac": {side: {"units_ff": units[side], "parasitic_ff": parasitic_ff} for side in "pn"},
+        "settling": settling,
+        "comparator": {"codes": OFFSET_CODES, "offset_mv": offsets, "noise_mv_rms": noise_mv,
+                       "seed": NOISE_SEED + (seed or 0)},
+        "input": stimulus,
+    }
+    return values, summary
