@@ -132,7 +132,10 @@ def main():
     print(f"offset_lsb = {offset:.4f}")
     print(f"gain = {gain:.5f}")
     print(f"power_uw = {power * 1e6:.3f}")
-    agreement(codes)
+    # The block simulations draw their mismatch in another instance order than this deck, and
+    # the model draws its own units, so a mismatch sample has no transistor twin in the model.
+    if not blocks.has_mismatch(blocks.header_text()):
+        agreement(codes)
     # source currents are negative when they deliver, so a reference that sinks reads positive
     for name in REFERENCES:
         peak = max(abs(measured[f"most_{name}"]), abs(measured[f"least_{name}"]))
