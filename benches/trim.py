@@ -17,10 +17,12 @@ CLOCK_START = 10e-9
 SUPPLIES = ("vdd", "vcm")
 
 # Reset is let go a quarter cycle after the first clock rise that follows the 50 ns supply ramp.
-# The logic holds its code at the 128th falling edge after that at the latest, and the run stops
-# just after the bridges have passed that edge on.
+# The logic holds its code at the 128th falling edge after that at the latest. The run stops about
+# 2 ns after cal_done rises, when a 1 ns RC copy of it passes 90% of vdd: the code is frozen from
+# that edge on, and the trim bits move on the same edge through the same bridges.
 RELEASE_CYCLE = 5
 LAST_EDGE = (RELEASE_CYCLE + 0.5 + 127) * PERIOD + CLOCK_START
+FIRST_EDGE = (RELEASE_CYCLE + 0.5 + 16) * PERIOD + CLOCK_START
 STOP = LAST_EDGE + 1.5e-9
 
 # offset search windows: code 127 as wide as the old 60-cycle ramp and more, the held code
@@ -75,9 +77,14 @@ def calibration_deck(held, temperature=None):
         f"xlogic clk rst_n decision sample cm_short comp_en {PAIRS} lsb_p lsb_n {TRIM} {DATA} valid cal_done cal_error vdd 0 sar_logic_a",
         inputs(held),
         "",
+        "* cal_done seen about 2 ns late, to stop the run",
+        "rseen cal_done cal_seen 10k",
+        "cseen cal_seen 0 100f",
+        "",
         "* one analysis, from the control block only, so that batch mode does not run it twice",
         ".control",
-        "save " + " ".join(f"v({name})" for name in FINAL),
+        "save " + " ".join(f"v({name})" for name in FINAL) + " v(cal_seen)",
+        f"stop when v(cal_seen) > {0.9 * float(os.environ['SIGNOFF_VDD']):.4g}",
         *([f"option temp={temperature:g}"] if temperature is not None else []),
         f"tran 20p {STOP:.6g} 0 200p",
         "set wr_singlescale",
@@ -101,7 +108,7 @@ def main():
     # calibration, then the code it holds
     text = ngspice.run("trim", calibration_deck(held * 1e-3))
     table = np.loadtxt(ngspice.folder() / "trim_final.txt", skiprows=1)
-    levels = calibration.final_levels(table, FINAL, vdd, LAST_EDGE)
+    levels = calibration.final_levels(table, FINAL, vdd, FIRST_EDGE)
     if not levels["cal_done"]:
         raise frames.WaveformError("cal_done never rose")
     code = calibration.code_from_bits(levels)

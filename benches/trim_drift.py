@@ -28,7 +28,7 @@ def main():
     if f"TEMP = {COLD:f}" not in text:
         raise ngspice.SimulationError(f"the calibration did not run at {COLD:g} C")
     table = np.loadtxt(ngspice.folder() / "trim_final.txt", skiprows=1)
-    levels = calibration.final_levels(table, trim.FINAL, vdd, trim.LAST_EDGE)
+    levels = calibration.final_levels(table, trim.FINAL, vdd, trim.FIRST_EDGE)
     if not levels["cal_done"]:
         raise frames.WaveformError("cal_done never rose")
     code = calibration.code_from_bits(levels)

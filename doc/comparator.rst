@@ -162,10 +162,15 @@ because the co-simulated logic cannot be trusted across a ``reset`` or a second 
 The first session is the calibration. The comparator is clocked from ``comp_en`` through
 sg13g2_and2_1 and sg13g2_buf_4 as in the converter, its inputs sit at VCM through 100 ohm
 into 3.4 pF as in the search, and rst_n is released 5.25 cycles after the clock starts,
-just after the 50 ns supply ramp. The run stops 1.5 ns after the 128th falling edge after
-release, where the logic holds its code at the latest, and the bench reads ``cal_done``,
+just after the 50 ns supply ramp. The run stops about 2 ns after cal_done rises (``stop when``
+on an RC copy of cal_done with a 1 ns time constant), and at the 128th falling edge after
+release at the latest, where the logic holds its code by design. The logic freezes the code on
+the edge that raises cal_done and moves the trim bits on the same edge through the same
+bridges, so the code read at the stop is the code of cycle 128. The bench reads ``cal_done``,
 ``cal_error`` and the 14 trim bits there. cal_done low, or any of these between 20% and 80% of
-vdd, fails the bench.
+vdd, fails the bench. Stopping at cal_done instead of cycle 128 cut the calibration to about a
+third of its cycles at the same figures (two samples at ss_1v08_m40c: offsets after trim
+-0.0537 and -0.1416 mV before and after the change).
 
 The second session is the offset search above, at code 127 over +-40 mV and at the held code
 over +-5 mV (one search when the held code is 127). Both sessions build the comparator, the

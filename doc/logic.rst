@@ -73,9 +73,8 @@ cycles 0 to 15                 top plates settle to VCM, no decisions
 falling edge of cycle 15       comp_en rises, the comparator fires from cycle 16 on
 each later falling edge        code steps up after a 1 and down after a 0
 hold                           cal_done rises, cm_short and comp_en fall
-until cycle 128                idle
-falling edge of cycle 128      sample rises
-cycle 129                      cycle 0 of the first frame
+next grid edge (8 + 12k)       sample rises, at least one cycle after the hold
+next cycle                     cycle 0 of the first frame
 =============================  ============================================================
 
 The step is 8 codes until the first reversal (a step against the previous one). The
@@ -83,10 +82,13 @@ reversal itself and every later step are single codes. The code is held after ei
 further reversals, or at the falling edge of cycle 127 at the latest, so cal_done is
 always high by the rising edge of cycle 128. The code clamps at 0 and 254 and keeps
 stepping there. cal_error is set with cal_done when the held code is 0 or 254, and both
-stay until the next reset. The first frame always starts at cycle 129, however early the
-code was held, so the frame grid is fixed by reset release and a testbench can place its
-inputs without watching cal_done. At least one idle cycle lies between cm_short opening
-and sample closing, so the bootstrapped switches and the VCM gate are never on together.
+stay until the next reset. Frames start only on a grid fixed by reset release: sample rises
+at the falling edges of cycles 8 + 12k, 128 being the latest first frame. The first frame is
+the first grid slot after the hold, so two converters released by the same reset sample at
+the same instants, and conversions start as soon as calibration allows (cycle 44 for a hold in
+cycle 33). A small counter (``grid``) runs from reset release for this. At least one idle
+cycle lies between cm_short opening and sample closing, so the bootstrapped switches and the
+VCM gate are never on together.
 
 The trim arrays follow the code as trimp = (code + 1) >> 1 and trimn = 127 - (code >> 1),
 so each code step moves one unit on one side only.
@@ -177,17 +179,20 @@ Verification
 RTL testbench
 ~~~~~~~~~~~~~
 
-tb/sar_logic_tb.sv drives sar_logic with a behavioural comparator, decision = (vin - dac +
-offset - trim) > 0, where dac is computed from the pair and lsb controls with weights 256
-down to 2 LSB and 1 LSB, and trim is (trimp - trimn) times 0.25 mV. A reference model of
-the accumulator runs beside the RTL and the testbench checks, every cycle, the trim code
-and both trim words, the calibration timing (comp_en from cycle 16, cal_done by cycle 128,
-idle cycles, then the first frame at cycle 129), every output against the frame table, the pair pattern
-and the pairing of down_p with up_n, and that no output moves away from a falling edge.
-Each run converts inputs placed in the middle of a code, chosen for the residue left by
-the calibration, plus inputs beyond both ends of the range. An asynchronous reset in the
-middle of a clock phase must clear every output at once. ``make logic`` runs it and then
-the reset test. The last run gave ``failures = 0`` over 11842 checks.
+tb/sar_logic_tb.sv drives sar_logic with the real-number model's blocks (Real-number model
+note): a sampler and a DAC a side and the comparator, set up ideal (equal units, no
+parasitic, no noise) with an offset table that gives a trim step of 0.25 mV, so that every
+expected code is known. A reference model of the accumulator runs beside the RTL and the
+testbench checks, every cycle, the trim code and both trim words, the calibration timing
+(comp_en from cycle 16, cal_done by cycle 128, idle cycles, then the first frame on the first
+grid slot after the hold), every output against the frame table, the pair pattern and the
+pairing of down_p with up_n, and that no output moves away from a falling edge. Each run
+converts inputs placed in the middle of a code, chosen for the residue left by the
+calibration, above and below zero by unequal amounts, plus inputs beyond both ends of the
+range, and the offsets have both signs. An asynchronous reset in the middle of a clock phase
+must clear every output at once. ``make logic`` runs it and then the reset test. The last run
+(working tree of the change that moved the first frame onto the grid, 2026-12-20) gave
+``failures = 0`` over 11986 checks.
 
 ===========  =========  ======================  ============  =========
 Offset (mV)  Held code  cal_done seen in cycle  Residue (mV)  cal_error

@@ -191,14 +191,16 @@ and the same with every tau scaled to a largest of 1.2 ns. At 0.25 ns the error 
 Logic testbench
 ~~~~~~~~~~~~~~~
 
-tb/sar_logic_tb.sv now drives ``sar_logic`` with the model's two samplers, two DACs and
+tb/sar_logic_tb.sv drives ``sar_logic`` with the model's two samplers, two DACs and
 comparator in place of its own behavioural comparator and DAC. The blocks are ideal (equal
 6.3 fF units, no parasitic, no settling error, no noise, tau 0.85 to 0.97 ns), so every
 code is known, and the comparator's offset table is a line of 0.25 mV a code through the
 offset of each run. Every check of the earlier testbench stays. ``make -s logic-bench``
 printed ``checks = 13786`` and ``failures = 0``, with the same held codes, cal_done cycles
 and residues as before. With tests/faults/accumulator_direction.patch applied to a copy it
-printed ``failures = 2021``.
+printed ``failures = 2021``. Once the first frame moved onto the grid after calibration
+(fewer idle cycles to check) the same testbench printed ``checks = 11986`` and
+``failures = 0``.
 
 CPU time
 --------

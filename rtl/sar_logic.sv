@@ -3,9 +3,64 @@
 // cycle and step an 8-bit trim code up on a 1 and down on a 0 (by 8 until the first reversal, then
 // by 1) until it has reversed eight more times, or until cycle 127, and hold it.
 // Conversions then run in 12-cycle frames of two tracking cycles and ten decisions, each decision
-// registered on a falling edge, which also switches the next DAC element. The first frame always
-// starts at cycle 128, however early calibration ended, so the frame grid is fixed by reset release.
-module sar_logic (
+// registered on a falling edge, which also switches the next DAC element. Frames may start only
+// at cycles 128 - 12k, so the frame grid is fixed by reset release, and the first frame is the
+// first of the grid after calibration has held its code.
+// The decision arrives late in the clock's high phase, so a kept submodule works out the next
+// state for either decision and the decision only selects between the two.
+package sar_logic_types;
+
+    localparam logic [7:0] SETTLE_CYCLES = 8'd16;
+    localparam logic [7:0] LAST_CAL_CYCLE = 8'd127;
+    localparam logic [7:0] FIRST_FRAME_CYCLE = 8'd128;
+    localparam logic [7:0] CODE_START = 8'd127;
+    localparam logic [7:0] CODE_MAX = 8'd254;
+    localparam logic [7:0] COARSE_STEP = 8'd8;
+    localparam logic [3:0] FINE_REVERSALS = 4'd8;
+    localparam logic [3:0] LAST_FRAME_CYCLE = 4'd11;
+    // grid phase at reset release, so that the phase is 0 at cycle 128
+    localparam logic [3:0] GRID_START = 4'd4;
+
+    typedef enum logic [1:0] {
+        SETTLE,
+        CALIBRATE,
+        START,
+        CONVERT
+    } mode_t;
+
+    typedef struct packed {
+        mode_t      mode;
+        logic [7:0] age;
+        logic [3:0] cycle;
+        logic [3:0] grid;
+        logic [9:1] result;
+        logic [7:0] code;
+        logic       stepped;
+        logic       last_up;
+        logic       fine;
+        logic [3:0] reversals;
+        logic       sample;
+        logic       cm_short;
+        logic       comp_en;
+        logic [8:1] down_p;
+        logic [8:1] up_p;
+        logic [8:1] down_n;
+        logic [8:1] up_n;
+        logic       lsb_p;
+        logic       lsb_n;
+        logic [6:0] trimp;
+        logic [6:0] trimn;
+        logic [9:0] data;
+        logic       valid;
+        logic       cal_done;
+        logic       cal_error;
+    } state_t;
+
+endpackage
+
+module sar_logic
+    import sar_logic_types::*;
+(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       decision,
@@ -26,164 +81,167 @@ module sar_logic (
     output logic       cal_error
 );
 
-    localparam logic [7:0] SETTLE_CYCLES = 8'd16;
-    localparam logic [7:0] LAST_CAL_CYCLE = 8'd127;
-    localparam logic [7:0] FIRST_FRAME_CYCLE = 8'd128;
-    localparam logic [7:0] CODE_START = 8'd127;
-    localparam logic [7:0] CODE_MAX = 8'd254;
-    localparam logic [7:0] COARSE_STEP = 8'd8;
-    localparam logic [3:0] FINE_REVERSALS = 4'd8;
-    localparam logic [3:0] LAST_FRAME_CYCLE = 4'd11;
+    state_t state;
+    state_t next_one;
+    state_t next_zero;
 
-    typedef enum logic [1:0] {
-        SETTLE,
-        CALIBRATE,
-        START,
-        CONVERT
-    } mode_t;
-
-    mode_t      mode;
-    logic [7:0] age;
-    logic [3:0] cycle;
-    logic [9:1] result;
-
-    logic [7:0] code;
-    logic       stepped;
-    logic       last_up;
-    logic       fine;
-    logic [3:0] reversals;
-
-    // trim accumulator step
-    logic       reversal;
-    logic [7:0] step;
-    logic [8:0] raised;
-    logic [7:0] next_code;
-    logic       hold;
-
-    always_comb begin
-        reversal = stepped && (decision != last_up);
-        step = (fine || reversal) ? 8'd1 : COARSE_STEP;
-        raised = {1'b0, code} + {1'b0, step};
-        if (decision)
-            next_code = (raised > {1'b0, CODE_MAX}) ? CODE_MAX : 8'(raised);
-        else
-            next_code = (code < step) ? 8'd0 : code - step;
-        hold = (fine && reversal && reversals == FINE_REVERSALS - 4'd1) || age == LAST_CAL_CYCLE;
-    end
-
-    // pair switched at this falling edge, one-hot, pair 8 first
-    logic [8:1] pair;
-    assign pair = 8'b1000_0000 >> (cycle - 4'd2);
+    sar_logic_next next (
+        .state     (state),
+        .next_one  (next_one),
+        .next_zero (next_zero)
+    );
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            mode <= SETTLE;
-            age <= '0;
-            cycle <= '0;
-            result <= '0;
-            code <= CODE_START;
-            stepped <= 1'b0;
-            last_up <= 1'b0;
-            fine <= 1'b0;
-            reversals <= '0;
-            sample <= 1'b0;
-            cm_short <= 1'b1;
-            comp_en <= 1'b0;
-            down_p <= '0;
-            up_p <= '0;
-            down_n <= '0;
-            up_n <= '0;
-            lsb_p <= 1'b0;
-            lsb_n <= 1'b0;
-            trimp <= 7'd64;
-            trimn <= 7'd64;
-            data <= '0;
-            valid <= 1'b0;
-            cal_done <= 1'b0;
-            cal_error <= 1'b0;
-        end else begin
-            if (age != FIRST_FRAME_CYCLE)
-                age <= age + 8'd1;
-
-            case (mode)
-                SETTLE: begin
-                    if (age == SETTLE_CYCLES - 8'd1) begin
-                        comp_en <= 1'b1;
-                        mode <= CALIBRATE;
-                    end
-                end
-
-                // comp_en is high in this mode, so every falling edge follows a decision
-                CALIBRATE: begin
-                    code <= next_code;
-                    trimp <= 7'(({1'b0, next_code} + 9'd1) >> 1);
-                    trimn <= 7'd127 - next_code[7:1];
-                    stepped <= 1'b1;
-                    last_up <= decision;
-                    if (reversal) begin
-                        fine <= 1'b1;
-                        if (fine)
-                            reversals <= reversals + 4'd1;
-                    end
-                    if (hold) begin
-                        cal_done <= 1'b1;
-                        cal_error <= next_code == 8'd0 || next_code == CODE_MAX;
-                        comp_en <= 1'b0;
-                        cm_short <= 1'b0;
-                        mode <= START;
-                    end
-                end
-
-                // idle until the fixed first frame, so cm_short opens before the first tracking phase
-                START: begin
-                    if (age == FIRST_FRAME_CYCLE) begin
-                        sample <= 1'b1;
-                        cycle <= '0;
-                        mode <= CONVERT;
-                    end
-                end
-
-                CONVERT: begin
-                    cycle <= (cycle == LAST_FRAME_CYCLE) ? 4'd0 : cycle + 4'd1;
-                    case (cycle)
-                        4'd0: valid <= 1'b0;
-                        4'd1: begin
-                            sample <= 1'b0;
-                            comp_en <= 1'b1;
-                        end
-                        4'd10: begin
-                            result <= {result[8:1], decision};
-                            lsb_p <= decision;
-                            lsb_n <= !decision;
-                        end
-                        4'd11: begin
-                            data <= {result, decision};
-                            valid <= 1'b1;
-                            sample <= 1'b1;
-                            comp_en <= 1'b0;
-                            down_p <= '0;
-                            up_p <= '0;
-                            down_n <= '0;
-                            up_n <= '0;
-                            lsb_p <= 1'b0;
-                            lsb_n <= 1'b0;
-                        end
-                        default: begin
-                            result <= {result[8:1], decision};
-                            if (decision) begin
-                                down_p <= down_p | pair;
-                                up_n <= up_n | pair;
-                            end else begin
-                                up_p <= up_p | pair;
-                                down_n <= down_n | pair;
-                            end
-                        end
-                    endcase
-                end
-
-                default: mode <= SETTLE;
-            endcase
-        end
+            state <= '0;
+            state.mode <= SETTLE;
+            state.grid <= GRID_START;
+            state.code <= CODE_START;
+            state.cm_short <= 1'b1;
+            state.trimp <= 7'd64;
+            state.trimn <= 7'd64;
+        end else
+            state <= decision ? next_one : next_zero;
     end
+
+    assign sample = state.sample;
+    assign cm_short = state.cm_short;
+    assign comp_en = state.comp_en;
+    assign down_p = state.down_p;
+    assign up_p = state.up_p;
+    assign down_n = state.down_n;
+    assign up_n = state.up_n;
+    assign lsb_p = state.lsb_p;
+    assign lsb_n = state.lsb_n;
+    assign trimp = state.trimp;
+    assign trimn = state.trimn;
+    assign data = state.data;
+    assign valid = state.valid;
+    assign cal_done = state.cal_done;
+    assign cal_error = state.cal_error;
+
+endmodule
+
+// both next states, a netlist of their own, so synthesis cannot pull the decision back into them
+(* keep_hierarchy *)
+module sar_logic_next
+    import sar_logic_types::*;
+(
+    input  state_t state,
+    output state_t next_one,
+    output state_t next_zero
+);
+
+    function automatic state_t advance(state_t now, logic decision);
+        state_t next;
+        logic       reversal;
+        logic [7:0] step;
+        logic [8:0] raised;
+        logic [7:0] next_code;
+        logic       hold;
+        logic [8:1] pair;
+
+        // trim accumulator step
+        reversal = now.stepped && (decision != now.last_up);
+        step = (now.fine || reversal) ? 8'd1 : COARSE_STEP;
+        raised = {1'b0, now.code} + {1'b0, step};
+        if (decision)
+            next_code = (raised > {1'b0, CODE_MAX}) ? CODE_MAX : 8'(raised);
+        else
+            next_code = (now.code < step) ? 8'd0 : now.code - step;
+        hold = (now.fine && reversal && now.reversals == FINE_REVERSALS - 4'd1) || now.age == LAST_CAL_CYCLE;
+
+        // pair switched at this falling edge, one-hot, pair 8 first
+        pair = 8'b1000_0000 >> (now.cycle - 4'd2);
+
+        next = now;
+        if (now.age != FIRST_FRAME_CYCLE)
+            next.age = now.age + 8'd1;
+        next.grid = (now.grid == LAST_FRAME_CYCLE) ? 4'd0 : now.grid + 4'd1;
+
+        case (now.mode)
+            SETTLE: begin
+                if (now.age == SETTLE_CYCLES - 8'd1) begin
+                    next.comp_en = 1'b1;
+                    next.mode = CALIBRATE;
+                end
+            end
+
+            // comp_en is high in this mode, so every falling edge follows a decision
+            CALIBRATE: begin
+                next.code = next_code;
+                next.trimp = 7'(({1'b0, next_code} + 9'd1) >> 1);
+                next.trimn = 7'd127 - next_code[7:1];
+                next.stepped = 1'b1;
+                next.last_up = decision;
+                if (reversal) begin
+                    next.fine = 1'b1;
+                    if (now.fine)
+                        next.reversals = now.reversals + 4'd1;
+                end
+                if (hold) begin
+                    next.cal_done = 1'b1;
+                    next.cal_error = next_code == 8'd0 || next_code == CODE_MAX;
+                    next.comp_en = 1'b0;
+                    next.cm_short = 1'b0;
+                    next.mode = START;
+                end
+            end
+
+            // idle until the next frame of the grid, at least one cycle, so cm_short opens
+            // before the first tracking phase
+            START: begin
+                if (now.grid == 4'd0) begin
+                    next.sample = 1'b1;
+                    next.cycle = '0;
+                    next.mode = CONVERT;
+                end
+            end
+
+            CONVERT: begin
+                next.cycle = (now.cycle == LAST_FRAME_CYCLE) ? 4'd0 : now.cycle + 4'd1;
+                case (now.cycle)
+                    4'd0: next.valid = 1'b0;
+                    4'd1: begin
+                        next.sample = 1'b0;
+                        next.comp_en = 1'b1;
+                    end
+                    4'd10: begin
+                        next.result = {now.result[8:1], decision};
+                        next.lsb_p = decision;
+                        next.lsb_n = !decision;
+                    end
+                    4'd11: begin
+                        next.data = {now.result, decision};
+                        next.valid = 1'b1;
+                        next.sample = 1'b1;
+                        next.comp_en = 1'b0;
+                        next.down_p = '0;
+                        next.up_p = '0;
+                        next.down_n = '0;
+                        next.up_n = '0;
+                        next.lsb_p = 1'b0;
+                        next.lsb_n = 1'b0;
+                    end
+                    default: begin
+                        next.result = {now.result[8:1], decision};
+                        if (decision) begin
+                            next.down_p = now.down_p | pair;
+                            next.up_n = now.up_n | pair;
+                        end else begin
+                            next.up_p = now.up_p | pair;
+                            next.down_n = now.down_n | pair;
+                        end
+                    end
+                endcase
+            end
+
+            default: next.mode = SETTLE;
+        endcase
+        return next;
+    endfunction
+
+    assign next_one = advance(state, 1'b1);
+    assign next_zero = advance(state, 1'b0);
 
 endmodule

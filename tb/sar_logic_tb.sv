@@ -190,7 +190,8 @@ module sar_logic_tb;
                 expect_equal("comp_en in the gap cycles", comp_en, 0);
             end else begin
                 if (frame_cycle < 0) begin
-                    expect_equal("first frame on the fixed grid", age, FIRST_FRAME_AGE);
+                    expect_equal("first frame on the grid after calibration", age,
+                                 FIRST_FRAME_AGE - 12 * ((FIRST_FRAME_AGE - done_seen_at - 1) / 12));
                     frame_cycle = 0;
                 end
                 check_frame_cycle(frame_cycle);
