@@ -14,8 +14,10 @@ LEVELS = np.round(np.arange(-0.7, 0.71, 0.2), 3)
 PERIOD = frames.PERIOD
 CLOCK_START = 10e-9
 RESET_CYCLE = 12
-# the first frame starts at the 129th falling edge after reset release, whatever calibration took
-FIRST_FRAME_EDGE = 129
+
+# Frames start on the grid of falling edges 9 + 12k after reset release (129 at the latest), at the
+# first one after calibration holds its code. The bench finds out which while it runs.
+FIRST_FRAME_EDGES = list(range(33, 130, 12))
 SUPPLIES = ("vdd", "vrefp", "vrefn", "vcm")
 REFERENCES = SUPPLIES[1:]
 REFERENCE_OHMS = 10.0
@@ -23,46 +25,101 @@ DATA = deck.DATA
 TRIM = deck.TRIM
 
 
+def vcm():
+    return float(os.environ["SIGNOFF_VCM"])
+
+
 def rising(cycle):
     """Time of a rising clock edge, counted from the one that reset is released after."""
     return CLOCK_START + (RESET_CYCLE + cycle) * PERIOD
 
 
-def schedule():
-    """Input change times and windows: a warm-up frame at the first level, then one frame a level.
+def falling(edge):
+    """Time of the given falling edge after reset release, the first being 1."""
+    return rising(edge - 1) + PERIOD / 2
+
+
+def schedule(first_edge):
+    """Input change times and windows after the first frame at first_edge: a warm-up frame at the
+    first level, held since the start, then one frame a level.
 
     Each level is applied 2.5 cycles before its frame starts tracking.
     """
     frame = frames.FRAME_CYCLES * PERIOD
-    first = rising(FIRST_FRAME_EDGE - 3) + frame
+    first = rising(first_edge - 3) + frame
     changes = [first + frame * index for index in range(len(LEVELS))]
     return list(zip(changes, changes[1:] + [changes[-1] + frame]))
 
 
-def input_sources(windows):
-    """Both inputs about VCM through 100 ohm, the first level held from the start."""
+def first_frame_edge(done):
+    """The first frame's edge for a cal_done that rose at time done, shortly after a falling edge."""
+    for edge in FIRST_FRAME_EDGES:
+        if done < falling(edge - 1) + PERIOD / 2:
+            return edge
+    raise frames.WaveformError(f"cal_done rose at {done * 1e9:.1f} ns, after the last first frame")
+
+
+def stop_time(first_edge):
+    return schedule(first_edge)[-1][1] + 4 * PERIOD
+
+
+def input_points(node, sign, first_edge):
+    """PWL points of one input: the first level from the start, then the schedule of first_edge."""
+    points = [f"0 {vcm() + sign * LEVELS[0] / 2:.6g}"]
+    for (when, _), before, level in zip(schedule(first_edge), [LEVELS[0]] + list(LEVELS[:-1]), LEVELS):
+        points += [f"{when:.6g} {vcm() + sign * before / 2:.6g}", f"{when + 100e-12:.6g} {vcm() + sign * level / 2:.6g}"]
+    return " ".join(points)
+
+
+def input_sources():
+    """Both inputs about VCM through 100 ohm, at the first level until calibration has ended."""
     lines = []
     for node, sign in (("inp", 1), ("inn", -1)):
-        points = [f"0 {{vcm{sign * LEVELS[0] / 2:+.4f}}}"]
-        for (when, _), before, level in zip(windows, [LEVELS[0]] + list(LEVELS[:-1]), LEVELS):
-            points += [f"{when:.6g} {{vcm{sign * before / 2:+.4f}}}",
-                       f"{when + 100e-12:.6g} {{vcm{sign * level / 2:+.4f}}}"]
-        lines += [f"v{node}_source {node}_source 0 pwl({' '.join(points)})", f"r{node} {node}_source v{node} 100"]
+        lines += [f"v{node}_source {node}_source 0 pwl(0 {vcm() + sign * LEVELS[0] / 2:.6g} 1 {vcm() + sign * LEVELS[0] / 2:.6g})",
+                  f"r{node} {node}_source v{node} 100"]
     return "\n".join(lines)
 
 
-def body(stop, window):
-    windows = schedule()
-    begin, end = window
+def after_calibration(vdd):
+    """Control lines run once cal_done has risen: the input schedule, stop and power window of the
+    first frame that follows, each chosen by the time cal_done rose.
+
+    The candidates run from the latest frame down, so the earliest that qualifies is kept.
+    """
+    lines = ["let first_edge = 0"]
+    for edge in reversed(FIRST_FRAME_EDGES):
+        windows = schedule(edge)
+        lines += [f"if done_at < {falling(edge - 1) + PERIOD / 2:.6g}",
+                  f"  let first_edge = {edge}",
+                  f"  let stop_at = {stop_time(edge):.6g}",
+                  f"  let power_from = {windows[0][0]:.6g}",
+                  f"  let power_to = {windows[-1][1]:.6g}",
+                  f"  let read_at = {stop_time(edge) - PERIOD:.6g}"]
+        for node, sign in (("inp", 1), ("inn", -1)):
+            lines.append(f"  alter @v{node}_source[pwl] = [ {input_points(node, sign, edge)} ]")
+        lines.append("end")
+    lines += ["if first_edge = 0",
+              "  echo error: cal_done rose after the last first frame",
+              "  quit 1",
+              "end",
+              "echo first_frame_edge = $&first_edge",
+              "delete all",
+              "stop when time > $&stop_at",
+              "resume"]
+    return lines
+
+
+def body(vdd):
+    last = stop_time(FIRST_FRAME_EDGES[-1])
     lines = [
         deck.kit_cells(["sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_and2_1"]),
         deck.logic_netlist(),
         deck.project_file("circuits/sar_adc.spice"),
         # references through the buffer impedance that dac_settling assumes
         deck.supplies(SUPPLIES, ohms={name: REFERENCE_OHMS for name in REFERENCES}),
-        deck.clock("clk", CLOCK_START, stop, PERIOD),
+        deck.clock("clk", CLOCK_START, last, PERIOD),
         deck.logic_input("reset", "rst_n", [(rising(0.25), 1)]),
-        input_sources(windows),
+        input_sources(),
         "xadc vinp vinn clk rst_n vrefp vrefn vcm " + " ".join(DATA) + " valid cal_done cal_error vdd 0 sar_adc",
     ]
     # one analysis, from the control block only, so that batch mode does not run it twice
@@ -71,22 +128,28 @@ def body(stop, window):
         "save v(xadc.sample) v(valid) v(cal_done) v(cal_error) "
         + " ".join(f"v({name}) v({name}_source) i(v{name})" for name in SUPPLIES) + " "
         + " ".join(f"v({name})" for name in DATA) + " " + " ".join(f"v(xadc.{name})" for name in TRIM),
+        # The run pauses when cal_done rises, and goes on with the input schedule of the frame
+        # that follows it.
+        f"stop when v(cal_done) > {vdd / 2:.4g}",
         # Started from zero with uic: at ss, 1.08 V, -40 C the operating point at t = 0 failed
         # on the switch's isolation-well diodes. Every supply and reference is zero then.
-        f"tran 20p {stop:.6g} 0 200p uic",
+        f"tran 20p {last:.6g} 0 200p uic",
+        "let done_at = time[length(time) - 1]",
+        "echo cal_done_s = $&done_at",
+        *after_calibration(vdd),
     ]
     # power at each source, so the reference resistors' loss counts as the buffers' own
     for name in SUPPLIES:
         node = name if name == "vdd" else f"{name}_source"
         lines += [f"let supply_{name} = v({node}) * i(v{name})",
-                  f"meas tran power_{name} avg supply_{name} from={begin:.6g} to={end:.6g}"]
+                  f"meas tran power_{name} avg supply_{name} from=$&power_from to=$&power_to"]
     for name in REFERENCES:
-        lines += [f"meas tran mean_{name} avg i(v{name}) from={begin:.6g} to={end:.6g}",
-                  f"meas tran most_{name} max i(v{name}) from={begin:.6g} to={end:.6g}",
-                  f"meas tran least_{name} min i(v{name}) from={begin:.6g} to={end:.6g}"]
+        lines += [f"meas tran mean_{name} avg i(v{name}) from=$&power_from to=$&power_to",
+                  f"meas tran most_{name} max i(v{name}) from=$&power_from to=$&power_to",
+                  f"meas tran least_{name} min i(v{name}) from=$&power_from to=$&power_to"]
     for name in TRIM + ["cal_done", "cal_error"]:
         node = name if name.startswith("cal") else f"xadc.{name}"
-        lines.append(f"meas tran end_{name} find v({node}) at={stop - PERIOD:.6g}")
+        lines.append(f"meas tran end_{name} find v({node}) at=$&read_at")
     lines += [
         "set wr_singlescale",
         "set wr_vecnames",
@@ -98,22 +161,27 @@ def body(stop, window):
 
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
-    windows = schedule()
-    stop = windows[-1][1] + 4 * PERIOD
-    power_window = (windows[0][0], windows[-1][1])
-    text = ngspice.run("adc", body(stop, power_window), minutes=60)
+    text = ngspice.run("adc", body(vdd), minutes=60)
 
     measured = {}
     names = [f"power_{s}" for s in SUPPLIES] + [f"end_{t}" for t in TRIM + ["cal_done", "cal_error"]]
     names += [f"{kind}_{r}" for r in REFERENCES for kind in ("mean", "most", "least")]
+    names += ["cal_done_s", "first_frame_edge"]
     for name in names:
         found = ngspice.values(text, name)
         if len(found) != 1:
             raise ngspice.SimulationError(f"the measure {name} gave {found}")
         measured[name] = found[0]
+    first_edge = first_frame_edge(measured["cal_done_s"])
+    if first_edge != measured["first_frame_edge"]:
+        raise frames.WaveformError(f"ngspice chose the frame at edge {measured['first_frame_edge']:.0f}, "
+                                   f"not {first_edge}")
+    windows = schedule(first_edge)
 
     table = np.loadtxt(ngspice.folder() / "adc_waves.txt", skiprows=1)
     time, sample, valid, bits = table[:, 0], table[:, 1], table[:, 2], table[:, 3:].T
+    if time[-1] < stop_time(first_edge) - PERIOD:
+        raise frames.WaveformError(f"the run ended at {time[-1] * 1e9:.1f} ns, before its last frame")
     found = frames.conversions(time, sample, valid, bits, vdd)
     codes = frames.pick(found, windows, settle=1.5 * PERIOD)
     gain, offset, inl = linearity.line_fit(LEVELS, codes)
@@ -126,21 +194,22 @@ def main():
     for level, code in zip(LEVELS, codes):
         print(f"code_{'m' if level < 0 else 'p'}{abs(level) * 1000:03.0f}mv = {code}")
     print(f"held_code = {trimp + 127 - trimn}")
+    print(f"first_frame_edge = {first_edge}")
     print(f"cal_done = {int(measured['end_cal_done'] > vdd / 2)}")
     print(f"cal_error = {int(measured['end_cal_error'] > vdd / 2)}")
     print(f"inl_lsb = {abs(inl):.4f}")
     print(f"offset_lsb = {offset:.4f}")
     print(f"gain = {gain:.5f}")
     print(f"power_uw = {power * 1e6:.3f}")
-    # The block simulations draw their mismatch in another instance order than this deck, and
-    # the model draws its own units, so a mismatch sample has no transistor twin in the model.
-    if not blocks.has_mismatch(blocks.header_text()):
-        agreement(codes)
     # source currents are negative when they deliver, so a reference that sinks reads positive
     for name in REFERENCES:
         peak = max(abs(measured[f"most_{name}"]), abs(measured[f"least_{name}"]))
         print(f"{name}_mean_ua = {-measured[f'mean_{name}'] * 1e6:.3f}")
         print(f"{name}_peak_ma = {peak * 1e3:.4f}")
+    # The block simulations draw their mismatch in another instance order than this deck, and
+    # the model draws its own units, so a mismatch sample has no transistor twin in the model.
+    if not blocks.has_mismatch(blocks.header_text()):
+        agreement(codes)
 
 
 def agreement(codes):

@@ -15,14 +15,14 @@ rcm_p vcm_sense_p vcm_p 10
 rcm_n vcm_sense_n vcm_n 10
 
 * controls: bench pulses with 100 ps edges through 100 ohm and a kit buffer
-* Clock falling edges are at 30 ns + n * 8.333 ns and every control moves 0.6 ns later.
+* Clock falling edges are at 30 ns + n * 8.333 ns and every control moves 1.0 ns later, the d_cosim output delay.
 * Cycles 1 to 5 step pair 8 with cm_short high to read the short's resistance, cm_short
 * falls in cycle 11, and pairs 8, 7 and 6 step in cycles 12, 13 and 14.
-vcm_short_source cm_short_source 0 pwl(0 0 20n {vdd} 122.2667n {vdd} 122.3667n 0)
-vstep8_source step8_source 0 pwl(0 0 38.9333n 0 39.0333n {vdd} 72.2667n {vdd} 72.3667n 0
-+ 130.6n 0 130.7n {vdd})
-vstep7_source step7_source 0 pwl(0 0 138.9333n 0 139.0333n {vdd})
-vstep6_source step6_source 0 pwl(0 0 147.2667n 0 147.3667n {vdd})
+vcm_short_source cm_short_source 0 pwl(0 0 20n {vdd} 122.6667n {vdd} 122.7667n 0)
+vstep8_source step8_source 0 pwl(0 0 39.3333n 0 39.4333n {vdd} 72.6667n {vdd} 72.7667n 0
++ 131.0n 0 131.1n {vdd})
+vstep7_source step7_source 0 pwl(0 0 139.3333n 0 139.4333n {vdd})
+vstep6_source step6_source 0 pwl(0 0 147.6667n 0 147.7667n {vdd})
 vsample_source sample_source 0 0
 rcm_short cm_short_source cm_short_in 100
 rstep8 step8_source step8_in 100
@@ -74,8 +74,8 @@ let lsb = span / 512
 * where the devices are weakest
 meas tran rest_p find v(top_p) at=38.9n
 meas tran rest_n find v(top_n) at=38.9n
-meas tran dip_p min v(top_p) from=38.9333n to=70n
-meas tran peak_n max v(top_n) from=38.9333n to=70n
+meas tran dip_p min v(top_p) from=39.3333n to=70n
+meas tran peak_n max v(top_n) from=39.3333n to=70n
 let level_p = vector(3)
 let level_n = vector(3)
 let level_p[0] = rest_p - 0.6 * (rest_p - dip_p)
@@ -88,11 +88,11 @@ let resistance = vector(6)
 let index = 0
 while index < 3
   let level = level_p[index]
-  meas tran cross_p when v(top_p)=$&level rise=1 td=38.9333n
+  meas tran cross_p when v(top_p)=$&level rise=1 td=39.3333n
   meas tran current_p find i(vsense_p) at=$&cross_p
   meas tran drop_at_p find drop_p at=$&cross_p
   let level = level_n[index]
-  meas tran cross_n when v(top_n)=$&level fall=1 td=38.9333n
+  meas tran cross_n when v(top_n)=$&level fall=1 td=39.3333n
   meas tran current_n find i(vsense_n) at=$&cross_n
   meas tran drop_at_n find drop_n at=$&cross_n
   foreach name cross_p current_p drop_at_p cross_n current_n drop_at_n
@@ -112,9 +112,9 @@ end
 * differential top plate before each step, at the next rising edge and before the next step
 meas tran held find difference at=130.5n
 meas tran edge8 find difference at=134.1667n
-meas tran final8 find difference at=138.8333n
+meas tran final8 find difference at=139.2333n
 meas tran edge7 find difference at=142.5n
-meas tran final7 find difference at=147.1667n
+meas tran final7 find difference at=147.5667n
 meas tran edge6 find difference at=150.8333n
 meas tran final6 find difference at=155.5n
 
@@ -122,15 +122,15 @@ meas tran final6 find difference at=155.5n
 let error8 = abs(difference - final8) / lsb
 let error7 = abs(difference - final7) / lsb
 let error6 = abs(difference - final6) / lsb
-meas tran last8 when error8=0.25 cross=last from=130.6n to=138.8n
-meas tran last7 when error7=0.25 cross=last from=138.9333n to=147.1n
-meas tran last6 when error6=0.25 cross=last from=147.2667n to=155.4n
+meas tran last8 when error8=0.25 cross=last from=131.0n to=139.2n
+meas tran last7 when error7=0.25 cross=last from=139.3333n to=147.5n
+meas tran last6 when error6=0.25 cross=last from=147.6667n to=155.4n
 
 * pair 8 time constant, from 1% to 0.1% of its step
 let tail_far_level = final8 + 0.01 * (held - final8)
 let tail_near_level = final8 + 0.001 * (held - final8)
-meas tran tail_far when difference=$&tail_far_level fall=1 td=130.6n
-meas tran tail_near when difference=$&tail_near_level fall=1 td=130.6n
+meas tran tail_far when difference=$&tail_far_level fall=1 td=131.0n
+meas tran tail_near when difference=$&tail_near_level fall=1 td=131.0n
 
 foreach name span rest_p rest_n dip_p peak_n held edge8 final8 edge7 final7 edge6 final6 tail_far tail_near last8 last7 last6
   if $name > 1e29
@@ -143,9 +143,9 @@ let settle8_lsb = abs(edge8 - final8) / lsb
 let settle7_lsb = abs(edge7 - final7) / lsb
 let settle6_lsb = abs(edge6 - final6) / lsb
 let time = vector(3)
-let time[0] = (last8 - 130.6n) * 1e9
-let time[1] = (last7 - 138.9333n) * 1e9
-let time[2] = (last6 - 147.2667n) * 1e9
+let time[0] = (last8 - 131.0n) * 1e9
+let time[1] = (last7 - 139.3333n) * 1e9
+let time[2] = (last6 - 147.6667n) * 1e9
 let settle_ns = vecmax(time)
 let settle = vector(3)
 let settle[0] = settle8_lsb

@@ -61,8 +61,9 @@ xbridges clk rst_n decision
 + dac5 dac4 dac3 dac2 dac1 dac0
 + sar_logic_bridges
 
-* The 0.6 ns output delay stands for the routed logic's clock-to-output delay at the slow
-* corner, which leaves the DAC 3.47 ns of the 4.17 ns low phase.
+* The 1.0 ns output delay stands for the routed logic's clock-to-output delay at the slow
+* corner (0.93 ns from the clk port in the stock flow, its clock tree included), which leaves
+* the DAC 3.07 ns of the 4.17 ns low phase.
 alogic [clk_d rst_n_d decision_d] [
 + status31 status30 status29 status28 status27 status26 status25 status24 status23 status22
 + status21 status20 status19 status18 status17 status16 status15 status14 status13 status12
@@ -71,5 +72,5 @@ alogic [clk_d rst_n_d decision_d] [
 + dac17 dac16 dac15 dac14 dac13 dac12 dac11 dac10 dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1
 + dac0
 + ] null sar_logic_library
-.model sar_logic_library d_cosim simulation="$ROOT/build/sar_logic_cosim.so" delay=0.6n
+.model sar_logic_library d_cosim simulation="$ROOT/build/sar_logic_cosim.so" delay=1.0n
 .ends sar_logic_a

@@ -58,10 +58,14 @@ power figure counts only the converter.
      - the bridges with a walking-one library; the RTL in Icarus
      - walk_errors; failures; unknowns
 
-The adc bench relies on the fixed frame grid of the logic. The first frame starts at the falling
-edge of cycle 128 after reset release, so the bench applies each level 2.5 cycles before its
-frame starts tracking and checks, when it reads the result, that exactly one conversion was
-sampled inside each level's window and at least 1.5 cycles after the level changed. The code is
+The adc bench follows the frame grid of the logic. Frames start on the falling edges 9 + 12k
+after reset release, at the first one after cal_done. The bench holds the first level from the
+start, pauses the transient when cal_done rises (``stop when``), picks the first frame from
+that time, alters both input sources to the schedule of that frame and stops the run after the
+last conversion. Each level is applied 2.5 cycles before its frame starts tracking, and when
+the bench reads the result it checks that exactly one conversion was sampled inside each
+level's window and at least 1.5 cycles after the level changed. Python repeats the choice of
+frame from the printed cal_done time and refuses a run where the two differ. The code is
 read half a cycle after valid rises. The line fit, INL, offset and gain come from
 sarbench/linearity.py: the offset is the fitted line at zero input less code 511.5, and INL is
 the worst distance of a code from that line. Power is the mean of each supply and reference
@@ -78,8 +82,8 @@ converter's systematic one. Two fixed-seed mismatch samples at typical give the 
 to remove (rows converter_offset_mismatch and dc_linearity_mismatch), and the held code must
 then move away from 127.
 
-The trim bench calibrates once per mismatch sample in a short transient that stops just after
-the 128th falling edge after reset release, reads the held code there, and then finds the
+The trim bench calibrates once per mismatch sample in a short transient that stops about 2 ns
+after cal_done rises, reads the held code there, and then finds the
 offset at code 127 and at the held code by bisection in a second ngspice session on the same
 draw (Comparator note, Trim bench).
 
@@ -105,7 +109,9 @@ measures in the second pass. The analysis now runs once, from the control block.
 
 The logic first started conversions one cycle after the code was held, so the frame phase
 depended on how long calibration took and a fixed input schedule could change level during
-tracking. The first frame now always starts at cycle 129 after reset release.
+tracking. The first frame then always started at cycle 129 after reset release, which left
+up to 100 idle cycles in every converter run. Frames now start on a grid fixed by reset
+release, at the first slot after calibration, and the adc bench follows cal_done.
 
 Results
 -------

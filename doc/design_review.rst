@@ -72,9 +72,14 @@ the project now.
        integration operating point and reads huge or NaN.
      - serious
      - A noise deck that holds the integration bias with bench sources and
-       fails on a transient fallback.
-     - model bench (not built yet)
-     - no
+       fails on a transient fallback. The model bench exposes the netlist's
+       integration nodes as ports of a copy of comparator_core, holds them at
+       their mid-swing from a transient with the clock high and both outputs
+       at 0 (latch NMOS off), and refers the drain current noise to the input
+       over the integration time from the same transient.
+     - model bench at every corner and sample (noise_estimate_mv), known-answer
+       tests of the referral (tests/test_noise.py)
+     - yes
    * - R7
      - trim_range.low_mv passes only by being negative, which signoff refuses
        for a lone maximum unless the bench lists it.
@@ -90,9 +95,10 @@ the project now.
      - Measure each DAC step's differential error at the next comparator edge
        at every corner, with a stated reference impedance, and feed those
        errors into the model's decisions.
-     - dac_settling bench and its row at every corner; the model term is not
-       built yet
-     - part
+     - dac_settling bench and its row at every corner; the model bench
+       measures the unsettled fraction of pairs 8, 7 and 6 at the next rising
+       edge and the model's comparator sees it at that decision
+     - yes
    * - S2
      - The flow has no port delays and the d_cosim delay is not tied to the
        routed logic, so a 1.5 ns clock-to-output at the slow corner would

@@ -11,6 +11,7 @@ from sarbench import deck, ngspice, offset
 
 PERIOD = 1e-9 * offset.PERIOD_NS
 RAMP = 10e-9
+CONTROL_DELAY = 1.0e-9
 UNIT_MISMATCH = 0.01
 ELEMENTS = [f"{bit}{half}" for bit in range(8, 0, -1) for half in "ab"] + ["lsb", "term"]
 TRACK_LEVELS = [0.2, 0.4, 0.6, 0.8, 1.0]
@@ -172,9 +173,10 @@ def edge_source(name, node, changes):
 
 
 def dac_step_deck(code):
-    """Pairs 8, 7 and 6 stepped as the logic does, 0.6 ns after falling edges, comparator in reset as load."""
+    """Pairs 8, 7 and 6 stepped as the logic does, 1.0 ns (the d_cosim output delay) after falling
+    edges, with the comparator in reset as the load."""
     falling = [20e-9 + k * PERIOD for k in range(4)]
-    steps = [edge + 0.6e-9 for edge in falling[:3]]
+    steps = [edge + CONTROL_DELAY for edge in falling[:3]]
     lines = [
         deck.kit_cells(["sg13g2_buf_1"]),
         ramped("dd", "vdd", "{vdd}"),
