@@ -27,7 +27,8 @@ xdac_n top_n down_n8 down_n7 down_n6 down_n5 down_n4 down_n3 down_n2 down_n1 up_
 xcmp top_p top_n clk_cmp outp outn platep6 platep5 platep4 platep3 platep2 platep1 platep0 platen6 platen5 platen4 platen3 platen2 platen1 platen0 vdd vss comparator_core
 xtrim trimp6 trimp5 trimp4 trimp3 trimp2 trimp1 trimp0 trimn6 trimn5 trimn4 trimn3 trimn2 trimn1 trimn0 platep6 platep5 platep4 platep3 platep2 platep1 platep0 platen6 platen5 platen4 platen3 platen2 platen1 platen0 vdd vss trim_driver
 xlatch outn outp decision_q decision_qb vdd vss sr_latch
-xdecbuf decision decision_q vdd vss sg13g2_buf_1
+* buf_4: the decision fans out to about 45 flip-flops in the logic at the end of its budget
+xdecbuf decision decision_q vdd vss sg13g2_buf_4
 * the decision crosses to the logic, about 150 um
 cw_decision decision vss 20f
 

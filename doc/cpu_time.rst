@@ -64,10 +64,21 @@ Attempts at the budget
    tripled the comparator benches (trim_range 320 against 95 CPU seconds at ss_1v08_m40c). The
    project's own extraction merges them (Comparator note, Merged extraction).
 
-What is left to try: end the trim calibration just after cal_done instead of cycle 128 (the
-code no longer changes, and a session stopped at cycle 40 took 56 instead of about 120 s), start
-the first frame right after calibration instead of at the fixed 129th edge (61 idle cycles, 16%
-of an adc run), and find why a frame costs twice the time points of a calibration cycle.
+5. Stop at cal_done. The trim bench now stops its calibration about 2 ns after cal_done rises
+   (``stop when`` on an RC copy of it), and the logic starts its first frame at the first slot of
+   its grid after calibration, which the adc bench follows by pausing at cal_done and altering
+   its input schedule. The trim sample fell to about 1.3 CPU-minutes (two samples at
+   ss_1v08_m40c took 157 s of user time together, with the same offsets as before). The adc run
+   at typical fell only from 20.2 to about 19.5 CPU-minutes for the transistor part (20.6 with
+   the model comparison): its first frame now starts at edge 45 instead of 129, but the idle
+   cycles it no longer simulates were cheap, and the nine frames, in which the DAC switches
+   every cycle, cost most of the run.
+
+The model and the flow added their own runs: 15 model runs of about 1.5 CPU-minutes (the
+architecture's 2 a sample), 15 more for the pair-7 fault, 8 trim_drift samples and the flow
+(about 7 CPU-minutes on two threads). What is left to try for the adc runs is fewer devices
+evaluated in every time step (the DAC drivers and trim caps are static most of a frame, yet PSP
+evaluates them at every Newton iteration) and fewer time points in the frames.
 
 Speed changes and their checks
 ------------------------------

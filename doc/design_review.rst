@@ -104,11 +104,15 @@ the project now.
        routed logic, so a 1.5 ns clock-to-output at the slow corner would
        leave the DAC 2.7 ns and pass every slack row.
      - serious
-     - d_cosim output delay 0.6 ns. The flow must constrain decision as
-       arriving 3.4 ns plus the clock gate after the rising edge, captured on
-       the falling edge, and the DAC controls 0.6 ns after the falling edge.
-     - flow (not built yet)
-     - no
+     - The flow's SDC takes decision as arriving 3.4 ns plus the clock gate
+       after the rising edge, captured on the falling edge, and the DAC, trim
+       and sample controls within the d_cosim output delay after the falling
+       edge. The routed logic needed 0.93 ns from the clk port at the slow
+       corner, so the delay is 1.0 ns in every converter bench, and
+       dac_settling still passes with it.
+     - flow bench (rows flow_violations, flow_setup_slack, flow_hold_slack and
+       the own row flow_control_delay), dac_settling at every corner
+     - yes
 
    * - C1
      - At ff, 1.32 V, -40 C with a 1.0 V input, xn_off pulled gate_low down

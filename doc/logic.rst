@@ -103,6 +103,21 @@ code   trimp  trimn
 254    127    0
 =====  =====  =====
 
+Structure for timing
+--------------------
+
+The decision reaches the logic late: the comparator may take 3.0 ns of the 4.17 ns high
+phase, the SR latch and bridge 0.4 ns more, and it is captured on the falling edge. The first
+RTL computed the next trim code from it (adder, clamp, trim encoder and hold test), which the
+stock flow timed at 2.2 ns after the decision against about 0.75 ns available. The register
+state is now one packed struct, and a submodule kept as its own netlist (``sar_logic_next``)
+works out the next state for a decision of 1 and for a decision of 0. The decision then only
+selects, and only in the fields that follow it (the trim words, the loop's flags, the mode,
+the pair and lsb controls, and the newest result and data bit), about 45 flip-flops. The code
+has no register of its own, because it is trimp + 127 - trimn. The N side's pair controls are
+the P side's registers (down_n is up_p and up_n is down_p), because the N side always
+switches opposite to the P side.
+
 Co-simulation
 -------------
 

@@ -13,7 +13,6 @@ package sar_logic_types;
     localparam logic [7:0] SETTLE_CYCLES = 8'd16;
     localparam logic [7:0] LAST_CAL_CYCLE = 8'd127;
     localparam logic [7:0] FIRST_FRAME_CYCLE = 8'd128;
-    localparam logic [7:0] CODE_START = 8'd127;
     localparam logic [7:0] CODE_MAX = 8'd254;
     localparam logic [7:0] COARSE_STEP = 8'd8;
     localparam logic [3:0] FINE_REVERSALS = 4'd8;
@@ -34,7 +33,6 @@ package sar_logic_types;
         logic [3:0] cycle;
         logic [3:0] grid;
         logic [9:1] result;
-        logic [7:0] code;
         logic       stepped;
         logic       last_up;
         logic       fine;
@@ -44,8 +42,6 @@ package sar_logic_types;
         logic       comp_en;
         logic [8:1] down_p;
         logic [8:1] up_p;
-        logic [8:1] down_n;
-        logic [8:1] up_n;
         logic       lsb_p;
         logic       lsb_n;
         logic [6:0] trimp;
@@ -91,26 +87,51 @@ module sar_logic
         .next_zero (next_zero)
     );
 
+    // The decision selects only the fields that follow it, which keeps its fanout near 45.
+    state_t chosen;
+    always_comb begin
+        chosen = next_zero;
+        if (decision) begin
+            chosen.mode = next_one.mode;
+            chosen.result[1] = next_one.result[1];
+            chosen.last_up = next_one.last_up;
+            chosen.fine = next_one.fine;
+            chosen.reversals = next_one.reversals;
+            chosen.cm_short = next_one.cm_short;
+            chosen.comp_en = next_one.comp_en;
+            chosen.down_p = next_one.down_p;
+            chosen.up_p = next_one.up_p;
+            chosen.lsb_p = next_one.lsb_p;
+            chosen.lsb_n = next_one.lsb_n;
+            chosen.trimp = next_one.trimp;
+            chosen.trimn = next_one.trimn;
+            chosen.data[0] = next_one.data[0];
+            chosen.cal_done = next_one.cal_done;
+            chosen.cal_error = next_one.cal_error;
+        end
+    end
+
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= '0;
             state.mode <= SETTLE;
             state.grid <= GRID_START;
-            state.code <= CODE_START;
             state.cm_short <= 1'b1;
+            // code 127, the arrays balanced
             state.trimp <= 7'd64;
             state.trimn <= 7'd64;
         end else
-            state <= decision ? next_one : next_zero;
+            state <= chosen;
     end
 
     assign sample = state.sample;
     assign cm_short = state.cm_short;
     assign comp_en = state.comp_en;
+    // the N side always switches opposite to the P side
     assign down_p = state.down_p;
     assign up_p = state.up_p;
-    assign down_n = state.down_n;
-    assign up_n = state.up_n;
+    assign down_n = state.up_p;
+    assign up_n = state.down_p;
     assign lsb_p = state.lsb_p;
     assign lsb_n = state.lsb_n;
     assign trimp = state.trimp;
@@ -134,6 +155,7 @@ module sar_logic_next
 
     function automatic state_t advance(state_t now, logic decision);
         state_t next;
+        logic [7:0] code;
         logic       reversal;
         logic [7:0] step;
         logic [8:0] raised;
@@ -141,14 +163,15 @@ module sar_logic_next
         logic       hold;
         logic [8:1] pair;
 
-        // trim accumulator step
+        // trim accumulator step, on the code that the two trim words hold
+        code = {1'b0, now.trimp} + 8'd127 - {1'b0, now.trimn};
         reversal = now.stepped && (decision != now.last_up);
         step = (now.fine || reversal) ? 8'd1 : COARSE_STEP;
-        raised = {1'b0, now.code} + {1'b0, step};
+        raised = {1'b0, code} + {1'b0, step};
         if (decision)
             next_code = (raised > {1'b0, CODE_MAX}) ? CODE_MAX : 8'(raised);
         else
-            next_code = (now.code < step) ? 8'd0 : now.code - step;
+            next_code = (code < step) ? 8'd0 : code - step;
         hold = (now.fine && reversal && now.reversals == FINE_REVERSALS - 4'd1) || now.age == LAST_CAL_CYCLE;
 
         // pair switched at this falling edge, one-hot, pair 8 first
@@ -169,7 +192,6 @@ module sar_logic_next
 
             // comp_en is high in this mode, so every falling edge follows a decision
             CALIBRATE: begin
-                next.code = next_code;
                 next.trimp = 7'(({1'b0, next_code} + 9'd1) >> 1);
                 next.trimn = 7'd127 - next_code[7:1];
                 next.stepped = 1'b1;
@@ -218,20 +240,15 @@ module sar_logic_next
                         next.comp_en = 1'b0;
                         next.down_p = '0;
                         next.up_p = '0;
-                        next.down_n = '0;
-                        next.up_n = '0;
                         next.lsb_p = 1'b0;
                         next.lsb_n = 1'b0;
                     end
                     default: begin
                         next.result = {now.result[8:1], decision};
-                        if (decision) begin
+                        if (decision)
                             next.down_p = now.down_p | pair;
-                            next.up_n = now.up_n | pair;
-                        end else begin
+                        else
                             next.up_p = now.up_p | pair;
-                            next.down_n = now.down_n | pair;
-                        end
                     end
                 endcase
             end

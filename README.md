@@ -97,7 +97,9 @@ The project needs these on the machine:
 - KLayout (with its Python) for the layout script and Magic for the extraction that the benches
   simulate.
 - The IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`.
-- Python 3.11 with the packages in requirements.txt (numpy, scipy, pytest).
+- OpenROAD-flow-scripts with the ihp-sg13g2 platform in `$FLOW_HOME`, for the logic's flow.
+- Python 3.11 with the packages in requirements.txt (numpy, scipy, pytest, and matplotlib for
+  the datasheet plots).
 
 ## Running
 
@@ -109,7 +111,11 @@ the co-simulation library):
 | `make typical` | the whole converter at typical: supply ramp, calibration, eight DC levels; prints the codes, the held trim code, INL, offset, gain, power and the reference currents. It takes about 28 minutes on one core (one ngspice thread) |
 | `make test` | the unit tests, then `signoff run` whole on signoff/comparator.toml and signoff/adc.toml |
 
-`signoff sim signoff/adc.toml BENCH --corner NAME` runs one bench at one corner.
+`signoff sim signoff/adc.toml BENCH --corner NAME` runs one bench at one corner, and
+`python3 flow/run.py` runs the logic's flow alone. `make crossed` runs each block's shortest
+bench at the crossed corners of signoff/crossed.toml (outside CI, Crossed corners note).
+`python3 doc/datasheet_plots.py build/signoff/adc` redraws the datasheet's plots from a whole
+run.
 
 ## Layout of the repository
 
@@ -118,9 +124,11 @@ the co-simulation library):
 | circuits/ | one SPICE subcircuit a block, and the top level sar_adc.spice |
 | layout/ | the comparator core's layout script, its merged extraction and its picture |
 | rtl/ | sar_logic.sv and its co-simulation wrappers |
-| tb/ | RTL testbench and reset test (Icarus) |
+| model/ | the real-number SystemVerilog model of the converter around rtl/sar_logic.sv |
+| flow/ | the logic's stock OpenROAD flow: settings, constraints and the script that runs it |
+| tb/ | RTL testbench around the model's blocks and reset test (Icarus) |
 | benches/ | ngspice decks and the command benches |
-| sarbench/ | measurement code: line fit, frame decoding, ramp offset, deck pieces |
+| sarbench/ | measurement code: line fit, frame decoding, offset search, block simulations for the model, spectrum and noise referral, deck pieces |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | unit tests, test cases and planted faults |
 | doc/ | design notes, the design review and the bench CPU times |
