@@ -95,6 +95,18 @@ def calibration_deck(held, temperature=None):
     ])
 
 
+def calibrate(name, held, temperature=None):
+    """One calibration: the held code, the final logic levels and the drawn thresholds."""
+    text = ngspice.run(name, calibration_deck(held, temperature))
+    if temperature is not None and f"TEMP = {temperature:f}" not in text:
+        raise ngspice.SimulationError(f"the calibration did not run at {temperature:g} C")
+    table = np.loadtxt(ngspice.folder() / "trim_final.txt", skiprows=1)
+    levels = calibration.final_levels(table, FINAL, float(os.environ["SIGNOFF_VDD"]), FIRST_EDGE)
+    if not levels["cal_done"]:
+        raise frames.WaveformError("cal_done never rose")
+    return calibration.code_from_bits(levels), levels, offset.read_drawn(text, DRAWN)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--case", help="a test case that holds a differential input during calibration")
@@ -103,16 +115,7 @@ def main():
     if args.case:
         with open(args.case, "rb") as case:
             held = float(tomllib.load(case)["input_offset_mv"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-
-    # calibration, then the code it holds
-    text = ngspice.run("trim", calibration_deck(held * 1e-3))
-    table = np.loadtxt(ngspice.folder() / "trim_final.txt", skiprows=1)
-    levels = calibration.final_levels(table, FINAL, vdd, FIRST_EDGE)
-    if not levels["cal_done"]:
-        raise frames.WaveformError("cal_done never rose")
-    code = calibration.code_from_bits(levels)
-    drawn = offset.read_drawn(text, DRAWN)
+    code, levels, drawn = calibrate("trim", held * 1e-3)
 
     # offsets at code 127 and at the held code, on the same draw
     codes, windows, centres = [127], [BEFORE_WINDOW_MV], [0.0]

@@ -4,13 +4,11 @@
 import os
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.dirname(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 
 import trim  # noqa: E402
-from sarbench import calibration, frames, ngspice, offset, ramp  # noqa: E402
+from sarbench import frames, ngspice, offset, ramp  # noqa: E402
 
 COLD = -40.0
 HOT = 85.0
@@ -21,18 +19,8 @@ HOT_WINDOW_MV = 40.0
 
 
 def main():
-    vdd = float(os.environ["SIGNOFF_VDD"])
-
     # calibration at the cold end
-    text = ngspice.run("trim_cold", trim.calibration_deck(0.0, COLD))
-    if f"TEMP = {COLD:f}" not in text:
-        raise ngspice.SimulationError(f"the calibration did not run at {COLD:g} C")
-    table = np.loadtxt(ngspice.folder() / "trim_final.txt", skiprows=1)
-    levels = calibration.final_levels(table, trim.FINAL, vdd, trim.FIRST_EDGE)
-    if not levels["cal_done"]:
-        raise frames.WaveformError("cal_done never rose")
-    code = calibration.code_from_bits(levels)
-    drawn = offset.read_drawn(text, trim.DRAWN)
+    code, _, drawn = trim.calibrate("trim_cold", 0.0, COLD)
 
     # offset at the held code at the hot end, on the same draw
     found, searched = offset.search([code], HOT_WINDOW_MV, "trim_hot", 0.0, trim.DRAWN, trim.SEARCH_OPTIONS,

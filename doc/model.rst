@@ -202,6 +202,60 @@ printed ``failures = 2021``. Once the first frame moved onto the grid after cali
 (fewer idle cycles to check) the same testbench printed ``checks = 11986`` and
 ``failures = 0``.
 
+Model bench
+-----------
+
+benches/model.py is the bench behind the sndr and sfdr rows. It runs at every corner and
+mismatch sample of those rows, and takes every parameter from the netlist and from short
+block simulations of its own run (sarbench/blocks.py), through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST:
+
+==================================  ==========================================================
+Parameter                           Source
+==================================  ==========================================================
+units of every element              cap_cmim instances under each bottom-plate net of cap_dac in
+                                    the netlist, valued from the kit's model (1.5 fF/um2 times
+                                    the corner's area factor, 40 aF/um of perimeter)
+unit mismatch                       1% over the square root of the area in um2 (the kit's
+                                    figure), drawn from the sample's seed, one stream a side
+top-plate gain, parasitic           the pair 8 step of a DAC pair with its switches in hold and
+                                    the comparator core in reset as the load, against the step
+                                    that pair 8's share of the units gives without a parasitic
+settling of pairs 8, 7, 6           the unsettled fraction at the next rising edge, controls
+                                    stepped 1.0 ns after the falling edges, 10 ohm references
+tracking time constant              one bootstrapped switch a level (0.2 to 1.0 V in 0.2 V
+                                    steps) into the DAC's capacitance, 10% to 1% of a 50 mV step
+                                    5 ns into a tracking window that follows a whole hold phase
+offset against trim code            bisection at codes 0, 127 and 254 on one draw (0.05 mV)
+noise                               .noise estimate below
+==================================  ==========================================================
+
+The comparator's noise is a .noise estimate, and the bench prints it as noise_estimate_mv. A
+transient with 1 mV in gives the integration time, from the clock edge to the moment the
+outputs' mean has fallen 5% (the latch taking over), and the integration nodes' mean half-way
+through it. The noise deck then holds that bias with bench sources: a copy of the netlist's
+comparator_core with intp and intn as ports, those nodes on sources at the mid-swing value,
+the clock high, and both outputs at 0, which turns the latch NMOS off. The output is the
+difference of the two holding sources' currents, and ngspice refers it to the input. The
+input-referred density is integrated with the sinc^2 of the integration time
+(sarbench/noise.py), and the deck fails if ngspice fell back to a transient operating point.
+The model then converts 8192 samples of a 4013/8192 x 10 MHz sine at -1 dBFS, and
+sarbench/spectrum.py gives SNDR and SFDR. A sample takes about 1.5 CPU-minutes, most of it the
+offset search and the DAC deck.
+
+The adc bench runs the same block simulations, without the noise deck, and the model on its
+eight DC levels, and prints the largest code difference as model_error_lsb. It does so only in
+runs without mismatch, because the block simulations and the model draw their mismatch apart
+from the converter deck.
+
+Bench failures met:
+
+- The planted pair-7 fault first stopped the model bench instead of failing the sndr row. The
+  top-plate gain was the pair 8 step over half the reference span, which holds only for the
+  DAC as drawn. With pair 7 at 32 units pair 8 is 57% of the array, so the gain read 1.10 and
+  the bench refused it as no gain. The ideal step is now pair 8's share of the units in the
+  netlist times the span.
+
 CPU time
 --------
 

@@ -237,11 +237,15 @@ def printed(text, names):
     return found
 
 
-def dac_step(code=127):
-    """Top-plate gain of the pair 8 step and the unsettled fraction of pairs 8, 7 and 6 at the next rising edge."""
+def dac_step(pair8_share, code=127):
+    """Top-plate gain of the pair 8 step and the unsettled fraction of pairs 8, 7 and 6 at the next rising edge.
+
+    pair8_share is pair 8's share of the DAC's own capacitance (both halves, 0.5 as drawn), so
+    that the step without a top-plate parasitic is pair8_share times the reference span.
+    """
     text, names = dac_step_deck(code)
     result = printed(ngspice.run("model_dac", text), names)
-    ideal = -result["span"] / 2
+    ideal = -result["span"] * pair8_share
     gain = (result["final8"] - result["before8"]) / ideal
     settling = {}
     for bit in (8, 7, 6):
@@ -450,7 +454,9 @@ def model_parameters(stimulus, noise=True):
     total_ff = sum(sum(values) for values in units["p"].values())
 
     # top-plate gain and settling, then the tracking load they imply
-    gain, settling = dac_step()
+    nominal = unit_values_ff(elements, scale, None, 0)
+    pair8_share = (sum(nominal["8a"]) + sum(nominal["8b"])) / sum(sum(values) for values in nominal.values())
+    gain, settling = dac_step(pair8_share)
     parasitic_ff = total_ff * (1 / gain - 1)
     taus = tracking_tau((total_ff + parasitic_ff) * 1e-15)
     offsets = comparator_offsets()
