@@ -116,26 +116,30 @@ release, at the first slot after calibration, and the adc bench follows cal_done
 Results
 -------
 
-From the whole sign-off run of this revision (schematic, no mismatch in the adc bench):
+From the clean-clone CI run of commit 458e4a3 (extracted comparator core, other blocks
+schematic, no mismatch at the corners):
 
-============  ======================================================  =========  ======  =====  ========  ========
-Corner        Codes at -0.7 to +0.7 V                                 Held code  INL     Gain   Offset    Power
-============  ======================================================  =========  ======  =====  ========  ========
-tt_1v20_27c   50, 182, 314, 446, 577, 709, 841, 973                   127        0.40    1.030  0.00 LSB  82.6 uW
-ss_1v08_m40c  51, 183, 314, 446, 577, 709, 840, 972                   127        0.31    1.028  0.00 LSB  71.9 uW
-ss_1v08_85c   51, 183, 314, 446, 577, 709, 840, 972                   127        0.31    1.028  0.00 LSB  73.2 uW
-ff_1v32_85c   49, 181, 313, 445, 578, 710, 842, 974                   127        0.40    1.033  0.00 LSB  97.3 uW
-ff_1v32_m40c  49, 181, 313, 445, 578, 710, 842, 974                   127        0.40    1.033  0.00 LSB  94.4 uW
-============  ======================================================  =========  ======  =====  ========  ========
+============  ======================================================  =========  ======  =====  =========  =========
+Corner        Codes at -0.7 to +0.7 V                                 Held code  INL     Gain   Offset     Power
+============  ======================================================  =========  ======  =====  =========  =========
+tt_1v20_27c   49, 181, 313, 445, 577, 709, 842, 974                   127        0.46    1.032  -0.25 LSB  89.1 uW
+ss_1v08_m40c  50, 182, 314, 446, 577, 709, 841, 972                   127        0.49    1.029  -0.13 LSB  77.1 uW
+ss_1v08_85c   50, 182, 314, 446, 577, 709, 841, 973                   127        0.40    1.030  0.00 LSB   78.5 uW
+ff_1v32_85c   48, 180, 313, 445, 578, 710, 842, 975                   127        0.42    1.035  -0.13 LSB  104.4 uW
+ff_1v32_m40c  48, 180, 313, 445, 578, 710, 842, 975                   127        0.42    1.035  -0.13 LSB  101.5 uW
+============  ======================================================  =========  ======  =====  =========  =========
 
 At ss_1v08_m40c the converter started from the supply ramp, calibrated and held code 127 with
 cal_error low, so the top plates reached VCM through the cm_short gate before the loop started
-stepping (design review R5). The gain of about 1.03 is the top-plate attenuation of the DAC.
-The offset is exactly zero because the eight codes lie symmetrically about 511.5 at every
-corner. Without mismatch the comparator's own offset is far below one trim step, so the held
-code is 127 everywhere. The offset of the converter with mismatch is not measured by any bench
-yet.
+stepping (design review R5). cal_done rose on the 33rd falling edge after reset release at
+every corner, and the first frame started on the 45th. The gain of about 1.03 is the top-plate
+attenuation of the DAC. Without mismatch the comparator's own offset is far below one trim
+step, so the held code is 127 everywhere. On the two mismatch samples at typical the logic held
+codes 101 and 127, and the converter offset was -0.375 and +0.50 LSB. The model on the same
+eight levels differed from the transistor codes by one code at one level at every corner
+(model_error_lsb 1, limit 1).
 
-In the trim bench, over 8 mismatch samples at each of the 5 corners, the offset before trim
-ranged from -3.75 to +10.0 mV and the offset after trim from -0.55 to +0.61 mV. With +10 mV held
-between the inputs during calibration, the offset found after trim was 10 mV less 0.05 mV.
+In the trim bench of the same run, over 8 mismatch samples at each of the 5 corners, the offset
+before trim ranged from -5.57 to +5.62 mV and the offset after trim from -0.63 to +0.59 mV. With
++10 mV held between the inputs during calibration, the offset found after trim was 10 mV less
+0.14 mV.

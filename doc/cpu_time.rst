@@ -1,42 +1,48 @@
 CPU time
 ========
 
-The whole sign-off must stay within 120 CPU-minutes, both configurations and every planted
-fault included, so that a machine with two cores finishes CI inside its 120 minutes. The
-architecture's budgets for one run on one thread are 7 CPU-minutes for an adc corner and 1.2
-for a trim sample.
+The whole sign-off must stay within 170 CPU-minutes, both configurations and every planted
+fault included, now that the model and the flow exist, so that a machine with two cores
+finishes CI inside its 120 minutes. The architecture's budgets for one run on one thread are 7
+CPU-minutes for an adc corner, 1.2 for a trim sample, 2 for a model sample and 10 for the flow.
 
-The last whole run, the clean-clone CI of commit 1f1084f on 8 cores, took 39 minutes of wall
-time and 249 CPU-minutes (248.4 user and 0.9 system, as .ci/run prints them). That is about
-twice the budget, and on two cores it would take at least 125 minutes. The budget is not met,
-and the pending row ci_time says so. An earlier clean-clone run of the same benches (commit
-fe5c5a1) took 48 minutes and 303 CPU-minutes, so the sum moves by about a fifth between runs
-on this machine.
+The last whole run, the clean-clone CI of commit 458e4a3 on 8 cores, took 52 minutes of wall
+time and 265 CPU-minutes (262.9 user and 1.7 system, as .ci/run prints them). That is 1.6
+times the budget, and on two cores it would take more than two hours. The budget is not met,
+and the pending row ci_time says so. The run before the model and the flow (commit 1f1084f)
+took 39 minutes and 249 CPU-minutes.
 
-The times of one run below were read from the last run's folders (build/signoff/adc/spec/BENCH/RUN,
-the span of the files' times), one ngspice thread each, while up to eight ran side by side. The
-first cut's figures come from its first whole run.
+The times of one run below were read from that run's folders (build/signoff/adc/spec/BENCH/RUN
+and build/signoff/adc/faults/NAME/run/spec, the span of the files' times), one ngspice thread
+each, while up to eight ran side by side. The flow runs OpenROAD on two threads, and its CPU
+time (7.7 CPU-minutes in a run outside CI) is more than its span.
 
 ==============  ==================================  ===============  ===============  ==========
-Bench           Runs in a whole sign-off            First cut        Now, one run     Now, total
+Bench           Runs in a whole sign-off            Budget, one run  Now, one run     Now, total
 ==============  ==================================  ===============  ===============  ==========
-adc             5 corners and 2 samples at tt       18 to 19 min     20.2 to 22.4     150 min
-trim            5 corners x 8 samples               4.3 min          1.45 to 2.22     73 min
-trim_case       1                                   about 4 min      2.0 min          2.0 min
-trim_range      5 corners, and 5 more for a fault   1.0 to 1.1 min   1.17 to 1.33     about 12
-dac_settling    5 corners                           1.5 min          0.99 to 1.19     5.6 min
-tracking        5 corners                           1.7 to 2.4 min   0.61 to 0.74     3.4 min
-decision_trim   1                                   (new)            0.74 min         0.7 min
-stress          2 corners                           (new)            0.12 to 0.15     0.3 min
-walking_one     1 corner                            40 s             1.2 min          1.2 min
-comparator      1 corner                            8 s              8 s              0.1 min
-comparator      DRC, LVS, extraction, 1 row, fault  (new)            20 s wall        about 1
+adc             5 corners and 2 samples at tt       7 min            19.9 to 22.0     146 min
+trim            5 corners x 8 samples               1.2 min          0.77 to 1.25     38 min
+model           5 corners x 3 samples               2 min            1.16 to 1.48     20 min
+model, fault    pair 7 units, 15 runs                                1.31 to 1.57     21 min
+trim_drift      8 samples at tt                                      0.82 to 1.20     7.8 min
+flow            1, two threads                      10 min           5.3 min wall     about 8
+trim_range      5 corners, and 5 more for a fault   1 min            1.08 to 1.44     12 min
+dac_settling    5 corners                                            1.05 to 1.22     5.5 min
+tracking        5 corners                                            0.76 to 0.82     4.0 min
+walking_one     1 corner                                             1.2 min          1.2 min
+decision_trim   1                                                    1.1 min          1.1 min
+trim_case       1                                                    1.0 min          1.0 min
+stress          2 corners                                            0.20 to 0.22     0.4 min
+comparator      1 corner                                             7 s              0.1 min
+comparator      DRC, LVS, extraction, 1 row, fault                   24 s wall        about 1
 configuration
 ==============  ==================================  ===============  ===============  ==========
 
-The adc runs set both the sum and the floor of the wall time. One run simulates 250 clock
-cycles: 12 in reset, 16 while the top plates settle, about 50 of calibration, 61 idle cycles up
-to the fixed first frame, and 9 frames of 12 cycles. In the typical run of the converter with
+The adc runs set both the sum and the floor of the wall time. One run now simulates about 170
+clock cycles: 12 in reset, 16 while the top plates settle, about 17 of calibration, 12 idle
+cycles up to the first frame of the grid, 9 frames of 12 cycles and a few to read the last
+result. The figures that follow are from the run of commit 1f1084f, when 61 idle cycles
+preceded the fixed first frame. In the typical run of the converter with
 mismatch (build/work/main/adc_tt2, not committed) ngspice kept 171 to 241 time points a cycle
 in reset, calibration and the idle cycles, and 357 a cycle in the frames, which hold 58% of all
 points. A 250 ns piece of the same deck spent 87% of its time evaluating devices (ngspice's
@@ -67,16 +73,15 @@ Attempts at the budget
 5. Stop at cal_done. The trim bench now stops its calibration about 2 ns after cal_done rises
    (``stop when`` on an RC copy of it), and the logic starts its first frame at the first slot of
    its grid after calibration, which the adc bench follows by pausing at cal_done and altering
-   its input schedule. The trim sample fell to about 1.3 CPU-minutes (two samples at
-   ss_1v08_m40c took 157 s of user time together, with the same offsets as before). The adc run
-   at typical fell only from 20.2 to about 19.5 CPU-minutes for the transistor part (20.6 with
-   the model comparison): its first frame now starts at edge 45 instead of 129, but the idle
-   cycles it no longer simulates were cheap, and the nine frames, in which the DAC switches
-   every cycle, cost most of the run.
+   its input schedule. The trim sample fell from 1.45 to 2.22 to 0.77 to 1.25 CPU-minutes in
+   the whole run (40 samples, 38 against 73 CPU-minutes), with the same offsets. The adc run fell
+   only from 20.2 to 22.4 to 19.9 to 22.0 CPU-minutes, model comparison included: its first
+   frame now starts at edge 45 instead of 129, but the idle cycles it no longer simulates were
+   cheap, and the nine frames, in which the DAC switches every cycle, cost most of the run.
 
-The model and the flow added their own runs: 15 model runs of about 1.5 CPU-minutes (the
+The model and the flow added their own runs: 15 model runs of 1.2 to 1.5 CPU-minutes (the
 architecture's 2 a sample), 15 more for the pair-7 fault, 8 trim_drift samples and the flow
-(about 7 CPU-minutes on two threads). What is left to try for the adc runs is fewer devices
+(about 8 CPU-minutes on two threads), about 57 CPU-minutes in all. What is left to try for the adc runs is fewer devices
 evaluated in every time step (the DAC drivers and trim caps are static most of a frame, yet PSP
 evaluates them at every Newton iteration) and fewer time points in the frames.
 

@@ -268,7 +268,8 @@ the deck stops with an error if any marker survives.
 
 ``dac_settling`` holds two arrays with their top plates loaded by a sampling switch in
 hold and 15 fF for the comparator. Clock falling edges are at 30 ns + n x 8.333 ns and
-controls move 0.6 ns later. In cycles 1 to 5 pair 8 steps with ``cm_short`` high, and
+controls move 1.0 ns later, the d_cosim output delay (0.6 ns before the logic's flow gave
+its clock-to-output figure). In cycles 1 to 5 pair 8 steps with ``cm_short`` high, and
 the short's resistance is read from the ``vcm`` current at 60%, 35% and 10% of the top
 plates' excursion. ``cm_short`` falls in cycle 11 and pairs 8, 7 and 6 step in cycles 12
 to 14. It prints the error at the next rising edge (``settle8_lsb`` ... ``settle_lsb``),

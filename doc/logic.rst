@@ -166,15 +166,18 @@ and vss.
 Element             Setting
 ==================  ============================================================
 adc_bridge          thresholds both at vdd/2, 1 ps rise and fall delay
-d_cosim             0.6 ns output delay
+d_cosim             1.0 ns output delay
 dac_bridge          0 V to {vdd}, 100 ps rise and fall, vdd/2 for an unknown bit
 ==================  ============================================================
 
-The 0.6 ns delay stands for the routed logic's clock-to-output delay at the slow corner.
-It leaves the DAC 3.47 ns of the 4.17 ns low phase, which is the budget the DAC drivers
-are sized for. The input bridges are given the minimum delay because the clock buffer
-inside the logic is counted in the 0.6 ns. In simulation every output therefore crosses
-vdd/2 about 0.65 ns after the buffered clock (0.6 ns plus half of the 100 ps edge).
+The 1.0 ns delay stands for the routed logic's clock-to-output delay at the slow corner,
+0.905 ns from the clk port in the stock flow with its clock tree (Logic flow note), which the
+row flow_control_delay holds at or below 1.0 ns. It leaves the DAC 3.07 ns of the 4.17 ns low
+phase. The DAC drivers were sized for 3.47 ns with the first 0.6 ns figure, and dac_settling
+still gives 0.00058 LSB at worst with 1.0 ns. The input bridges are given the minimum delay
+because the clock buffer inside the logic is counted in the 1.0 ns. In simulation every
+output therefore crosses vdd/2 about 1.05 ns after the buffered clock (1.0 ns plus half of
+the 100 ps edge).
 
 A few properties of the co-simulation matter to every bench that uses it:
 

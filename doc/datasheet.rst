@@ -1,0 +1,252 @@
+cumulative-trim-adc datasheet
+=============================
+
+cumulative-trim-adc is a 10-bit, 10 MS/s fully differential SAR ADC for the I/Q baseband of
+a zero-IF receiver, on IHP SG13G2 sg13_lv devices. The input is sampled on the top plates of
+a split binary-weighted cap_cmim DAC through bootstrapped switches, and a strong-arm
+comparator resolves one bit a clock cycle. At every power-up the logic shorts the top plates
+to the common mode and an up/down accumulator steps the comparator's trim code until the
+decisions dither, then holds it. The converter's own DC offset then stays within 2 LSB with
+no factory step, which matters in a zero-IF receiver because that offset lands in band.
+
+Every figure below names the run that made it and says whether it comes from the model, from
+schematics or from the extracted comparator core (the converter benches simulate the drawn
+core's extraction with the other blocks as schematics).
+
+Pins
+----
+
+============  =========  ==========================================================
+Pin           Direction  Function
+============  =========  ==========================================================
+vinp, vinn    in         differential input, common mode VCM
+clk           in         120 MHz clock, 12 cycles a conversion
+rst_n         in         reset, asserted asynchronously, released on a rising edge
+vrefp, vrefn  in         DAC references, 1.0 V and 0.2 V
+vcm           in         common mode, 0.6 V, for the top plates during calibration
+data[9:0]     out        result, offset binary, code 512 just above zero
+valid         out        high for one cycle when data is new
+cal_done      out        trim code held, conversions follow
+cal_error     out        the held trim code is at a rail (offset out of range)
+vdd, vss      supply     1.08 to 1.32 V
+============  =========  ==========================================================
+
+Operating conditions
+--------------------
+
+============================  ==========================================
+Item                          Value
+============================  ==========================================
+Supply                        1.08 to 1.32 V
+Temperature                   -40 to 85 C
+Clock                         120 MHz, 10 MS/s
+Full scale                    +-0.8 V differential, 1 LSB = 1.5625 mV
+References                    VREFP 1.0 V, VREFN 0.2 V, VCM 0.6 V,
+                              each from a buffer of about 10 ohm
+Input source                  100 ohm a side, settled within 16.7 ns
+============================  ==========================================
+
+Calibration and timing
+----------------------
+
+After reset release the logic waits 16 cycles with the top plates on VCM, then fires the
+comparator every cycle and steps the 8-bit trim code from 127, by 8 codes until the first
+reversal and by one code after it. After eight single-step reversals, or at cycle 127 at the
+latest, it holds the code and raises cal_done. cal_error rises with it when the held code is
+0 or 254. Conversions start at the next frame of a grid fixed by reset release (sample rises
+at the falling edges of cycles 8 + 12k), so two converters released together sample at the
+same instants. A frame is two tracking cycles and ten decisions. data and valid change on the
+falling edge of the last cycle, and valid is high for one cycle.
+
+Electrical characteristics
+--------------------------
+
+All figures below are from the clean-clone CI run of commit 458e4a3 (``make test``, whole
+``signoff run`` of both configurations), over the five corners (tt at 1.2 V and 27 C, ss at
+1.08 V and ff at 1.32 V, each at -40 and 85 C) and the fixed-seed mismatch samples of each
+row. Typical is tt_1v20_27c (sample 1 where the row has samples). "Extracted" means the
+converter benches with the drawn comparator core's extraction and the other blocks as
+schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source, conditions
+   * - SNDR, 4.8987 MHz at -1 dBFS
+     - 60.21
+     - 60.55
+     - 60.81
+     - dB
+     - model, 5 corners x 3 samples, limit 56
+   * - SFDR, same input
+     - 78.96
+     - 83.83
+     - 86.78
+     - dBc
+     - model, 5 corners x 3 samples, limit 65
+   * - ENOB, same input
+     - 9.71
+     - 9.77
+     - 9.81
+     - bit
+     - model
+   * - INL at the eight DC levels (-0.7 to 0.7 V)
+     -
+     - 0.46
+     - 0.49
+     - LSB
+     - extracted, 5 corners, limit 1
+   * - Converter offset after trim
+     - -0.25
+     - -0.25
+     - 0
+     - LSB
+     - extracted, 5 corners without mismatch, limit +-2
+   * - Converter offset after trim, mismatch
+     - -0.375
+     -
+     - 0.50
+     - LSB
+     - extracted, 2 samples at typical (held codes 101 and 127)
+   * - Gain (codes per ideal code)
+     - 1.029
+     - 1.032
+     - 1.035
+     - 
+     - extracted, 5 corners
+   * - Model against transistors, eight levels
+     -
+     -
+     - 1
+     - LSB
+     - model and extracted, 5 corners, limit 1
+   * - Comparator offset before trim
+     - -5.57
+     -
+     - 5.62
+     - mV
+     - extracted core, 5 corners x 8 samples
+   * - Comparator offset after trim
+     - -0.63
+     -
+     - 0.59
+     - mV
+     - extracted core and RTL, 5 corners x 8 samples, limit +-1.6
+   * - Offset at 85 C after a calibration at -40 C
+     - -1.64
+     -
+     - 1.79
+     - mV
+     - extracted core and RTL, tt 1.2 V, 8 samples
+   * - Trim range (code 0 and 254)
+     - +-38.5
+     - +-62.2
+     - +-83.2
+     - mV
+     - extracted core, 5 corners, limit +-30
+   * - Trim step at code 127
+     - 0.301
+     - 0.484
+     - 0.648
+     - mV
+     - extracted core, 5 corners
+   * - Decision time at 0.8 mV, ss, 1.08 V, -40 C
+     -
+     -
+     - 1.845
+     - ns
+     - extracted core, limit 3.0
+   * - Comparator input noise
+     - 0.125
+     - 0.171
+     - 0.220
+     - mV rms
+     - .noise estimate over the integration time (0.55 to 1.29 ns), model bench
+   * - Tracking time constant, 0.2 to 1.0 V a side
+     - 0.43
+     - 0.52 to 0.58
+     - 0.77
+     - ns
+     - schematic switch into the DAC's capacitance, model bench
+   * - Tracking time constant, full-scale step
+     - 0.53
+     - 0.67
+     - 0.91
+     - ns
+     - schematic, 100 ohm source into the DAC pair (tracking bench), limit 1.2
+   * - DAC settling at the next comparator edge
+     -
+     -
+     - 0.00058
+     - LSB
+     - schematic, 10 ohm references, 5 corners
+   * - Supply and reference power, 10 MS/s
+     - 77.1
+     - 89.1
+     - 104.4
+     - uW
+     - extracted, limit 200 at typical
+   * - Reference current, mean and peak
+     - 
+     - 27 and 4.6
+     - 29 and 6.7
+     - uA, mA
+     - extracted, each of VREFP and VREFN through 10 ohm
+   * - Logic power, 120 MHz
+     -
+     - 1135
+     -
+     - uW
+     - stock OpenROAD flow, typical Liberty, gate-level activity
+   * - Calibration, reset release to cal_done
+     -
+     - 33
+     - 128
+     - cycles
+     - extracted, every corner without mismatch (34 on one mismatch sample); first frame at edge 45
+   * - Comparator core area
+     -
+     - 852.9
+     -
+     - um2
+     - drawn
+
+The figure of merit, P / (2^ENOB x fs), is 10.2 fJ per conversion step at typical for the
+supply and reference power (89.1 uW, ENOB 9.77). With the logic's power from the flow added
+(1135 uW) it is 141 fJ per step: at 120 MHz the logic's registers and clock tree, not the
+analog blocks, set the converter's power.
+
+Offset drift after power-up
+---------------------------
+
+The trim step follows I/gm of the comparator's input pair, which grows with temperature. A
+code that nulls the offset at one temperature leaves a residue at another. The trim_drift
+bench calibrates at -40 C and reads the offset at 85 C at the held code, on the same mismatch
+draw, for the eight seeds of the trim bench at typical process and supply.
+
+On the eight samples the offset at 85 C ranged from -1.64 to +1.79 mV after a calibration at
+-40 C (held codes 118 to 139), about 1.1 LSB at most, against a residue of at most one trim
+step at the calibration temperature. The residue grows with the offset that was trimmed out,
+so a receiver that runs far from its power-up temperature must expect it, or calibrate again
+(a reset of the converter). This is a stretch row (offset_drift) and gates nothing.
+
+Plots
+-----
+
+The plots are generated by doc/datasheet_plots.py from the run folder of a whole sign-off run.
+
+.. image:: datasheet_spectrum.png
+.. image:: datasheet_inl.png
+
+The two fast corners gave the same eight codes, so their lines lie on each other.
+
+.. image:: datasheet_offset_trim.png
+.. image:: datasheet_trim_code.png
+.. image:: comparator_core_layout.png
+
+The last picture is the drawn comparator core, generated by layout/plot_comparator_core.py.

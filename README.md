@@ -29,13 +29,16 @@ DRC and LVS, and its extracted netlist replaces the schematic in every converter
 
 ## Results
 
-All figures are from the clean-clone CI run of commit 1f1084f (`make test`: `signoff run` on
-signoff/comparator.toml, then on signoff/adc.toml). The comparator core is drawn, and every
-converter bench simulates its extracted netlist (capacitance only, parallel fingers merged);
-the other blocks are schematics with estimated wire loads. signoff's own table labels those
-rows "schematic" because some of their blocks are, and the Source column below says which
-part is extracted. The logic rows come from the RTL. The worst corner is given where a row runs
-at several.
+All figures are from the clean-clone CI run of commit 458e4a3 (`make test`: `signoff run` on
+signoff/comparator.toml, then on signoff/adc.toml, with an empty HOME). Both configurations
+ended in SIGNOFF PASS: every row held and all four planted faults failed their rows. The
+comparator core is drawn, and every converter bench simulates its extracted netlist
+(capacitance only, parallel fingers merged); the other blocks are schematics with estimated
+wire loads. signoff's own table labels those rows "schematic" because some of their blocks are,
+and the Source column below says which part is extracted. The model rows come from the
+real-number model with parameters from block simulations of the same corner and sample, and
+the logic rows from the RTL and the stock OpenROAD flow. The worst corner is given where a
+row runs at several.
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
@@ -49,12 +52,17 @@ at several.
 | dc_linearity | at most 1 LSB | 0.49 LSB | ss_1v08_m40c (5 corners, 0.40 to 0.49) | extracted core and RTL |
 | converter_offset | within +-2 LSB | -0.25 LSB | tt_1v20_27c (5 corners, -0.25 to 0) | extracted core and RTL |
 | converter_gain | reported | 1.029 to 1.035 | 5 corners | extracted core and RTL |
-| power | at most 200 uW | 88.4 uW | tt_1v20_27c | extracted core |
-| model_agreement | at most 1 LSB | not measured | | model not built |
-| sndr, sfdr | at least 56 dB, 65 dBc | not measured | | model not built |
-| logic_bench | 0 failures | 0 of 13786 checks | | RTL, Icarus |
+| power | at most 200 uW | 89.1 uW | tt_1v20_27c | extracted core |
+| model_agreement | at most 1 LSB | 1 LSB | every corner (one level of eight differs by one code) | model against extracted core and RTL |
+| sndr | at least 56 dB | 60.21 dB | ff_1v32_85c sample 2 (15 runs, 60.21 to 60.81) | model |
+| sfdr | at least 65 dBc | 78.96 dBc | ss_1v08_85c sample 3 (15 runs, 78.96 to 86.78) | model |
+| sndr_stretch, sfdr_stretch | at least 58 dB, 70 dBc | 60.21 dB, 78.96 dBc | as above | model |
+| logic_bench | 0 failures | 0 of 11986 checks | | RTL around the model's blocks, Icarus |
 | logic_reset | 0 unknowns | 0 | | RTL, Icarus |
-| flow rows | | not measured | | flow not set up |
+| flow_violations | 0 | 0 | | routed logic |
+| flow_setup_slack | at least 0 ns | 0.041 ns | slow Liberty, 5% derate | routed logic |
+| flow_hold_slack | at least 0 ns | 0.178 ns | fast Liberty, 5% derate | routed logic |
+| logic_power | reported | 1135 uW | typical Liberty, 120 MHz | routed logic |
 
 The project's own rows, from the same run:
 
@@ -70,17 +78,20 @@ The project's own rows, from the same run:
 | dac_settling | at most 0.25 LSB | 0.00058 LSB | ff_1v32_85c |
 | tracking_tau | at most 1.2 ns | 0.91 ns | ss_1v08_85c |
 | walking_one | 0 misplaced bits | 0 | tt_1v20_27c |
+| flow_control_delay | at most 1.0 ns (the d_cosim output delay) | 0.905 ns | slow Liberty |
+| offset_drift (calibrated at -40 C, read at 85 C) | reported | -1.64 to 1.79 mV | tt_1v20_27c, 8 samples |
 
 The converter codes at typical for -0.7 to +0.7 V in 0.2 V steps were 49, 181, 313, 445, 577,
-709, 842 and 974, with the trim code held at 127 (the corners run without mismatch). On the two
+709, 842 and 974, with the trim code held at 127 (the corners run without mismatch), cal_done
+on the 33rd falling edge after reset release and the first frame on the 45th. On the two
 mismatch samples at typical the logic held codes 101 and 127. With the references fed through
 10 ohm, each reference delivers about 27 uA on average at typical and up to 4.7 mA at the
-moment pair 8 switches (6.7 mA at ff_1v32_m40c). The drawn core is 852.9 um2 and carries
-94.4 fF of extracted wiring and restored gate fringe. The three planted faults (trim arrays
-swapped, accumulator stepping the wrong way, one input-quad device on the other gate) failed
-their rows. signoff/comparator.toml ended in SIGNOFF PASS and signoff/adc.toml in SIGNOFF OPEN:
-every row that failed is in signoff/pending. CI took 39 minutes of wall time and 249
-CPU-minutes on 8 cores, far over the 120 CPU-minute budget (CPU time note).
+moment pair 8 switches (6.7 mA at ff_1v32_m40c). The model's comparator noise estimate is 0.125
+to 0.220 mV rms (ss_1v08_m40c to ff_1v32_85c). The drawn core is 852.9 um2. The four planted
+faults (trim arrays swapped, pair 7 with pair 6's units, accumulator stepping the wrong way,
+one input-quad device on the other gate) failed trim_range_low, sndr (15.87 to 15.97 dB over its 15 runs), logic_bench
+and lvs. CI took 52 minutes of wall time and 265 CPU-minutes on 8 cores, over the 170
+CPU-minute budget (CPU time note, pending row ci_time). The datasheet is doc/datasheet.rst.
 
 ![comparator core layout, generated by layout/plot_comparator_core.py](doc/comparator_core_layout.png)
 
