@@ -119,7 +119,7 @@ the co-simulation library):
 
 | Command | What it does |
 |---|---|
-| `make typical` | the whole converter at typical: supply ramp, calibration, eight DC levels; prints the codes, the held trim code, INL, offset, gain, power and the reference currents. It takes about 28 minutes on one core (one ngspice thread) |
+| `make typical` | the whole converter at typical: supply ramp, calibration, eight DC levels; prints the codes, the held trim code, INL, offset, gain, power, the reference currents and the model's codes at the same levels. It takes about 21 minutes on one core (one ngspice thread), the model comparison included |
 | `make test` | the unit tests, then `signoff run` whole on signoff/comparator.toml and signoff/adc.toml |
 
 `signoff sim signoff/adc.toml BENCH --corner NAME` runs one bench at one corner, and
