@@ -85,6 +85,15 @@ architecture's 2 a sample), 15 more for the pair-7 fault, 8 trim_drift samples a
 evaluated in every time step (the DAC drivers and trim caps are static most of a frame, yet PSP
 evaluates them at every Newton iteration) and fewer time points in the frames.
 
+One lever was found at the end of this work and not yet tried on the benches. ngspice lowers
+the truncation-error tolerance trtol from 7 to 1 in every deck that holds XSPICE devices (it
+prints "Reducing trtol to 1 for xspice 'A' devices"), which is every deck with the co-simulated
+logic. The variable xtrtol overrides it. On the first 300 ns of the adc deck at typical (supply
+ramp, reset and the start of calibration, commit 1f1084f's deck in a scratch folder), ``set
+xtrtol=7`` before ``tran`` took 86.8 instead of 159.6 s of analysis and 5649 instead of 9699
+time points. Whether the codes, offsets and held codes stay the same at every corner has not
+been checked, so it is not used.
+
 Speed changes and their checks
 ------------------------------
 
