@@ -91,8 +91,12 @@ prints "Reducing trtol to 1 for xspice 'A' devices"), which is every deck with t
 logic. The variable xtrtol overrides it. On the first 300 ns of the adc deck at typical (supply
 ramp, reset and the start of calibration, commit 1f1084f's deck in a scratch folder), ``set
 xtrtol=7`` before ``tran`` took 86.8 instead of 159.6 s of analysis and 5649 instead of 9699
-time points. Whether the codes, offsets and held codes stay the same at every corner has not
-been checked, so it is not used.
+time points. The whole adc deck of the CI run of 458e4a3 at typical, run again in a scratch
+folder with ``set xtrtol=7``, took 11.1 instead of about 19.5 CPU-minutes and gave the same
+eight codes, held code, cal_done time and first frame, INL, offset and gain, with the power
+0.2% lower (88.9 against 89.1 uW). The other corners, the mismatch samples and the trim
+benches have not been run with it, so it is not used yet. With every co-simulated bench about
+40% faster the whole sign-off would still be near 190 CPU-minutes, over the 170.
 
 Speed changes and their checks
 ------------------------------
