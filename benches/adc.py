@@ -122,6 +122,10 @@ def body(vdd):
         input_sources(),
         "xadc vinp vinn clk rst_n vrefp vrefn vcm " + " ".join(DATA) + " valid cal_done cal_error vdd 0 sar_adc",
     ]
+    # Trapezoidal integration in this deck, over gear from the configuration: at ff_1v32_85c and
+    # ss_1v08_m40c it gave the same codes, held code, first frame and INL in 63 and 73% of the
+    # transient's time (CPU time note, attempt 8).
+    lines.append(".options method=trap")
     # one analysis, from the control block only, so that batch mode does not run it twice
     lines += [
         ".control",

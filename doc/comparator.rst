@@ -144,13 +144,37 @@ Offset search
 ``sarbench/offset.py`` finds the offset at a list of forced codes in one ngspice session, with
 the comparator instantiated first so that its mismatch draws do not depend on the rest of the
 deck. The comparator is loaded by ``sr_latch`` and a kit buffer, driven through 100 ohm into
-3.4 pF of cap_cmim at VCM on each side, clocked at 120 MHz through sg13g2_buf_4 and started from
-a supply ramp. Each trial runs two clock cycles with the same input and reads ``q``, ``outp``
-and ``outn`` 0.1 ns before the second falling edge. A trial counts only when the comparator has
+3.4 pF of cap_cmim at VCM on each side, and clocked at 120 MHz through sg13g2_buf_4. Each trial
+starts from the operating point at full supply with the clock low, which is the comparator's reset
+state, and reads ``q``, ``outp`` and ``outn`` 0.1 ns before the first falling edge (Offset search
+from the reset state, below). A trial counts only when the comparator has
 resolved and the latch agrees with it. The code is set with ``alterparam`` and ``reset``. The
 input moves by ``alter`` on the differential sources, which saves the reset time of every trial.
 The search halves its window until the bracket is below 0.01 mV, and fails when the decision
 never changed inside the window, when decisions are not monotonic or when a measure failed.
+
+Offset search from the reset state
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Until commit 178d060 each trial started from a supply ramp, ran two clock cycles with the same
+input and read the second decision, 13.9 ns of transient a trial. Starting from the operating
+point at full supply puts the comparator in the state that a full reset phase leaves, so the
+first decision serves, in 5.6 ns. Both decks were run side by side with ``signoff sim`` on the
+same draws (schematic netlists with the drawn core extracted):
+
+- the model bench's three codes (windows +-160, +-40 and +-160 mV, 0.05 mV bracket) at
+  tt_1v20_27c, samples 1 and 2: -66.738, -5.293, 56.660 mV and -63.027, -1.309, 60.605 mV with
+  two cycles, -66.856, -5.332, 56.777 mV and -63.184, -1.309, 60.723 mV from the reset state,
+  in 46 and 42 against 21 and 23 CPU seconds. At code 127 with a 0.01 mV bracket the two ways
+  differ by 0.016 mV in both samples;
+- the trim bench at ff_1v32_85c, 8 samples: the same held codes, offsets before and after trim
+  within 0.02 mV of the clean-clone CI run of 458e4a3;
+- trim_range and decision_trim at ss_1v08_m40c: ends of the range -38.589 and 38.843 mV against
+  -38.491 and 38.774, the same step of 0.3008 mV, and a decision time of 1.844 against
+  1.839 ns.
+
+The ends of the range read up to 0.16 mV (0.3%) wider from the reset state. In the two-cycle
+search the first decision, with the same input, came just before the one that was read.
 
 Trim bench
 ----------

@@ -22,6 +22,11 @@ together), clocks the circuit through 100 ohm and a kit buffer with 100 ps edges
 rst_n a quarter cycle after a rising edge. Bench buffers run from their own supply, so the
 power figure counts only the converter.
 
+The benches integrate with gear at reltol 1e-4, from the configuration, except the adc deck,
+which sets the trapezoidal rule for itself: at ff_1v32_85c and ss_1v08_m40c it gave the same
+codes, held code, first frame and INL as gear in 63 and 73% of the transient's time, with the
+power 0.24 and 0.11% higher (CPU time note, attempt 8).
+
 .. list-table::
    :header-rows: 1
 

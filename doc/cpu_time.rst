@@ -85,18 +85,37 @@ architecture's 2 a sample), 15 more for the pair-7 fault, 8 trim_drift samples a
 evaluated in every time step (the DAC drivers and trim caps are static most of a frame, yet PSP
 evaluates them at every Newton iteration) and fewer time points in the frames.
 
-One lever was found at the end of this work and not yet tried on the benches. ngspice lowers
-the truncation-error tolerance trtol from 7 to 1 in every deck that holds XSPICE devices (it
-prints "Reducing trtol to 1 for xspice 'A' devices"), which is every deck with the co-simulated
-logic. The variable xtrtol overrides it. On the first 300 ns of the adc deck at typical (supply
-ramp, reset and the start of calibration, commit 1f1084f's deck in a scratch folder), ``set
-xtrtol=7`` before ``tran`` took 86.8 instead of 159.6 s of analysis and 5649 instead of 9699
-time points. The whole adc deck of the CI run of 458e4a3 at typical, run again in a scratch
-folder with ``set xtrtol=7``, took 11.1 instead of about 19.5 CPU-minutes and gave the same
-eight codes, held code, cal_done time and first frame, INL, offset and gain, with the power
-0.2% lower (88.9 against 89.1 uW). The other corners, the mismatch samples and the trim
-benches have not been run with it, so it is not used yet. With every co-simulated bench about
-40% faster the whole sign-off would still be near 190 CPU-minutes, over the 170.
+6. ngspice's trtol for decks with XSPICE devices, not kept. ngspice lowers the
+   truncation-error factor trtol from 7 to 1 in every deck that holds XSPICE devices (it prints
+   "Reducing trtol to 1 for xspice 'A' devices"), which is every deck with the co-simulated
+   logic, and ``set xtrtol=7`` keeps 7. With it in the configuration's start-up lines the adc
+   deck took 11.1 instead of about 19.5 CPU-minutes at tt_1v20_27c with the same codes, and
+   12.9 at ss_1v08_m40c with the same codes, held code and INL. At ff_1v32_85c it held code 126
+   instead of 127, ended calibration at edge 33 instead of 45, and three of the eight codes
+   moved by 1 and one by 2 (844 against 842 at +0.5 V), so INL read 1.29 instead of 0.42 LSB
+   and the model agreement 2 LSB. In the trim bench at ff_1v32_85c five of the eight samples
+   held a code 2 away from the clean-clone CI run of 458e4a3, and the offset after trim reached
+   1.42 against 0.59 mV. The decisions near the threshold are not resolved at trtol 7, so the
+   co-simulated decks keep ngspice's 1.
+7. The offset search from the reset state (Comparator note, Offset search from the reset
+   state). Each bisection trial now starts from the operating point at full supply and reads the
+   first decision, 5.6 instead of 13.9 ns of transient. The model bench's offset table fell from
+   about 44 to 22 CPU seconds a sample, a trim sample's search from about 20 to 10 s, and
+   trim_range with decision_trim at ss_1v08_m40c took 72 CPU seconds against about 130 in the
+   CI run of 458e4a3, with held codes unchanged and offsets within 0.02 mV at code 127 and
+   0.16 mV at the ends of the range. A model sample at tt_1v20_27c took 68 instead of about
+   87 CPU seconds. The trim_drift samples took 57 s on average, inside the 49 to 72 s of that
+   run, as most of their time is the calibration.
+8. The trapezoidal rule in the adc deck. The configuration integrates with gear (kit notes:
+   gear with reltol 1e-4 avoided 'timestep too small' with this kit's MOS models). With
+   ``.options method=trap`` in the adc deck alone, the transient took 731 instead of 1165 s at
+   ff_1v32_85c and 918 instead of 1251 s at ss_1v08_m40c (scratch runs against the CI run of
+   458e4a3, whose eight runs shared the machine), with the same eight codes, held code, first
+   frame, INL, offset and gain at both corners, and the power 0.24 and 0.11% higher (104.68
+   against 104.43 and 77.19 against 77.10 uW). In the trim bench at ff_1v32_85c the rule saved
+   about 4% (380 against 395 CPU seconds for 8 samples, same codes, offsets within 0.02 mV) and
+   in the model bench at tt_1v20_27c about 12% (181 against 205 CPU seconds for 3 samples, with
+   tracking time constants 0.3% longer); both stay on gear.
 
 Speed changes and their checks
 ------------------------------

@@ -109,14 +109,16 @@ def search_deck(codes, windows_mv, centres_mv=None, parameters=(), options="", r
                 temperature=None):
     """Netlist and control block that bisect the offset at each code in turn.
 
-    The input moves by alter on the differential sources, so only a new code needs reset. The
-    time step is held to 50 ps: at 100 ps the offsets at codes 126 and 128 moved by up to
+    The input moves by alter on the differential sources, so only a new code needs reset. Each
+    trial starts from the operating point at full supply with the clock low, which is the
+    comparator's reset state, and reads the first decision half a cycle after the clock rises.
+    The time step is held to 50 ps: at 100 ps the offsets at codes 126 and 128 moved by up to
     0.09 mV at ff, 1.32 V, 85 C.
     """
     centres_mv = centres_mv or [0.0] * len(codes)
     period = PERIOD_NS
     first = FIRST_EDGE_NS
-    read = first + period + period / 2 - 0.1
+    read = first + period / 2 - 0.1
     lines = [
         deck.kit_cells(["sg13g2_buf_1", "sg13g2_buf_4"]),
         "",
@@ -131,12 +133,12 @@ def search_deck(codes, windows_mv, centres_mv=None, parameters=(), options="", r
     ]
     for side in "pn":
         for k in range(BITS):
-            lines.append(f"vtrim{side}{k} trim{side}{k}_source 0 pwl(0 0 0.5n {{vdd*bit{side}{k}}})")
+            lines.append(f"vtrim{side}{k} trim{side}{k}_source 0 {{vdd*bit{side}{k}}}")
             lines.append(f"rtrim{side}{k} trim{side}{k}_source trim{side}{k} 100")
     lines += [
         "",
-        "* supply ramp, then the clock through a kit buffer",
-        "vsupply vdd 0 pwl(0 0 0.5n {vdd})",
+        "* full supply from the operating point on, then the clock through a kit buffer",
+        "vsupply vdd 0 {vdd}",
         f"vclock clock_source 0 pulse(0 {{vdd}} {first - 0.05:.3f}n 100p 100p"
         f" {period / 2 - 0.1:.4f}n {period:.4f}n)",
         "rclock clock_source clock_in 100",
