@@ -146,9 +146,11 @@ the comparator instantiated first so that its mismatch draws do not depend on th
 deck. The comparator is loaded by ``sr_latch`` and a kit buffer, driven through 100 ohm into
 3.4 pF of cap_cmim at VCM on each side, and clocked at 120 MHz through sg13g2_buf_4. Each trial
 starts from the operating point at full supply with the clock low, which is the comparator's reset
-state, and reads ``q``, ``outp`` and ``outn`` 0.1 ns before the first falling edge (Offset search
-from the reset state, below). A trial counts only when the comparator has
-resolved and the latch agrees with it. The code is set with ``alterparam`` and ``reset``. The
+state, and reads ``outp`` and ``outn`` 0.1 ns before the first falling edge and ``q`` 0.3 ns
+before the next rising edge (Offset search from the reset state, below). A trial counts the
+way the comparator's outputs have split, once they are 1% of the supply apart, and every trial
+more than 0.5 mV from the offset found must find the latch set that way (Late decisions from the
+reset state, under Design failures). The code is set with ``alterparam`` and ``reset``. The
 input moves by ``alter`` on the differential sources, which saves the reset time of every trial.
 The search halves its window until the bracket is below 0.01 mV, and fails when the decision
 never changed inside the window, when decisions are not monotonic or when a measure failed.
@@ -175,6 +177,13 @@ same draws (schematic netlists with the drawn core extracted):
 
 The ends of the range read up to 0.16 mV (0.3%) wider from the reset state. In the two-cycle
 search the first decision, with the same input, came just before the one that was read.
+
+These runs read the decision from the latch at the read time. After the failure at
+ss_1v08_m40c (Late decisions from the reset state, under Design failures) the decision comes
+from the comparator's outputs and the latch is read at the end of the reset phase. At
+ss_1v08_m40c the trim bench then gave the same eight held codes as the CI run of 458e4a3 with
+offsets before and after trim within 0.03 mV, trim_range the same figures as above, and the
+model bench the same held codes with SNDR within 0.02 dB (60.733, 60.820 and 60.782 dB).
 
 Trim bench
 ----------
@@ -327,6 +336,17 @@ Search time step
 Search window
    At ff_1v32_85c the ends of the range reach about 100 mV. trim_range searches codes 0 and 254
    over +-160 mV and codes 126 and 128 over +-8 mV.
+
+Late decisions from the reset state
+   In the clean-clone CI run of commit d3858c4, the first with the search from the reset state,
+   five runs at ss_1v08_m40c (trim samples 1, 2, 3 and 8, model sample 2) stopped on a trial
+   within about 10 uV of the offset whose outputs were still regenerating at the read (for
+   example outp 0.448 V and outn 0.608 V at -5.2148 mV, code 127, with the neighbouring trials
+   at -5.2344 and -5.1953 mV resolved), and whose latch had not yet moved. A trial now counts
+   the way its outputs have split once they are 1% of the supply apart, in the bisection loop
+   and in the reading alike, and fails below that. The latch is read 0.3 ns before the next
+   rising edge, after it has had the reset phase to follow, and every trial more than 0.5 mV
+   from the offset found must find it set the comparator's way.
 
 Layout
 ------

@@ -105,7 +105,12 @@ evaluates them at every Newton iteration) and fewer time points in the frames.
    CI run of 458e4a3, with held codes unchanged and offsets within 0.02 mV at code 127 and
    0.16 mV at the ends of the range. A model sample at tt_1v20_27c took 68 instead of about
    87 CPU seconds. The trim_drift samples took 57 s on average, inside the 49 to 72 s of that
-   run, as most of their time is the calibration.
+   run, as most of their time is the calibration. In the clean-clone CI run of d3858c4 five runs
+   at ss_1v08_m40c stopped on a trial that was still regenerating at the read; the search now
+   decides by the comparator's outputs and reads the latch at the end of the reset phase
+   (Comparator note, Late decisions from the reset state), 9.5 instead of 5.6 ns a trial, quiet
+   after the decision. At ss_1v08_m40c a model sample then took 69 CPU seconds, a trim sample
+   55 and trim_range 54.
 8. The trapezoidal rule in the adc deck. The configuration integrates with gear (kit notes:
    gear with reltol 1e-4 avoided 'timestep too small' with this kit's MOS models). With
    ``.options method=trap`` in the adc deck alone, the transient took 731 instead of 1165 s at
@@ -115,7 +120,10 @@ evaluates them at every Newton iteration) and fewer time points in the frames.
    against 104.43 and 77.19 against 77.10 uW). In the trim bench at ff_1v32_85c the rule saved
    about 4% (380 against 395 CPU seconds for 8 samples, same codes, offsets within 0.02 mV) and
    in the model bench at tt_1v20_27c about 12% (181 against 205 CPU seconds for 3 samples, with
-   tracking time constants 0.3% longer); both stay on gear.
+   tracking time constants 0.3% longer); both stay on gear. In the clean-clone CI run of
+   d3858c4 all seven adc runs gave the same codes, held codes, first frames and INL as in the
+   run of 458e4a3, with the power 0.11 to 0.27% higher, and took 13.9 to 17.0 minutes each
+   against 19.9 to 22.0 (109 against 146 in all).
 
 Speed changes and their checks
 ------------------------------

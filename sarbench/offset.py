@@ -6,6 +6,10 @@ import re
 from sarbench import deck, ngspice, ramp
 
 RESOLUTION_MV = 0.01
+# outputs this share of the supply apart show which way a late decision goes
+SPLIT = 0.01
+# trials farther than this from the offset must find the latch set their way
+LATCH_MARGIN_MV = 0.5
 PERIOD_NS = 1e3 / 120.0
 FIRST_EDGE_NS = 1.5
 BITS = 7
@@ -24,14 +28,9 @@ def trim_bits(code):
             [(units_n >> k) & 1 for k in range(BITS)])
 
 
-def read_trials(text):
-    """Trials that the search printed, as {code: [(vin_mv, decision), ...]}.
-
-    Each line reads 'trial CODE VIN Q OUTP OUTN VDD' in volts. A trial counts only when the
-    comparator has resolved and the latch does not hold the opposite; anything else raises
-    ValueError.
-    """
-    trials = {}
+def trial_lines(text):
+    """(code, vin_mv, q, outp, outn, vdd) of every trial line, 'trial CODE VIN Q OUTP OUTN VDD' in volts."""
+    found = []
     for line in TRIAL.findall(text):
         fields = line.split()
         if len(fields) != 7:
@@ -43,17 +42,47 @@ def read_trials(text):
             raise ValueError(f"garbled trial line: {line!r}") from None
         if not all(math.isfinite(value) for value in (vin, q, outp, outn, vdd)) or vdd <= 0:
             raise ValueError(f"garbled trial line: {line!r}")
-        high, low = 0.8 * vdd, 0.2 * vdd
-        # A trial within a few uV of the offset resolves late, and the latch may still be moving
-        # at the read. The comparator's own outputs then decide, unless the latch holds the opposite.
-        if outn < low and outp > high and q > low:
-            decision = 1
-        elif outp < low and outn > high and q < high:
-            decision = 0
-        else:
-            raise ValueError(f"comparator unresolved or latch disagrees: {line!r}")
-        trials.setdefault(code, []).append((vin * 1e3, decision))
+        found.append((code, vin * 1e3, q, outp, outn, vdd))
+    return found
+
+
+def decision(outp, outn, vdd):
+    """1 or 0 from the comparator's outputs at the read, or None when they have not split.
+
+    A trial within about 10 uV of the offset may still be regenerating at the read (from the
+    reset state at ss, 1.08 V, -40 C); its outputs have then split the way that it goes.
+    """
+    if abs(outp - outn) < SPLIT * vdd:
+        return None
+    return int(outp > outn)
+
+
+def read_trials(text):
+    """Trials that the search printed, as {code: [(vin_mv, decision), ...]}.
+
+    The decision is the comparator's own (see decision); a trial whose outputs have not split
+    raises ValueError.
+    """
+    trials = {}
+    for code, vin_mv, q, outp, outn, vdd in trial_lines(text):
+        found = decision(outp, outn, vdd)
+        if found is None:
+            raise ValueError(f"comparator unresolved: trial {code} {vin_mv / 1e3:g} {q:g} {outp:g} {outn:g} {vdd:g}")
+        trials.setdefault(code, []).append((vin_mv, found))
     return trials
+
+
+def latch_misses(text, offsets, margin_mv=LATCH_MARGIN_MV):
+    """Trials farther than margin_mv from their code's offset ({code: mV}) whose latch, read at
+    the end of the reset phase, does not hold the comparator's decision."""
+    misses = []
+    for code, vin_mv, q, outp, outn, vdd in trial_lines(text):
+        if code not in offsets or abs(vin_mv - offsets[code]) <= margin_mv:
+            continue
+        wanted = decision(outp, outn, vdd)
+        if not (q > 0.8 * vdd if wanted else q < 0.2 * vdd):
+            misses.append(f"trial {code} at {vin_mv:.4f} mV: latch {q:.3f} V for decision {wanted}")
+    return misses
 
 
 def offset_mv(trials, resolution_mv=RESOLUTION_MV):
@@ -111,14 +140,15 @@ def search_deck(codes, windows_mv, centres_mv=None, parameters=(), options="", r
 
     The input moves by alter on the differential sources, so only a new code needs reset. Each
     trial starts from the operating point at full supply with the clock low, which is the
-    comparator's reset state, and reads the first decision half a cycle after the clock rises.
-    The time step is held to 50 ps: at 100 ps the offsets at codes 126 and 128 moved by up to
-    0.09 mV at ff, 1.32 V, 85 C.
+    comparator's reset state. It reads the comparator's outputs 0.1 ns before the first falling
+    edge, and the latch 0.3 ns before the next rising edge. The time step is held to 50 ps: at
+    100 ps the offsets at codes 126 and 128 moved by up to 0.09 mV at ff, 1.32 V, 85 C.
     """
     centres_mv = centres_mv or [0.0] * len(codes)
     period = PERIOD_NS
     first = FIRST_EDGE_NS
     read = first + period / 2 - 0.1
+    read_latch = first + period - 0.3
     lines = [
         deck.kit_cells(["sg13g2_buf_1", "sg13g2_buf_4"]),
         "",
@@ -177,12 +207,12 @@ def search_deck(codes, windows_mv, centres_mv=None, parameters=(), options="", r
             "  let half_n = -trial_vin / 2",
             "  alter vdiffp dc = $&half_p",
             "  alter vdiffn dc = $&half_n",
-            f"  tran 10p {read + 0.02:.4f}n 0 50p",
+            f"  tran 10p {read_latch + 0.02:.4f}n 0 50p",
             "  let level_q = 99",
             "  let level_outp = 99",
             "  let level_outn = 99",
             "  let level_vdd = 99",
-            f"  meas tran level_q find v(q) at={read:.4f}n",
+            f"  meas tran level_q find v(q) at={read_latch:.4f}n",
             f"  meas tran level_outp find v(outp) at={read:.4f}n",
             f"  meas tran level_outn find v(outn) at={read:.4f}n",
             f"  meas tran level_vdd find v(vdd) at={read:.4f}n",
@@ -191,7 +221,7 @@ def search_deck(codes, windows_mv, centres_mv=None, parameters=(), options="", r
             "    quit",
             "  end",
             f"  echo trial {code} $&trial_vin $&level_q $&level_outp $&level_outn $&level_vdd",
-            "  if level_q > level_vdd / 2",
+            "  if level_outp > level_outn",
             "    let high = trial_vin",
             "  else",
             "    let low = trial_vin",
@@ -238,6 +268,9 @@ def search(codes, window_mv=64.0, name="offset", centre_mv=0.0, parameters=(), o
         if not found or len(found) != steps:
             raise ValueError(f"code {code}: expected {steps} trials, found {len(found or [])}")
         results.append(offset_mv(found, resolution_mv))
+    misses = latch_misses(text, dict(zip(codes, results)))
+    if misses:
+        raise ValueError(f"the latch did not follow the comparator: {'; '.join(misses[:3])}")
     return results, read_drawn(text, parameters)
 
 

@@ -3,7 +3,8 @@ import random
 import pytest
 
 from sarbench import offset
-from sarbench.offset import offset_mv, read_drawn, read_trials, same_draw, search_deck, steps_for, trim_bits
+from sarbench.offset import (latch_misses, offset_mv, read_drawn, read_trials, same_draw, search_deck, steps_for,
+                             trim_bits)
 
 
 def bisect(offset, window=64.0, resolution=0.01):
@@ -79,11 +80,27 @@ def test_garbled_line_raises(bad):
         read_trials(bad)
 
 
-def test_unresolved_or_disagreeing_latch_raises():
+def test_outputs_that_have_not_split_raise():
     with pytest.raises(ValueError, match="unresolved"):
-        read_trials("trial 127 1.0e-3 1.08 0.6 0.5 1.08")
+        read_trials("trial 127 1.0e-3 1.08 0.545 0.540 1.08")
     with pytest.raises(ValueError, match="unresolved"):
-        read_trials("trial 127 1.0e-3 0.0 1.08 0.0 1.08")
+        read_trials("trial 127 1.0e-3 0.0 1.08 1.08 1.08")
+
+
+def test_late_decision_counts_by_its_outputs():
+    # still regenerating at the read, 0.1 V apart: it goes the way of outp - outn
+    assert read_trials("trial 127 1.0e-3 1.08 0.6 0.5 1.08") == {127: [(1.0, 1)]}
+    assert read_trials("trial 127 1.0e-3 0.0 0.448 0.608 1.08") == {127: [(1.0, 0)]}
+
+
+def test_latch_against_the_decision_is_a_miss_away_from_the_offset():
+    text = "trial 127 1.0e-3 0.0 1.08 0.0 1.08"
+    assert read_trials(text) == {127: [(1.0, 1)]}
+    assert len(latch_misses(text, {127: -1.0})) == 1
+    assert latch_misses(text, {127: 0.8}) == []
+    assert latch_misses("trial 127 1.0e-3 1.08 1.08 0.0 1.08", {127: -1.0}) == []
+    assert latch_misses("trial 127 -2.0e-3 0.0 0.0 1.08 1.08", {127: -1.0}) == []
+    assert len(latch_misses("trial 127 -2.0e-3 0.6 0.0 1.08 1.08", {127: -1.0})) == 1
 
 
 def test_missing_trials_give_nothing():
