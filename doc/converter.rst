@@ -121,17 +121,17 @@ release, at the first slot after calibration, and the adc bench follows cal_done
 Results
 -------
 
-From the clean-clone CI run of commit 458e4a3 (extracted comparator core, other blocks
-schematic, no mismatch at the corners):
+From the clean-clone CI run of commit 17dfff4 (extracted comparator core, other blocks
+schematic, no mismatch at the corners, the trapezoidal rule):
 
 ============  ======================================================  =========  ======  =====  =========  =========
 Corner        Codes at -0.7 to +0.7 V                                 Held code  INL     Gain   Offset     Power
 ============  ======================================================  =========  ======  =====  =========  =========
-tt_1v20_27c   49, 181, 313, 445, 577, 709, 842, 974                   127        0.46    1.032  -0.25 LSB  89.1 uW
-ss_1v08_m40c  50, 182, 314, 446, 577, 709, 841, 972                   127        0.49    1.029  -0.13 LSB  77.1 uW
-ss_1v08_85c   50, 182, 314, 446, 577, 709, 841, 973                   127        0.40    1.030  0.00 LSB   78.5 uW
-ff_1v32_85c   48, 180, 313, 445, 578, 710, 842, 975                   127        0.42    1.035  -0.13 LSB  104.4 uW
-ff_1v32_m40c  48, 180, 313, 445, 578, 710, 842, 975                   127        0.42    1.035  -0.13 LSB  101.5 uW
+tt_1v20_27c   49, 181, 313, 445, 577, 709, 842, 974                   127        0.46    1.032  -0.25 LSB  89.2 uW
+ss_1v08_m40c  50, 182, 314, 446, 577, 709, 841, 972                   127        0.49    1.029  -0.13 LSB  77.2 uW
+ss_1v08_85c   50, 182, 314, 446, 577, 709, 841, 973                   127        0.40    1.030  0.00 LSB   78.6 uW
+ff_1v32_85c   48, 180, 313, 445, 578, 710, 842, 975                   127        0.42    1.035  -0.13 LSB  104.7 uW
+ff_1v32_m40c  48, 180, 313, 445, 578, 710, 842, 975                   127        0.42    1.035  -0.13 LSB  101.8 uW
 ============  ======================================================  =========  ======  =====  =========  =========
 
 At ss_1v08_m40c the converter started from the supply ramp, calibrated and held code 127 with
@@ -145,6 +145,6 @@ eight levels differed from the transistor codes by one code at one level at ever
 (model_error_lsb 1, limit 1).
 
 In the trim bench of the same run, over 8 mismatch samples at each of the 5 corners, the offset
-before trim ranged from -5.57 to +5.62 mV and the offset after trim from -0.63 to +0.59 mV. With
+before trim ranged from -5.59 to +5.60 mV and the offset after trim from -0.64 to +0.57 mV. With
 +10 mV held between the inputs during calibration, the offset found after trim was 10 mV less
 0.14 mV.

@@ -6,35 +6,37 @@ fault included, now that the model and the flow exist, so that a machine with tw
 finishes CI inside its 120 minutes. The architecture's budgets for one run on one thread are 7
 CPU-minutes for an adc corner, 1.2 for a trim sample, 2 for a model sample and 10 for the flow.
 
-The last whole run, the clean-clone CI of commit 458e4a3 on 8 cores, took 52 minutes of wall
-time and 265 CPU-minutes (262.9 user and 1.7 system, as .ci/run prints them). That is 1.6
-times the budget, and on two cores it would take more than two hours. The budget is not met,
-and the pending row ci_time says so. The run before the model and the flow (commit 1f1084f)
-took 39 minutes and 249 CPU-minutes.
+The last whole run, the clean-clone CI of commit 17dfff4 on 8 cores, took 44 minutes of wall
+time and 221 CPU-minutes (219.1 user and 1.5 system, as .ci/run prints them). That is 1.3
+times the budget. On two cores, if the runs divided evenly, it would take about 110 minutes,
+close to CI's 120. The budget is not met, and the pending row ci_time says so. Earlier whole
+runs took 265 CPU-minutes (commit 458e4a3, the first with the model and the flow) and 249
+(commit 1f1084f, before them).
 
-The times of one run below were read from that run's folders (build/signoff/adc/spec/BENCH/RUN
-and build/signoff/adc/faults/NAME/run/spec, the span of the files' times), one ngspice thread
-each, while up to eight ran side by side. The flow runs OpenROAD on two threads, and its CPU
-time (7.7 CPU-minutes in a run outside CI) is more than its span.
+The times of one run below were read from the folders of the run of 17dfff4
+(build/signoff/adc/spec/BENCH/RUN and build/signoff/adc/faults/NAME/run/spec, from the command
+file to the command's log), one ngspice thread each, while up to eight ran side by side on
+eight cores. The flow runs OpenROAD on two threads, and its CPU time (7.7 CPU-minutes in a run
+outside CI) is more than its span.
 
 ==============  ==================================  ===============  ===============  ==========
 Bench           Runs in a whole sign-off            Budget, one run  Now, one run     Now, total
 ==============  ==================================  ===============  ===============  ==========
-adc             5 corners and 2 samples at tt       7 min            19.9 to 22.0     146 min
-trim            5 corners x 8 samples               1.2 min          0.77 to 1.25     38 min
-model           5 corners x 3 samples               2 min            1.16 to 1.48     20 min
-model, fault    pair 7 units, 15 runs                                1.31 to 1.57     21 min
-trim_drift      8 samples at tt                                      0.82 to 1.20     7.8 min
-flow            1, two threads                      10 min           5.3 min wall     about 8
-trim_range      5 corners, and 5 more for a fault   1 min            1.08 to 1.44     12 min
-dac_settling    5 corners                                            1.05 to 1.22     5.5 min
-tracking        5 corners                                            0.76 to 0.82     4.0 min
-walking_one     1 corner                                             1.2 min          1.2 min
-decision_trim   1                                                    1.1 min          1.1 min
-trim_case       1                                                    1.0 min          1.0 min
-stress          2 corners                                            0.20 to 0.22     0.4 min
-comparator      1 corner                                             7 s              0.1 min
-comparator      DRC, LVS, extraction, 1 row, fault                   24 s wall        about 1
+adc             5 corners and 2 samples at tt       7 min            14.3 to 16.6     110 min
+trim            5 corners x 8 samples               1.2 min          0.76 to 1.24     40 min
+model           5 corners x 3 samples               2 min            0.95 to 1.39     17 min
+model, fault    pair 7 units, 15 runs                                0.86 to 1.41     18 min
+trim_drift      8 samples at tt                                      0.77 to 1.14     7.5 min
+flow            1, two threads                      10 min           5.1 min wall     about 8
+trim_range      5 corners, and 5 more for a fault   1 min            0.95 to 1.15     10 min
+dac_settling    5 corners                                            0.99 to 1.14     5.4 min
+tracking        5 corners                                            0.64 to 0.72     3.4 min
+walking_one     1 corner                                             1.1 min          1.1 min
+decision_trim   1                                                    0.8 min          0.8 min
+trim_case       1                                                    0.9 min          0.9 min
+stress          2 corners                                            0.15 to 0.22     0.4 min
+comparator      1 corner                                             8 s              0.1 min
+comparator      DRC, LVS, extraction, 1 row, fault                   26 s wall        about 1
 configuration
 ==============  ==================================  ===============  ===============  ==========
 
@@ -48,6 +50,15 @@ in reset, calibration and the idle cycles, and 357 a cycle in the frames, which 
 points. A 250 ns piece of the same deck spent 87% of its time evaluating devices (ngspice's
 matrix load), about 4.1 ms for each Newton iteration of about 360 PSP devices, and the sparse
 solver KLU saved nothing.
+
+The whole adc deck of the CI run of 458e4a3 at typical (gear), run again alone in a scratch
+folder with ``rusage everything``, took 1160 s of analysis: 53214 accepted and 19563 rejected
+time points, 242601 Newton iterations (3.3 a time point), 1020 s of device evaluation (4.2 ms an
+iteration for 352 PSP devices, about 1030 cap_cmim units of a resistor and a capacitor each, and
+the extracted core's parasitics), 53 s of factoring and 18 s of solving 2430 equations. Over 80
+frame cycles of that run, 29% of the time points fall in the first 0.7 ns after the rising clock
+edge and 31% after the falling one, 10% when the comparator decides (1.4 to 2.1 ns after the
+rising edge) and 14% when a DAC pair switches (1.0 to 1.7 ns after the falling edge).
 
 Attempts at the budget
 ----------------------
@@ -79,11 +90,6 @@ Attempts at the budget
    frame now starts at edge 45 instead of 129, but the idle cycles it no longer simulates were
    cheap, and the nine frames, in which the DAC switches every cycle, cost most of the run.
 
-The model and the flow added their own runs: 15 model runs of 1.2 to 1.5 CPU-minutes (the
-architecture's 2 a sample), 15 more for the pair-7 fault, 8 trim_drift samples and the flow
-(about 8 CPU-minutes on two threads), about 57 CPU-minutes in all. What is left to try for the adc runs is fewer devices
-evaluated in every time step (the DAC drivers and trim caps are static most of a frame, yet PSP
-evaluates them at every Newton iteration) and fewer time points in the frames.
 
 6. ngspice's trtol for decks with XSPICE devices, not kept. ngspice lowers the
    truncation-error factor trtol from 7 to 1 in every deck that holds XSPICE devices (it prints
@@ -124,6 +130,35 @@ evaluates them at every Newton iteration) and fewer time points in the frames.
    d3858c4 all seven adc runs gave the same codes, held codes, first frames and INL as in the
    run of 458e4a3, with the power 0.11 to 0.27% higher, and took 13.9 to 17.0 minutes each
    against 19.9 to 22.0 (109 against 146 in all).
+
+Why the budget stays out of reach
+---------------------------------
+
+The runs are fixed by the locked rows: the adc bench at five corners and on two mismatch
+samples at typical, 40 trim samples, 15 model runs and 15 more for the pair-7 fault, and the
+rest. In the run of 17dfff4 the adc runs took 110 CPU-minutes, the trim bench 40, the model
+bench with its fault 35, trim_drift 7.5, the flow about 8, trim_range with its fault 10 and the
+other benches, builds and tests about 12.
+
+- The adc run cannot drop to the architecture's 7 CPU-minutes at the accuracy that its rows
+  need. Its cycles are fixed by the design and the plan: reset, 16 cycles of top-plate settling,
+  calibration, the first slot of the frame grid, a warm-up frame and eight frames of 12 cycles.
+  Looser time-step control moved codes at ff_1v32_85c (attempt 6: trtol 7 gave INL 1.29 LSB;
+  attempt 3: reltol 1e-3 stopped with 'timestep too small'). The trapezoidal rule (attempt 8)
+  is the one cut that kept every code, and a run still takes 14 to 17 CPU-minutes, nearly all of
+  it PSP evaluation of 352 devices at every Newton iteration.
+- Without the adc bench the rest of the sign-off takes about 110 CPU-minutes, so the seven adc
+  runs would have to share 60, under 9 each.
+- Levers that are left and not tried: the polarity inverter of each DAC half that starts on
+  vrefn could move into the logic (32 of the converter's 352 MOS devices, about 9% of its device
+  evaluation, so about 10 CPU-minutes, at the cost of a change to the logic's outputs, the model,
+  the logic bench, the flow and the pair-7 fault), and the trapezoidal rule in the model and trim
+  benches (about 12% and 4% there, about 5 CPU-minutes, with the model's tracking time constants
+  0.3% longer). Together they would bring the whole run to about 205 CPU-minutes.
+
+So the 170 CPU-minutes can't be met with these runs on this kit's models: it would take fewer
+converter runs or trim samples than the locked rows hold. The best figure is the 221
+CPU-minutes of the run of 17dfff4.
 
 Speed changes and their checks
 ------------------------------

@@ -61,7 +61,7 @@ falling edge of the last cycle, and valid is high for one cycle.
 Electrical characteristics
 --------------------------
 
-All figures below are from the clean-clone CI run of commit 458e4a3 (``make test``, whole
+All figures below are from the clean-clone CI run of commit 17dfff4 (``make test``, whole
 ``signoff run`` of both configurations), over the five corners (tt at 1.2 V and 27 C, ss at
 1.08 V and ff at 1.32 V, each at -40 and 85 C) and the fixed-seed mismatch samples of each
 row. Typical is tt_1v20_27c (sample 1 where the row has samples). "Extracted" means the
@@ -80,13 +80,13 @@ schematics.
    * - SNDR, 4.8987 MHz at -1 dBFS
      - 60.21
      - 60.55
-     - 60.81
+     - 60.82
      - dB
      - model, 5 corners x 3 samples, limit 56
    * - SFDR, same input
-     - 78.96
-     - 83.83
-     - 86.78
+     - 79.00
+     - 83.66
+     - 86.92
      - dBc
      - model, 5 corners x 3 samples, limit 65
    * - ENOB, same input
@@ -126,27 +126,27 @@ schematics.
      - LSB
      - model and extracted, 5 corners, limit 1
    * - Comparator offset before trim
-     - -5.57
+     - -5.59
      -
-     - 5.62
+     - 5.60
      - mV
      - extracted core, 5 corners x 8 samples
    * - Comparator offset after trim
-     - -0.63
+     - -0.64
      -
-     - 0.59
+     - 0.57
      - mV
      - extracted core and RTL, 5 corners x 8 samples, limit +-1.6
    * - Offset at 85 C after a calibration at -40 C
-     - -1.64
+     - -1.67
      -
-     - 1.79
+     - 1.77
      - mV
      - extracted core and RTL, tt 1.2 V, 8 samples
    * - Trim range (code 0 and 254)
-     - +-38.5
-     - +-62.2
-     - +-83.2
+     - -38.6, +38.8
+     - -62.1, +62.4
+     - -83.0, +83.5
      - mV
      - extracted core, 5 corners, limit +-30
    * - Trim step at code 127
@@ -186,9 +186,9 @@ schematics.
      - LSB
      - schematic, 10 ohm references, 5 corners
    * - Supply and reference power, 10 MS/s
-     - 77.1
-     - 89.1
-     - 104.4
+     - 77.2
+     - 89.2
+     - 104.7
      - uW
      - extracted, limit 200 at typical
    * - Reference current, mean and peak
@@ -216,8 +216,8 @@ schematics.
      - um2
      - drawn
 
-The figure of merit, P / (2^ENOB x fs), is 10.2 fJ per conversion step at typical for the
-supply and reference power (89.1 uW, ENOB 9.77). With the logic's power from the flow added
+The figure of merit, P / (2^ENOB x fs), is 10.3 fJ per conversion step at typical for the
+supply and reference power (89.2 uW, ENOB 9.77). With the logic's power from the flow added
 (1135 uW) it is 141 fJ per step: at 120 MHz the logic's registers and clock tree, not the
 analog blocks, set the converter's power.
 
@@ -229,7 +229,7 @@ code that nulls the offset at one temperature leaves a residue at another. The t
 bench calibrates at -40 C and reads the offset at 85 C at the held code, on the same mismatch
 draw, for the eight seeds of the trim bench at typical process and supply.
 
-On the eight samples the offset at 85 C ranged from -1.64 to +1.79 mV after a calibration at
+On the eight samples the offset at 85 C ranged from -1.67 to +1.77 mV after a calibration at
 -40 C (held codes 118 to 139), about 1.1 LSB at most, against a residue of at most one trim
 step at the calibration temperature. The residue grows with the offset that was trimmed out,
 so a receiver that runs far from its power-up temperature must expect it, or calibrate again

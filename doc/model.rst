@@ -240,8 +240,9 @@ difference of the two holding sources' currents, and ngspice refers it to the in
 input-referred density is integrated with the sinc^2 of the integration time
 (sarbench/noise.py), and the deck fails if ngspice fell back to a transient operating point.
 The model then converts 8192 samples of a 4013/8192 x 10 MHz sine at -1 dBFS, and
-sarbench/spectrum.py gives SNDR and SFDR. A sample takes about 1.5 CPU-minutes, most of it the
-offset search and the DAC deck.
+sarbench/spectrum.py gives SNDR and SFDR. A sample took 0.95 to 1.39 minutes in the
+clean-clone CI run of 17dfff4, most of it the DAC deck, the offset search and the tracking deck
+(CPU time note).
 
 The adc bench runs the same block simulations, without the noise deck, and the model on its
 eight DC levels, and prints the largest code difference as model_error_lsb. It does so only in

@@ -29,7 +29,7 @@ DRC and LVS, and its extracted netlist replaces the schematic in every converter
 
 ## Results
 
-All figures are from the clean-clone CI run of commit 458e4a3 (`make test`: `signoff run` on
+All figures are from the clean-clone CI run of commit 17dfff4 (`make test`: `signoff run` on
 signoff/comparator.toml, then on signoff/adc.toml, with an empty HOME). Both configurations
 ended in SIGNOFF PASS: every row held and all four planted faults failed their rows. The
 comparator core is drawn, and every converter bench simulates its extracted netlist
@@ -44,19 +44,19 @@ row runs at several.
 |---|---|---|---|---|
 | decision_time_extracted (comparator config) | at most 3.0 ns | 1.846 ns | ss_1v08_m40c | extracted |
 | decision_time | at most 3.0 ns | 1.845 ns | ss_1v08_m40c | extracted core |
-| trim_range_low | at most -30 mV | -38.5 mV | ss_1v08_m40c (5 corners, -82.9 to -38.5) | extracted core |
-| trim_range_high | at least 30 mV | 38.8 mV | ss_1v08_m40c (5 corners, 38.8 to 83.4) | extracted core |
-| offset_after_trim | within +-1.6 mV | -0.63 mV | ff_1v32_85c sample 2 (40 samples, -0.63 to 0.59) | extracted core and RTL |
-| offset_before_trim | reported | -5.57 to 5.62 mV | 40 samples, 5 corners | extracted core |
+| trim_range_low | at most -30 mV | -38.6 mV | ss_1v08_m40c (5 corners, -83.0 to -38.6) | extracted core |
+| trim_range_high | at least 30 mV | 38.8 mV | ss_1v08_m40c (5 corners, 38.8 to 83.5) | extracted core |
+| offset_after_trim | within +-1.6 mV | -0.64 mV | ff_1v32_85c sample 2 (40 samples, -0.64 to 0.57) | extracted core and RTL |
+| offset_before_trim | reported | -5.59 to 5.60 mV | 40 samples, 5 corners | extracted core |
 | dc_linearity_typical | at most 1 LSB | 0.46 LSB | tt_1v20_27c | extracted core and RTL |
 | dc_linearity | at most 1 LSB | 0.49 LSB | ss_1v08_m40c (5 corners, 0.40 to 0.49) | extracted core and RTL |
 | converter_offset | within +-2 LSB | -0.25 LSB | tt_1v20_27c (5 corners, -0.25 to 0) | extracted core and RTL |
 | converter_gain | reported | 1.029 to 1.035 | 5 corners | extracted core and RTL |
-| power | at most 200 uW | 89.1 uW | tt_1v20_27c | extracted core |
+| power | at most 200 uW | 89.2 uW | tt_1v20_27c | extracted core |
 | model_agreement | at most 1 LSB | 1 LSB | every corner (one level of eight differs by one code) | model against extracted core and RTL |
-| sndr | at least 56 dB | 60.21 dB | ff_1v32_85c sample 2 (15 runs, 60.21 to 60.81) | model |
-| sfdr | at least 65 dBc | 78.96 dBc | ss_1v08_85c sample 3 (15 runs, 78.96 to 86.78) | model |
-| sndr_stretch, sfdr_stretch | at least 58 dB, 70 dBc | 60.21 dB, 78.96 dBc | as above | model |
+| sndr | at least 56 dB | 60.21 dB | ff_1v32_85c sample 2 (15 runs, 60.21 to 60.82) | model |
+| sfdr | at least 65 dBc | 79.00 dBc | ss_1v08_85c sample 3 (15 runs, 79.00 to 86.92) | model |
+| sndr_stretch, sfdr_stretch | at least 58 dB, 70 dBc | 60.21 dB, 79.00 dBc | as above | model |
 | logic_bench | 0 failures | 0 of 11986 checks | | RTL around the model's blocks, Icarus |
 | logic_reset | 0 unknowns | 0 | | RTL, Icarus |
 | flow_violations | 0 | 0 | | routed logic |
@@ -70,7 +70,7 @@ The project's own rows, from the same run:
 |---|---|---|---|
 | trim_step | 0.28 to 1.0 mV | 0.301 to 0.648 mV | ss_1v08_m40c and ff_1v32_85c |
 | trim_loop_case (+10 mV held in calibration) | within +-1.0 mV | -0.14 mV | tt_1v20_27c |
-| decision_time_trimmed (codes 82 and 172) | at most 3.0 ns | 1.839 ns | ss_1v08_m40c |
+| decision_time_trimmed (codes 82 and 172) | at most 3.0 ns | 1.844 ns | ss_1v08_m40c |
 | converter_offset_mismatch | within +-2 LSB | 0.50 LSB | tt_1v20_27c sample 2 (2 samples, -0.375 and 0.50) |
 | dc_linearity_mismatch | at most 1 LSB | 0.58 LSB | tt_1v20_27c sample 1 (2 samples, 0.58 and 0) |
 | switch_stress_vds | at most 1.5 V | 1.401 V | ff_1v32_m40c |
@@ -79,7 +79,7 @@ The project's own rows, from the same run:
 | tracking_tau | at most 1.2 ns | 0.91 ns | ss_1v08_85c |
 | walking_one | 0 misplaced bits | 0 | tt_1v20_27c |
 | flow_control_delay | at most 1.0 ns (the d_cosim output delay) | 0.905 ns | slow Liberty |
-| offset_drift (calibrated at -40 C, read at 85 C) | reported | -1.64 to 1.79 mV | tt_1v20_27c, 8 samples |
+| offset_drift (calibrated at -40 C, read at 85 C) | reported | -1.67 to 1.77 mV | tt_1v20_27c, 8 samples |
 
 The converter codes at typical for -0.7 to +0.7 V in 0.2 V steps were 49, 181, 313, 445, 577,
 709, 842 and 974, with the trim code held at 127 (the corners run without mismatch), cal_done
@@ -90,8 +90,9 @@ moment pair 8 switches (6.7 mA at ff_1v32_m40c). The model's comparator noise es
 to 0.220 mV rms (ss_1v08_m40c to ff_1v32_85c). The drawn core is 852.9 um2. The four planted
 faults (trim arrays swapped, pair 7 with pair 6's units, accumulator stepping the wrong way,
 one input-quad device on the other gate) failed trim_range_low, sndr (15.87 to 15.97 dB over its 15 runs), logic_bench
-and lvs. CI took 52 minutes of wall time and 265 CPU-minutes on 8 cores, over the 170
-CPU-minute budget (CPU time note, pending row ci_time). The datasheet is doc/datasheet.rst.
+and lvs. CI took 44 minutes of wall time and 221 CPU-minutes on 8 cores, over the 170
+CPU-minute budget, which the CPU time note shows out of reach with the locked runs (pending row
+ci_time). The datasheet is doc/datasheet.rst.
 
 ![comparator core layout, generated by layout/plot_comparator_core.py](doc/comparator_core_layout.png)
 
@@ -119,7 +120,7 @@ the co-simulation library):
 
 | Command | What it does |
 |---|---|
-| `make typical` | the whole converter at typical: supply ramp, calibration, eight DC levels; prints the codes, the held trim code, INL, offset, gain, power, the reference currents and the model's codes at the same levels. It takes about 21 minutes on one core (one ngspice thread), the model comparison included |
+| `make typical` | the whole converter at typical: supply ramp, calibration, eight DC levels; prints the codes, the held trim code, INL, offset, gain, power, the reference currents and the model's codes at the same levels. On one core (one ngspice thread) the same bench took 13 and 16 minutes at ff_1v32_85c and ss_1v08_m40c, the model comparison included (CPU time note, attempt 8) |
 | `make test` | the unit tests, then `signoff run` whole on signoff/comparator.toml and signoff/adc.toml |
 
 `signoff sim signoff/adc.toml BENCH --corner NAME` runs one bench at one corner, and
