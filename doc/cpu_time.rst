@@ -6,14 +6,16 @@ fault included, now that the model and the flow exist, so that a machine with tw
 finishes CI inside its 120 minutes. The architecture's budgets for one run on one thread are 7
 CPU-minutes for an adc corner, 1.2 for a trim sample, 2 for a model sample and 10 for the flow.
 
-The last whole run, the clean-clone CI of commit 17dfff4 on 8 cores, took 44 minutes of wall
-time and 221 CPU-minutes (219.1 user and 1.5 system, as .ci/run prints them). That is 1.3
-times the budget. On two cores, if the runs divided evenly, it would take about 110 minutes,
-close to CI's 120. The budget is not met, and the pending row ci_time says so. Earlier whole
-runs took 265 CPU-minutes (commit 458e4a3, the first with the model and the flow) and 249
-(commit 1f1084f, before them).
+The last whole run, the clean-clone CI of commit 921be14 on 8 cores, took 38 minutes of wall
+time and 192 CPU-minutes (190.7 user and 1.4 system, as .ci/run prints them). The run before
+it, of commit 17dfff4, whose benches and figures are the same (only documents changed between
+them), took 44 minutes and 221 CPU-minutes, so the machine's load moves the sum by about 15%.
+That is 1.1 to 1.3 times the budget. On two cores, if the runs divided evenly, it would take
+95 to 110 minutes, close to CI's 120. The budget is not met, and the pending row ci_time says
+so. Earlier whole runs took 265 CPU-minutes (commit 458e4a3, the first with the model and the
+flow) and 249 (commit 1f1084f, before them).
 
-The times of one run below were read from the folders of the run of 17dfff4
+The times of one run below were read from the folders of the run of 921be14
 (build/signoff/adc/spec/BENCH/RUN and build/signoff/adc/faults/NAME/run/spec, from the command
 file to the command's log), one ngspice thread each, while up to eight ran side by side on
 eight cores. The flow runs OpenROAD on two threads, and its CPU time (7.7 CPU-minutes in a run
@@ -22,23 +24,26 @@ outside CI) is more than its span.
 ==============  ==================================  ===============  ===============  ==========
 Bench           Runs in a whole sign-off            Budget, one run  Now, one run     Now, total
 ==============  ==================================  ===============  ===============  ==========
-adc             5 corners and 2 samples at tt       7 min            14.3 to 16.6     110 min
-trim            5 corners x 8 samples               1.2 min          0.76 to 1.24     40 min
-model           5 corners x 3 samples               2 min            0.95 to 1.39     17 min
-model, fault    pair 7 units, 15 runs                                0.86 to 1.41     18 min
-trim_drift      8 samples at tt                                      0.77 to 1.14     7.5 min
-flow            1, two threads                      10 min           5.1 min wall     about 8
-trim_range      5 corners, and 5 more for a fault   1 min            0.95 to 1.15     10 min
-dac_settling    5 corners                                            0.99 to 1.14     5.4 min
-tracking        5 corners                                            0.64 to 0.72     3.4 min
+adc             5 corners and 2 samples at tt       7 min            13.0 to 15.0     98 min
+trim            5 corners x 8 samples               1.2 min          0.68 to 1.05     34 min
+model           5 corners x 3 samples               2 min            0.92 to 1.20     15 min
+model, fault    pair 7 units, 15 runs                                0.79 to 1.09     13 min
+trim_drift      8 samples at tt                                      0.66 to 0.91     6.4 min
+flow            1, two threads                      10 min           4.6 min wall     about 8
+trim_range      5 corners, and 5 more for a fault   1 min            0.66 to 0.89     7.6 min
+dac_settling    5 corners                                            0.87 to 1.01     4.7 min
+tracking        5 corners                                            0.59 to 0.81     3.6 min
 walking_one     1 corner                                             1.1 min          1.1 min
-decision_trim   1                                                    0.8 min          0.8 min
+decision_trim   1                                                    0.7 min          0.7 min
 trim_case       1                                                    0.9 min          0.9 min
-stress          2 corners                                            0.15 to 0.22     0.4 min
-comparator      1 corner                                             8 s              0.1 min
-comparator      DRC, LVS, extraction, 1 row, fault                   26 s wall        about 1
+stress          2 corners                                            0.16 to 0.19     0.4 min
+comparator      1 corner                                             5 s              0.1 min
+comparator      DRC, LVS, extraction, 1 row, fault                   17 s wall        about 1
 configuration
 ==============  ==================================  ===============  ===============  ==========
+
+In the run of 17dfff4 the same benches read 14.3 to 16.6 minutes an adc run (110 in all), 40
+for the trim bench, 35 for the model bench with its fault and 10 for trim_range with its fault.
 
 The adc runs set both the sum and the floor of the wall time. One run now simulates about 170
 clock cycles: 12 in reset, 16 while the top plates settle, about 17 of calibration, 12 idle
@@ -136,29 +141,30 @@ Why the budget stays out of reach
 
 The runs are fixed by the locked rows: the adc bench at five corners and on two mismatch
 samples at typical, 40 trim samples, 15 model runs and 15 more for the pair-7 fault, and the
-rest. In the run of 17dfff4 the adc runs took 110 CPU-minutes, the trim bench 40, the model
-bench with its fault 35, trim_drift 7.5, the flow about 8, trim_range with its fault 10 and the
-other benches, builds and tests about 12.
+rest. In the run of 921be14 the adc runs took 98 CPU-minutes, the trim bench 34, the model
+bench with its fault 28, trim_drift 6.4, the flow about 8, trim_range with its fault 7.6 and
+the other benches, builds and tests about 10.
 
 - The adc run cannot drop to the architecture's 7 CPU-minutes at the accuracy that its rows
   need. Its cycles are fixed by the design and the plan: reset, 16 cycles of top-plate settling,
   calibration, the first slot of the frame grid, a warm-up frame and eight frames of 12 cycles.
   Looser time-step control moved codes at ff_1v32_85c (attempt 6: trtol 7 gave INL 1.29 LSB;
   attempt 3: reltol 1e-3 stopped with 'timestep too small'). The trapezoidal rule (attempt 8)
-  is the one cut that kept every code, and a run still takes 14 to 17 CPU-minutes, nearly all of
+  is the one cut that kept every code, and a run still takes 13 to 17 CPU-minutes, nearly all of
   it PSP evaluation of 352 devices at every Newton iteration.
-- Without the adc bench the rest of the sign-off takes about 110 CPU-minutes, so the seven adc
-  runs would have to share 60, under 9 each.
+- Without the adc bench the rest of the sign-off takes 94 to 111 CPU-minutes, so the seven adc
+  runs would have to share 59 to 76, 8 to 11 each.
 - Levers that are left and not tried: the polarity inverter of each DAC half that starts on
   vrefn could move into the logic (32 of the converter's 352 MOS devices, about 9% of its device
   evaluation, so about 10 CPU-minutes, at the cost of a change to the logic's outputs, the model,
   the logic bench, the flow and the pair-7 fault), and the trapezoidal rule in the model and trim
   benches (about 12% and 4% there, about 5 CPU-minutes, with the model's tracking time constants
-  0.3% longer). Together they would bring the whole run to about 205 CPU-minutes.
+  0.3% longer). Together they would bring the whole run to about 180 to 205 CPU-minutes,
+  with the machine's load.
 
-So the 170 CPU-minutes can't be met with these runs on this kit's models: it would take fewer
-converter runs or trim samples than the locked rows hold. The best figure is the 221
-CPU-minutes of the run of 17dfff4.
+So the 170 CPU-minutes can't be met with these runs on this kit's models by the levers known
+here: it would take fewer converter runs or trim samples than the locked rows hold. The best
+figure is the 192 CPU-minutes of the run of 921be14.
 
 Speed changes and their checks
 ------------------------------
