@@ -20,7 +20,7 @@ def decision_deck(codes, offsets_volts):
     """Each code on its own comparator, inputs at offset - 0.8 mV, + 0.8 mV, - 0.8 mV in cycles 2 to 4.
 
     Cycle 1 follows the supply ramp too closely: at code 172 and ss, -40 C its decision came
-    out high 0.8 mV below the offset that the search reads in its second cycle.
+    out high 0.8 mV below the offset that the search then read in its second cycle.
     """
     lines = [deck.kit_cells(["sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_tiehi", "sg13g2_tielo"]),
              "xtiehigh high vdd 0 sg13g2_tiehi",

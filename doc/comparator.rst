@@ -324,7 +324,7 @@ Noise and step
 First decision after power-up
    In the first decision_trim deck the comparator decided its first cycle, 1 ns after the end of
    the supply ramp, at code 172 and ss_1v08_m40c with the input 0.8 mV below the offset that the
-   search finds in its second cycle, and the decision came out high. The deck now holds the low
+   search then found in its second cycle, and the decision came out high. The deck now holds the low
    input for two cycles and measures the decisions in cycles 3 and 4. The converter never
    decides that early, because the logic waits 16 cycles after reset release.
 
