@@ -3,7 +3,7 @@
 COSIM_LIBRARIES := build/sar_logic_cosim.so build/walking_one_cosim.so
 PYTHON ?= python3
 
-.PHONY: all clean crossed deps gds layout-picture logic logic-bench logic-reset typical unit test
+.PHONY: all clean crossed deps extract gds layout-pictures logic logic-bench logic-reset typical unit test FORCE
 
 all: $(COSIM_LIBRARIES) gds extract
 
@@ -21,23 +21,31 @@ build/walking_one_cosim.so: rtl/walking_one_cosim.v
 	cd build && ngspice vlnggen ../rtl/walking_one_cosim.v
 	test -f $@
 
-# the drawn comparator core: the kit's PCells placed and wired by layout/comparator_core.py
-# (KLayout, PDK_ROOT from the environment). Always rebuilt: it takes seconds, and a planted
-# layout fault must reach the GDS whatever the files' times.
+# drawn cells: one script a cell in layout/ on the helpers of layout/cells.py (KLayout, PDK_ROOT
+# from the environment), Magic's extraction with fingers merged, and a picture. GDS and extraction
+# are always rebuilt: they take seconds to minutes, and a planted layout fault must reach them
+# whatever the files' times.
 KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+DRAWN := $(filter-out cells extract plot,$(basename $(notdir $(wildcard layout/*.py))))
 
-gds:
-	mkdir -p build/gds
-	$(KLAYOUT_ENV) klayout -zz -r layout/comparator_core.py
+gds: $(DRAWN:%=build/gds/%.gds)
 
-# the core extracted by Magic with its fingers merged, which both configurations simulate
-.PHONY: extract
-extract: gds
-	$(PYTHON) layout/extract_comparator_core.py
+extract: $(DRAWN:%=build/extracted/%_merged.spice)
 
-# doc/comparator_core_layout.png from the GDS (not part of all)
-layout-picture: gds
-	$(KLAYOUT_ENV) klayout -zz -r layout/plot_comparator_core.py
+build/gds/%.gds: layout/%.py layout/cells.py FORCE
+	@mkdir -p build/gds
+	$(KLAYOUT_ENV) CELL_GDS=$@ klayout -zz -r $<
+
+build/extracted/%_merged.spice: build/gds/%.gds circuits/%.spice layout/extract.py FORCE
+	$(PYTHON) layout/extract.py $*
+
+# the documents' pictures (not part of all)
+layout-pictures: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: build/gds/%.gds layout/plot.py
+	$(KLAYOUT_ENV) klayout -zz -rd cell=$* -r layout/plot.py
+
+FORCE:
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt

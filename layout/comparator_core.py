@@ -2,7 +2,7 @@
 #
 # Run from the project's root:
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/comparator_core.py
-# It writes build/gds/comparator_core.gds (or the path in $COMPARATOR_GDS).
+# It writes build/gds/comparator_core.gds (or the path in $CELL_GDS).
 #
 # Floorplan (um, x = 0 is the centre line, y up, 53 by 16). Everything is drawn once in u, the
 # distance from the centre line, and placed at x = s * u with s = -1 on the intp side (left) and
@@ -25,140 +25,14 @@
 # (inp, inn at |x| 6.5; intp, intn at |x| 7.3; clk at |x| 2.0; tail at |x| 2.8).
 
 import os
+import sys
 
-import pya
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from cells import LEFT, RIGHT, Cell  # noqa: E402
 
-OUT = os.environ.get("COMPARATOR_GDS", "build/gds/comparator_core.gds")
+OUT = os.environ.get("CELL_GDS", "build/gds/comparator_core.gds")
 
-ly = pya.Layout()
-ly.dbu = 0.001
-ly.technology_name = "sg13g2"
-top = ly.create_cell("comparator_core")
-
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
-          "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "pSD": (14, 0)}
-METALS = {1: "Metal1", 2: "Metal2", 3: "Metal3"}
-VIAS = {1: "Via1", 2: "Via2"}
-LEFT, RIGHT = -1, 1
-
-
-def rect(layer, x1, y1, x2, y2):
-    top.shapes(ly.layer(*LAYERS[layer])).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def urect(layer, s, u1, y1, u2, y2):
-    rect(layer, s * u1, y1, s * u2, y2)
-
-
-def label(metal, text, s, u, y):
-    number = LAYERS[METALS[metal]][0]
-    top.shapes(ly.layer(number, 25)).insert(pya.DText(text, s * u, y))
-
-
-def hwire(metal, s, u1, u2, y, w=0.2):
-    """A wire from u1 to u2 at y, its ends square by half its width."""
-    urect(METALS[metal], s, min(u1, u2) - w / 2, y - w / 2, max(u1, u2) + w / 2, y + w / 2)
-
-
-def vwire(metal, s, u, y1, y2, w=0.2):
-    urect(METALS[metal], s, u - w / 2, min(y1, y2) - w / 2, u + w / 2, max(y1, y2) + w / 2)
-
-
-def via(s, u, y, low, high, narrow=False):
-    """Vias from Metal<low> to Metal<high> at (s*u, y), 0.29 um pads; pads between are 0.52 long for min area.
-
-    narrow pads are as thin as the enclosure rules allow across x (0.21 um on Metal1, 0.2 above).
-    """
-    for level in range(low, high):
-        urect(VIAS[level], s, u - 0.095, y - 0.095, u + 0.095, y + 0.095)
-    for metal in range(low, high + 1):
-        tall = 0.26 if low < metal < high else 0.145
-        wide = (0.105 if metal == 1 else 0.1) if narrow else 0.145
-        urect(METALS[metal], s, u - wide, y - tall, u + wide, y + tall)
-
-
-class Device:
-    """A kit MOS PCell at u0 (its left edge in its own frame) and y0, mirrored when s = -1.
-
-    flip turns it upside down about y0, so that its gate side faces down.
-    """
-
-    def __init__(self, kind, w, l, ng, s, u0, y0, flip=False):
-        cell = ly.create_cell(kind, "SG13_dev", {"w": w, "l": l, "ng": ng})
-        if cell is None:
-            raise RuntimeError(f"no PCell {kind}")
-        self.s, self.u0, self.y0 = s, u0, y0
-        rotation = {(False, 1): pya.DTrans.R0, (False, -1): pya.DTrans.M90,
-                    (True, 1): pya.DTrans.M0, (True, -1): pya.DTrans.R180}[flip, s]
-        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, pya.DVector(s * u0, y0))))
-        metal = pya.Region(cell.begin_shapes_rec(ly.layer(8, 0))).merged()
-        poly = pya.Region(cell.begin_shapes_rec(ly.layer(5, 0))).merged()
-        dbu = ly.dbu
-
-        def span(b):
-            low, high = b.bottom * dbu, b.top * dbu
-            return (y0 - high, y0 - low) if flip else (y0 + low, y0 + high)
-
-        self.strips = sorted((u0 + (b.left + b.right) / 2 * dbu, *span(b)) for b in (p.bbox() for p in metal.each()))
-        self.fingers = sorted((u0 + b.left * dbu, u0 + b.right * dbu, *span(b)) for b in (p.bbox() for p in poly.each()))
-
-    def strip(self, index):
-        return self.strips[index][0]
-
-    def gate_bar(self, y1, y2, m1=None, widen=0.0, contacts=True):
-        """Poly fingers joined by a poly bar at y1..y2 with contacts, and Metal1 over it (m1 = its y
-        range). contacts=False draws the poly alone."""
-        s = self.s
-        for u1, u2, p1, p2 in self.fingers:
-            if y1 > p2 + 1e-6:
-                urect("GatPoly", s, u1, p2, u2, y1)
-            elif p1 > y2 + 1e-6:
-                urect("GatPoly", s, u1, y2, u2, p1)
-        ua, ub = self.fingers[0][0], self.fingers[-1][1]
-        if ub - ua < 0.30 + widen:
-            middle = (ua + ub) / 2
-            ua, ub = middle - 0.15 - widen / 2, middle + 0.15 + widen / 2
-        urect("GatPoly", s, ua, y1, ub, y2)
-        count = max(1, int((ub - ua - 0.14 + 0.18) / 0.34 + 1e-9))
-        start = (ua + ub) / 2 - (count * 0.34 - 0.18) / 2
-        yc = (y1 + y2) / 2
-        if contacts:
-            for n in range(count):
-                urect("Cont", s, start + n * 0.34, yc - 0.08, start + n * 0.34 + 0.16, yc + 0.08)
-            m1 = m1 or (y1, y2)
-            urect("Metal1", s, ua, m1[0], ub, m1[1])
-        return ua, ub
-
-    def strap(self, indices, y1, y2, u_from=None, u_to=None):
-        """Strips joined by a Metal1 bar at y1..y2, which may run on to u_from or u_to."""
-        s = self.s
-        us = []
-        for index in indices:
-            u, b, t = self.strips[index]
-            us.append(u)
-            if y1 >= t:
-                urect("Metal1", s, u - 0.08, t, u + 0.08, y2)
-            else:
-                urect("Metal1", s, u - 0.08, y1, u + 0.08, b)
-        lo = min(us + [u_from if u_from is not None else us[0]]) - 0.08
-        hi = max(us + [u_to if u_to is not None else us[0]]) + 0.08
-        urect("Metal1", s, lo, y1, hi, y2)
-
-    def extend(self, index, y):
-        """A strip run on in Metal1 to y."""
-        u, b, t = self.strips[index]
-        urect("Metal1", self.s, u - 0.08, min(b, y), u + 0.08, max(t, y))
-
-
-def ptap(x1, y1, x2, y2):
-    cell = ly.create_cell("ptap1", "SG13_dev", {"w": f"{x2 - x1:.3f}u", "l": f"{y2 - y1:.3f}u"})
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x1, y1))))
-
-
-def ntap(x1, y1):
-    cell = ly.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": "1u"})
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x1, y1))))
-
+cell = Cell("comparator_core")
 
 HALF_WIDTH = 26.5
 C_IN, C_INT, SPINE, CHANNEL, PLATE_END = 6.5, 7.3, 10.1, 25.1, 25.9
@@ -168,27 +42,27 @@ SIDES = {LEFT: {"int": "intp", "in": "inp", "out": "outn", "plate": "platep"},
          RIGHT: {"int": "intn", "in": "inn", "out": "outp", "plate": "platen"}}
 
 # substrate tie along the bottom, the block's one vss
-ptap(-HALF_WIDTH, -0.5, HALF_WIDTH, 0.0)
-label(1, "vss", LEFT, 0.0, -0.25)
+cell.ptap(-HALF_WIDTH, -0.5, HALF_WIDTH, 0.0)
+cell.label(1, "vss", 0.0, -0.25, s=LEFT)
 
 # ---------------------------------------------------------------- tail (centred, symmetric)
-tail = Device("nmos", "4u", "0.13u", 4, RIGHT, -1.17, 1.4)
+tail = cell.device("nmos", "4u", "0.13u", 4, RIGHT, -1.17, 1.4)
 for index in (0, 2, 4):                      # sources to the substrate tie
     tail.extend(index, -0.2)
 tail.gate_bar(2.8, 3.1)                      # clk
 for s in (LEFT, RIGHT):
     # drains up to the quad's tail strap on Metal3 at |x| = 2.8, clear of the quad's crossings
-    via(s, 0.51, 1.9, 1, 2)
-    hwire(2, s, 0.0, TAIL_TRUNK, 1.9)
-    via(s, TAIL_TRUNK, 1.9, 2, 3)
-    vwire(3, s, TAIL_TRUNK, 1.9, 6.3)
-    via(s, TAIL_TRUNK, 6.3, 1, 3)
+    cell.via(0.51, 1.9, 1, 2, s=s)
+    cell.hwire(2, 0.0, TAIL_TRUNK, 1.9, s=s)
+    cell.via(TAIL_TRUNK, 1.9, 2, 3, s=s)
+    cell.vwire(3, TAIL_TRUNK, 1.9, 6.3, s=s)
+    cell.via(TAIL_TRUNK, 6.3, 1, 3, s=s)
     # clk: two trunks at |x| = 2.0 from the tail's gate up to the reset gates, one on each side,
     # 0.3 um or more from the cross-coupled pair's wires
-    urect("Metal1", s, 0.0, 2.8, CLK_TRUNK + 0.145, 3.1)
-    via(s, CLK_TRUNK, 2.95, 1, 3)
-    vwire(3, s, CLK_TRUNK, 2.95, 15.4)
-label(3, "clk", RIGHT, CLK_TRUNK, 3.5)
+    cell.rect("Metal1", 0.0, 2.8, CLK_TRUNK + 0.145, 3.1, s=s)
+    cell.via(CLK_TRUNK, 2.95, 1, 3, s=s)
+    cell.vwire(3, CLK_TRUNK, 2.95, 15.4, s=s)
+cell.label(3, "clk", CLK_TRUNK, 3.5, s=RIGHT)
 
 # ---------------------------------------------------------------- input quad
 # top row (y 6.9-7.9): A on the left, B on the right; bottom row (y 4.7-5.7): B left, A right
@@ -200,8 +74,8 @@ quad = {}
 for row, y0 in (("bottom", Y_BOTTOM), ("top", Y_TOP)):
     for s in (LEFT, RIGHT):
         own = (s == LEFT) == (row == "top")      # A (inputp) where True
-        quad[row, s] = (Device("nmos", "2u", "0.5u", 2, s, QUAD, y0), "A" if own else "B")
-        dummy = Device("nmos", "1u", "0.5u", 1, s, DUMMY, y0)
+        quad[row, s] = (cell.device("nmos", "2u", "0.5u", 2, s, QUAD, y0), "A" if own else "B")
+        dummy = cell.device("nmos", "1u", "0.5u", 1, s, DUMMY, y0)
         bar = (4.0, 4.3) if row == "bottom" else (8.3, 8.6)
         dummy.gate_bar(*bar)
         dummy.strap([0, 1], *bar, u_to=5.6)
@@ -227,87 +101,87 @@ def twisted(inner, end, low, high, hop, narrow=False):
     at x = 0; the right one passes under it on a Metal1 bridge from x = +hop (low) to -hop (high).
     narrow gives the bridge's vias the thinnest pads across the track that the rules allow.
     """
-    via(LEFT, inner, low, 1, 2)                  # left device: low track to the centre,
-    hwire(2, LEFT, inner, 0.0, low)              # up at x = 0, high track to the right
-    vwire(2, RIGHT, 0.0, low, high)
-    hwire(2, RIGHT, 0.0, end, high)
-    via(RIGHT, inner, low, 1, 2)                 # right device: low track to x = +hop,
-    hwire(2, RIGHT, inner, hop, low)             # Metal1 bridge to x = -hop, high track to the left
-    via(RIGHT, hop, low, 1, 2, narrow)
-    vwire(1, RIGHT, hop, low, high, w=0.16)
-    hwire(1, RIGHT, hop, -hop, high, w=0.16)
-    via(LEFT, hop, high, 1, 2, narrow)
-    hwire(2, LEFT, hop, end, high)
+    cell.via(inner, low, 1, 2, s=LEFT)                  # left device: low track to the centre,
+    cell.hwire(2, inner, 0.0, low, s=LEFT)              # up at x = 0, high track to the right
+    cell.vwire(2, 0.0, low, high, s=RIGHT)
+    cell.hwire(2, 0.0, end, high, s=RIGHT)
+    cell.via(inner, low, 1, 2, s=RIGHT)                 # right device: low track to x = +hop,
+    cell.hwire(2, inner, hop, low, s=RIGHT)             # Metal1 bridge to x = -hop, high track to the left
+    cell.via(hop, low, 1, 2, narrow, s=RIGHT)
+    cell.vwire(1, hop, low, high, w=0.16, s=RIGHT)
+    cell.hwire(1, hop, -hop, high, w=0.16, s=RIGHT)
+    cell.via(hop, high, 1, 2, narrow, s=LEFT)
+    cell.hwire(2, hop, end, high, s=LEFT)
 
 
 # inputs: top row straight out to the trunks at 8.7; bottom row twisted, 3.65 then 4.15
 for s in (LEFT, RIGHT):
-    via(s, MIDDLE, 8.7, 1, 2)
-    hwire(2, s, MIDDLE, C_IN, 8.7)
+    cell.via(MIDDLE, 8.7, 1, 2, s=s)
+    cell.hwire(2, MIDDLE, C_IN, 8.7, s=s)
 twisted(MIDDLE, C_IN, 3.65, 4.15, 0.5)
 for s in (LEFT, RIGHT):
     for y in (4.15, 8.7):
-        via(s, C_IN, y, 2, 3)
-    vwire(3, s, C_IN, 0.6, 8.7)
-    label(3, SIDES[s]["in"], s, C_IN, 0.8)
+        cell.via(C_IN, y, 2, 3, s=s)
+    cell.vwire(3, C_IN, 0.6, 8.7, s=s)
+    cell.label(3, SIDES[s]["in"], C_IN, 0.8, s=s)
 
 # drains (the middle strip): top row straight out at 7.4; bottom row twisted, 4.95 then 5.45
 for s in (LEFT, RIGHT):
-    via(s, MIDDLE, 7.4, 1, 2)
-    hwire(2, s, MIDDLE, C_INT, 7.4)
+    cell.via(MIDDLE, 7.4, 1, 2, s=s)
+    cell.hwire(2, MIDDLE, C_INT, 7.4, s=s)
 twisted(MIDDLE, C_INT, 4.95, 5.45, 0.5)
 
 # substrate tie beside each end of the quad, for the dummies
 for s in (LEFT, RIGHT):
-    ptap(min(s * 5.4, s * 5.9), 0.4, max(s * 5.4, s * 5.9), 9.1)
-    urect("Metal1", s, 5.48, -0.3, 5.82, 0.6)
+    cell.ptap(min(s * 5.4, s * 5.9), 0.4, max(s * 5.4, s * 5.9), 9.1)
+    cell.rect("Metal1", 5.48, -0.3, 5.82, 0.6, s=s)
 
 # ---------------------------------------------------------------- latch and reset
 YN, YP = 9.8, 13.0
 for s in (LEFT, RIGHT):
     n = SIDES[s]
-    latch_n = Device("nmos", "1u", "0.13u", 1, s, 0.8, YN)       # drain (out) inner, source (int) outer
-    latch_p = Device("pmos", "1u", "0.13u", 1, s, 0.8, YP)       # drain (out) inner, source (vdd) outer
-    reset_out = Device("pmos", "0.5u", "0.13u", 1, s, 2.1, YP)    # drain (out) inner, source (vdd) outer
-    reset_int = Device("pmos", "1u", "0.13u", 1, s, 3.4, YP)      # source (vdd) inner, drain (int) outer
+    latch_n = cell.device("nmos", "1u", "0.13u", 1, s, 0.8, YN)       # drain (out) inner, source (int) outer
+    latch_p = cell.device("pmos", "1u", "0.13u", 1, s, 0.8, YP)       # drain (out) inner, source (vdd) outer
+    reset_out = cell.device("pmos", "0.5u", "0.13u", 1, s, 2.1, YP)    # drain (out) inner, source (vdd) outer
+    reset_int = cell.device("pmos", "1u", "0.13u", 1, s, 3.4, YP)      # source (vdd) inner, drain (int) outer
     # the shared gate: one poly line from the NMOS to the PMOS, a pad with its contact in between
     u1, u2 = latch_n.fingers[0][0], latch_n.fingers[0][1]
-    urect("GatPoly", s, u1, latch_n.fingers[0][3], u2, latch_p.fingers[0][2])
-    urect("GatPoly", s, u1, 11.6, 1.66, 12.2)
-    urect("Cont", s, 1.375, 11.82, 1.535, 11.98)
-    urect("Metal1", s, 1.305, 11.505, 1.605, 12.295)
+    cell.rect("GatPoly", u1, latch_n.fingers[0][3], u2, latch_p.fingers[0][2], s=s)
+    cell.rect("GatPoly", u1, 11.6, 1.66, 12.2, s=s)
+    cell.rect("Cont", 1.375, 11.82, 1.535, 11.98, s=s)
+    cell.rect("Metal1", 1.305, 11.505, 1.605, 12.295, s=s)
     # out: NMOS drain to PMOS drain
-    urect("Metal1", s, 0.87, YN + 1.0, 1.03, YP)
-    label(1, n["out"], s, 0.95, 11.0)
+    cell.rect("Metal1", 0.87, YN + 1.0, 1.03, YP, s=s)
+    cell.label(1, n["out"], 0.95, 11.0, s=s)
     # int: NMOS source out to the trunk
-    via(s, 1.46, 10.3, 1, 2)
-    hwire(2, s, 1.46, C_INT, 10.3)
+    cell.via(1.46, 10.3, 1, 2, s=s)
+    cell.hwire(2, 1.46, C_INT, 10.3, s=s)
     # vdd: PMOS sources up to the rail
     for device, index in ((latch_p, 1), (reset_out, 1), (reset_int, 0)):
         device.extend(index, 14.6)
     # reset of out: drain to the out line
-    via(s, 2.25, 13.25, 1, 2)
-    via(s, 0.95, 13.25, 1, 2)
-    hwire(2, s, 0.95, 2.25, 13.25)
+    cell.via(2.25, 13.25, 1, 2, s=s)
+    cell.via(0.95, 13.25, 1, 2, s=s)
+    cell.hwire(2, 0.95, 2.25, 13.25, s=s)
     # reset of int: drain to the trunk
-    via(s, 4.06, 13.5, 1, 2)
-    hwire(2, s, 4.06, C_INT, 13.5)
+    cell.via(4.06, 13.5, 1, 2, s=s)
+    cell.hwire(2, 4.06, C_INT, 13.5, s=s)
     # clk: one poly bar under both reset gates
     for device in (reset_out, reset_int):
         u1, u2, p1, p2 = device.fingers[0]
-        urect("GatPoly", s, u1, 12.4, u2, p1)
-    urect("GatPoly", s, 2.355, 12.4, 3.955, 12.7)
+        cell.rect("GatPoly", u1, 12.4, u2, p1, s=s)
+    cell.rect("GatPoly", 2.355, 12.4, 3.955, 12.7, s=s)
     for u in (2.425, 2.945, 3.465):
-        urect("Cont", s, u, 12.47, u + 0.16, 12.63)
-    urect("Metal1", s, 2.355, 12.4, 3.955, 12.7)
+        cell.rect("Cont", u, 12.47, u + 0.16, 12.63, s=s)
+    cell.rect("Metal1", 2.355, 12.4, 3.955, 12.7, s=s)
     # reached from above the vdd rail, so that no clk wire runs beside the cross-coupled pair
-    via(s, 3.1, 12.55, 1, 3)
-    vwire(3, s, 3.1, 12.55, 15.4)
-    via(s, 3.1, 15.4, 2, 3)
-    hwire(2, s, 0.0, 3.1, 15.4)
+    cell.via(3.1, 12.55, 1, 3, s=s)
+    cell.vwire(3, 3.1, 12.55, 15.4, s=s)
+    cell.via(3.1, 15.4, 2, 3, s=s)
+    cell.hwire(2, 0.0, 3.1, 15.4, s=s)
     # n-well tie
-    ntap(min(s * 4.9, s * 5.9), YP)
-    urect("Metal1", s, 4.98, 13.9, 5.82, 14.6)
+    cell.ntap(min(s * 4.9, s * 5.9), YP)
+    cell.rect("Metal1", 4.98, 13.9, 5.82, 14.6, s=s)
 
 # cross-coupled gates, twisted like the quad's bottom row: outn leaves the left out line at
 # 11.65 and reaches the right gate pad at 12.15, outp the mirror image, with outp under outn on
@@ -315,26 +189,26 @@ for s in (LEFT, RIGHT):
 # outp 0.022 fF more coupling to clk than outn and -0.5 mV of offset.
 twisted(0.95, 1.455, 11.65, 12.15, 0.45, narrow=True)
 for s in (LEFT, RIGHT):
-    via(s, 1.455, 12.15, 1, 2)
+    cell.via(1.455, 12.15, 1, 2, s=s)
 for s in (LEFT, RIGHT):
-    via(s, CLK_TRUNK, 15.4, 2, 3)
+    cell.via(CLK_TRUNK, 15.4, 2, 3, s=s)
 
-rect("Metal1", -5.82, 14.4, 5.82, 14.8)      # vdd rail
-label(1, "vdd", RIGHT, 0.0, 14.6)
-rect("NWell", -6.3, 12.3, 6.3, 15.1)
-rect("pSD", -4.39, 12.7, 4.39, 14.3)
+cell.rect("Metal1", -5.82, 14.4, 5.82, 14.8)      # vdd rail
+cell.label(1, "vdd", 0.0, 14.6, s=RIGHT)
+cell.rect("NWell", -6.3, 12.3, 6.3, 15.1)
+cell.rect("pSD", -4.39, 12.7, 4.39, 14.3)
 
 # ---------------------------------------------------------------- integration node trunks
 for s in (LEFT, RIGHT):
     for y in (5.45, 7.4, 9.45, 10.3, 13.5):
-        via(s, C_INT, y, 2, 3)
-    vwire(3, s, C_INT, 5.45, 13.5)
+        cell.via(C_INT, y, 2, 3, s=s)
+    cell.vwire(3, C_INT, 5.45, 13.5, s=s)
 
 # ---------------------------------------------------------------- fixed capacitors
 for s in (LEFT, RIGHT):
-    fixed = Device("nmos", "4u", "1u", 1, s, 8.1, 5.0)
+    fixed = cell.device("nmos", "4u", "1u", 1, s, 8.1, 5.0)
     fixed.gate_bar(9.3, 9.6)
-    via(s, 8.94, 9.45, 1, 2)
+    cell.via(8.94, 9.45, 1, 2, s=s)
     fixed.strap([0, 1], 4.2, 4.5)
     fixed.extend(0, -0.2)
 
@@ -356,12 +230,12 @@ for s in (LEFT, RIGHT):
         ya = ROW0 + pair * PAIR
         for row, y, turned in ((2 * pair, ya, False), (2 * pair + 1, ya + TURNED, True)):
             if row == 0:
-                devices = [(Device("nmos", "0.15u", "0.32u", 1, s, INNER, y), 0),
-                           (Device("nmos", "0.3u", "0.32u", 2, s, INNER + 1.41, y), 1),
-                           (Device("nmos", "0.6u", "0.32u", 4, s, INNER + 3.58, y), 2),
-                           (Device("nmos", "1.2u", "0.32u", 8, s, OUTER, y), 3)]
+                devices = [(cell.device("nmos", "0.15u", "0.32u", 1, s, INNER, y), 0),
+                           (cell.device("nmos", "0.3u", "0.32u", 2, s, INNER + 1.41, y), 1),
+                           (cell.device("nmos", "0.6u", "0.32u", 4, s, INNER + 3.58, y), 2),
+                           (cell.device("nmos", "1.2u", "0.32u", 8, s, OUTER, y), 3)]
             else:
-                devices = [(Device("nmos", "1.2u", "0.32u", 8, s, u0, y, turned), BITS[row]) for u0 in (INNER, OUTER)]
+                devices = [(cell.device("nmos", "1.2u", "0.32u", 8, s, u0, y, turned), BITS[row]) for u0 in (INNER, OUTER)]
             rows.append((row, y, turned, devices))
         # the pair's gate bar: poly from the fingers' ends along the row, contacted at the spine
         bar = (ya + 0.405, ya + 0.705)
@@ -369,34 +243,32 @@ for s in (LEFT, RIGHT):
             for device, bit in devices:
                 device.gate_bar(*bar, contacts=False)
         last = max(device.fingers[-1][1] for _, _, _, devices in rows[-2:] for device, _ in devices)
-        urect("GatPoly", s, SPINE - 0.2, bar[0], last, bar[1])
-        urect("Cont", s, SPINE + 0.05, ya + 0.475, SPINE + 0.21, ya + 0.635)
-        urect("Metal1", s, SPINE - 0.15, ya + 0.41, SPINE + 0.26, ya + 0.7)
-        via(s, SPINE, ya + 0.555, 1, 2)
+        cell.rect("GatPoly", SPINE - 0.2, bar[0], last, bar[1], s=s)
+        cell.rect("Cont", SPINE + 0.05, ya + 0.475, SPINE + 0.21, ya + 0.635, s=s)
+        cell.rect("Metal1", SPINE - 0.15, ya + 0.41, SPINE + 0.26, ya + 0.7, s=s)
+        cell.via(SPINE, ya + 0.555, 1, 2, s=s)
     for row, y, turned, devices in rows:
         if row == 0:
             for (device, bit), track in zip(devices, (0.5, 1.0, 1.5, 2.0)):
                 device.strap(range(len(device.strips)), y - 0.5, y - 0.2)
                 device.extend(0, track)
-                via(s, device.strip(0), track, 1, 2)
-                hwire(2, s, device.strip(0), PLATE_END, track)
-                label(2, f"{plate}{bit}", s, PLATE_END - 0.1, track)
+                cell.via(device.strip(0), track, 1, 2, s=s)
+                cell.hwire(2, device.strip(0), PLATE_END, track, s=s)
+                cell.label(2, f"{plate}{bit}", PLATE_END - 0.1, track, s=s)
             continue
         strap = (y + 0.25, y + 0.55) if turned else (y - 0.55, y - 0.25)
         for device, bit in devices:
             device.strap(range(len(device.strips)), *strap, u_to=CHANNEL + 0.07)
         if turned:
-            via(s, CHANNEL, y + 0.4, 1, 2)
+            cell.via(CHANNEL, y + 0.4, 1, 2, s=s)
             groups[BITS[row]].append(y + 0.4)
     for bit, ys in groups.items():
         if len(ys) > 1:
-            vwire(2, s, CHANNEL, min(ys), max(ys))
-        hwire(2, s, CHANNEL, PLATE_END, min(ys))
-        label(2, f"{plate}{bit}", s, PLATE_END - 0.1, min(ys))
-    vwire(2, s, SPINE, ROW0 + 0.555, 9.45)
+            cell.vwire(2, CHANNEL, min(ys), max(ys), s=s)
+        cell.hwire(2, CHANNEL, PLATE_END, min(ys), s=s)
+        cell.label(2, f"{plate}{bit}", PLATE_END - 0.1, min(ys), s=s)
+    cell.vwire(2, SPINE, ROW0 + 0.555, 9.45, s=s)
     for y in (7.4, 9.45):                    # spine to the int trunk
-        hwire(2, s, C_INT, SPINE, y)
+        cell.hwire(2, C_INT, SPINE, y, s=s)
 
-os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
-ly.write(OUT)
-print(f"wrote {OUT}")
+cell.write(OUT)

@@ -1,4 +1,7 @@
-# comparator_core extracted by Magic, capacitance only, with parallel fingers merged (make extract)
+# A drawn cell extracted by Magic, capacitance only, with parallel MOS fingers merged
+#
+#   python3 layout/extract.py CELL
+# reads build/gds/CELL.gds and circuits/CELL.spice and writes build/extracted/CELL_merged.spice.
 
 import math
 import os
@@ -8,11 +11,10 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-CELL = "comparator_core"
-GDS = Path("build/gds/comparator_core.gds")
-SCHEMATIC = Path("circuits/comparator_core.spice")
-OUT = Path("build/extracted/comparator_core_merged.spice")
-WORK = Path("build/extracted/comparator_core_magic")
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+# Kit devices other than MOS, kept one for one: every MIM unit must keep its own mismatch draw.
+PASSED = {"cap_cmim": 2, "isolbox": 3}
 
 # The kit draws one length and one width error for each instance, whatever its fingers, so
 # a merged device keeps at most 8 fingers, the size of the schematic's trim devices. Merging
@@ -23,7 +25,7 @@ FINGERS = 8
 # device has one fringe of cfrw * (w/ng + dwq) a side however many fingers it has. Magic's
 # netlist has one device a finger, so for every finger merged away we put that fringe back as
 # gate-drain and gate-source capacitors, which keeps the simulation that of Magic's netlist.
-FRINGE = {"sg13_lv_nmos": (2e-16 / 1e-6, -10e-9), "sg13_lv_pmos": (1e-16 / 1e-6, 15e-9)}
+FRINGE = {MOS[0]: (2e-16 / 1e-6, -10e-9), MOS[1]: (1e-16 / 1e-6, 15e-9)}
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 JUNCTIONS = ("as", "ad", "ps", "pd")
@@ -79,40 +81,106 @@ def cards(text):
     return lines
 
 
-def read_subcircuit(text):
-    """(ports, devices, capacitors) of the one .subckt in text.
-
-    A device is a dict with its nets d, g, s, b, its model and its parameters as floats."""
-    ports, devices, capacitors, inside, ended = None, [], [], False, False
+def subcircuit_cards(text):
+    """{name: (ports, defaults, cards)} of every .subckt in text, names in lower case."""
+    found, current = {}, None
     for card in cards(text):
         words = card.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
-            if inside or ports is not None:
-                raise NetlistError("more than one .subckt")
-            ports, inside = words[2:], True
+            if current is not None:
+                raise NetlistError(f".subckt inside .subckt {current}")
+            if len(words) < 2:
+                raise NetlistError("a .subckt with no name")
+            current = words[1].lower()
+            if current in found:
+                raise NetlistError(f"two subcircuits named {current}")
+            ports = [word for word in words[2:] if "=" not in word]
+            defaults = dict(word.lower().split("=", 1) for word in words[2:] if "=" in word)
+            found[current] = (ports, defaults, [])
         elif keyword == ".ends":
-            if not inside:
+            if current is None:
                 raise NetlistError(".ends with no .subckt")
-            inside, ended = False, True
-        elif not inside:
-            raise NetlistError(f"card outside the subcircuit: {card}")
-        elif keyword[0] == "x":
+            current = None
+        elif current is None:
+            raise NetlistError(f"card outside a subcircuit: {card}")
+        else:
+            found[current][2].append(card)
+    if current is not None:
+        raise NetlistError(f"subcircuit {current} has no .ends")
+    if not found:
+        raise NetlistError("no complete .subckt")
+    return found
+
+
+def read_subcircuit(text, name=None):
+    """(ports, devices, capacitors, others) of subcircuit NAME in text, flattened.
+
+    NAME may be left out where text holds one subcircuit. A device is a dict with its nets d, g,
+    s, b, its model and its parameters as floats; others are the kit devices kept one for one
+    (MIM units, isolated wells) as (model, nets, parameters). Inner nets of a flattened
+    instance are named instance_net."""
+    found = subcircuit_cards(text)
+    if name is None:
+        if len(found) != 1:
+            raise NetlistError(f"{len(found)} subcircuits and no name given")
+        name = next(iter(found))
+    if name.lower() not in found:
+        raise NetlistError(f"no subcircuit {name}")
+    ports = found[name.lower()][0]
+    devices, capacitors, others = [], [], []
+
+    def value(text, scope):
+        text = text.lower()
+        if text.startswith("{") and text.endswith("}"):
+            key = text[1:-1].strip()
+            if key not in scope:
+                raise NetlistError(f"parameter {key} is not set")
+            return scope[key]
+        return number(text)
+
+    def flatten(subcircuit, rename, scope, depth):
+        if depth > 20:
+            raise NetlistError("subcircuits nested too deep")
+        _, _, body = found[subcircuit]
+        for card in body:
+            words = card.split()
+            keyword = words[0].lower()
             nets = [word for word in words[1:] if "=" not in word]
             values = [word.split("=", 1) for word in words[1:] if "=" in word]
-            if len(nets) != 5 or nets[4] not in FRINGE:
+            if keyword[0] == "c" and len(words) == 4:
+                capacitors.append((rename(words[1]), rename(words[2]), number(words[3])))
+                continue
+            if keyword[0] != "x" or not nets:
+                raise NetlistError(f"unexpected card: {card}")
+            model = nets[-1].lower()
+            if model in found:
+                child_ports, defaults, _ = found[model]
+                if len(nets) - 1 != len(child_ports):
+                    raise NetlistError(f"{len(nets) - 1} nets for {model}'s {len(child_ports)} ports: {card}")
+                child_scope = {key: value(text, scope) for key, text in defaults.items()}
+                child_scope.update({key.lower(): value(text, scope) for key, text in values})
+                outer = dict(zip((port.lower() for port in child_ports), (rename(net) for net in nets[:-1])))
+                prefix = f"{rename(words[0])}_"
+
+                def child(net, outer=outer, prefix=prefix):
+                    return outer.get(net.lower(), prefix + net)
+                flatten(model, child, child_scope, depth + 1)
+                continue
+            parameters = {key.lower(): value(text, scope) for key, text in values}
+            if model in PASSED:
+                if len(nets) - 1 != PASSED[model]:
+                    raise NetlistError(f"{model} takes {PASSED[model]} nets: {card}")
+                others.append((model, [rename(net) for net in nets[:-1]], parameters))
+                continue
+            if len(nets) != 5 or model not in FRINGE:
                 raise NetlistError(f"not a four-terminal kit MOS: {card}")
-            parameters = {key.lower(): number(value) for key, value in values}
             if "w" not in parameters or "l" not in parameters or parameters.get("m", 1) != 1:
                 raise NetlistError(f"a device needs w and l, and no m: {card}")
-            devices.append(dict(zip("dgsb", nets[:4]), model=nets[4], **parameters))
-        elif keyword[0] == "c" and len(words) == 4:
-            capacitors.append((words[1], words[2], number(words[3])))
-        else:
-            raise NetlistError(f"unexpected card: {card}")
-    if not ended:
-        raise NetlistError("no complete .subckt")
-    return ports, devices, capacitors
+            devices.append(dict(zip("dgsb", (rename(net) for net in nets[:4])), model=model, **parameters))
+
+    flatten(name.lower(), lambda net: net, {}, 0)
+    return ports, devices, capacitors, others
 
 
 def oriented(device):
@@ -208,7 +276,7 @@ def fringes(merged, rename=lambda net: net):
     return found
 
 
-def netlist(ports, devices, capacitors, schematic, source):
+def netlist(cell, ports, devices, capacitors, others, schematic, source):
     """The merged subcircuit as SPICE text, nets named as in the schematic wherever they can be."""
     merged = merge(devices)
     names = schematic_names(merged, merge(schematic), ports)
@@ -221,46 +289,55 @@ def netlist(ports, devices, capacitors, schematic, source):
         a, b = sorted((rename(a), rename(b)))
         if a != b and farads > 0:
             wiring[a, b] += farads
-    lines = [f"* generated by layout/extract_comparator_core.py from {source}: Magic, capacitance only, fingers merged",
-             f".subckt {CELL} {' '.join(ports)}"]
+    lines = [f"* generated by layout/extract.py from {source}: Magic, capacitance only, fingers merged",
+             f".subckt {cell} {' '.join(ports)}"]
     for n, device in enumerate(merged):
         nets = " ".join(rename(device[terminal]) for terminal in "dgsb")
         sizes = " ".join(f"{key}={device[key]:.6g}" for key in ("w", "l", *JUNCTIONS))
         lines.append(f"X{n} {nets} {device['model']} {sizes} ng={device['ng']} pre_layout=0")
+    for n, (model, nets, parameters) in enumerate(others):
+        sizes = " ".join(f"{key}={parameters[key]:.6g}" for key in sorted(parameters))
+        lines.append(f"Xk{n} {' '.join(map(rename, nets))} {model} {sizes}".rstrip())
     lines += [f"Cw{n} {a} {b} {farads:.6g}" for n, ((a, b), farads) in enumerate(sorted(wiring.items()))]
     lines += [f"Cfringe{n} {a} {b} {farads:.6g}" for n, ((a, b), farads) in enumerate(sorted(fringes(merged, rename).items()))]
 
     # ngspice needs a DC path from metal that only capacitors reach
-    wired = {device[terminal] for device in merged for terminal in "dgsb"} | set(ports)
-    loose = sorted({rename(net) for pair in wiring for net in pair} - {rename(net) for net in wired})
+    wired = {rename(device[terminal]) for device in merged for terminal in "dgsb"} | set(ports)
+    wired |= {rename(net) for _, nets, _ in others for net in nets}
+    loose = sorted({net for pair in wiring for net in pair} - wired)
     lines += [f"Rfloat{n} {net} vss 1e15" for n, net in enumerate(loose)]
-    lines += [f".ends {CELL}", ""]
+    lines += [f".ends {cell}", ""]
     return "\n".join(lines)
 
 
-def run_magic():
-    WORK.mkdir(parents=True, exist_ok=True)
-    script = WORK / "extract.tcl"
-    script.write_text(MAGIC_SCRIPT.format(gds=GDS.resolve(), cell=CELL))
+def run_magic(cell, gds, work):
+    work.mkdir(parents=True, exist_ok=True)
+    script = work / "extract.tcl"
+    script.write_text(MAGIC_SCRIPT.format(gds=gds.resolve(), cell=cell))
     rc = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
-    result = WORK / f"{CELL}_fingers.spice"
+    result = work / f"{cell}_fingers.spice"
     result.unlink(missing_ok=True)
     log = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), script.name],
-                         cwd=WORK, capture_output=True, text=True, timeout=600).stdout
-    (WORK / "extract.log").write_text(log)
+                         cwd=work, capture_output=True, text=True, timeout=1200).stdout
+    (work / "extract.log").write_text(log)
     if "EXTRACTION DONE" not in log or not result.exists():
-        sys.exit(f"Magic did not finish; see {WORK / 'extract.log'}")
+        sys.exit(f"Magic did not finish; see {work / 'extract.log'}")
     return result.read_text()
 
 
 def main():
-    if not GDS.exists():
-        sys.exit(f"{GDS} is missing: run make gds first")
-    _, devices, capacitors = read_subcircuit(run_magic())
-    ports, schematic, _ = read_subcircuit(SCHEMATIC.read_text())
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    OUT.write_text(netlist(ports, devices, capacitors, schematic, GDS))
-    print(f"{OUT}: {len(merge(devices))} devices from {len(devices)} fingers")
+    if len(sys.argv) != 2:
+        sys.exit("usage: python3 layout/extract.py CELL")
+    cell = sys.argv[1]
+    gds = Path(f"build/gds/{cell}.gds")
+    out = Path(f"build/extracted/{cell}_merged.spice")
+    if not gds.exists():
+        sys.exit(f"{gds} is missing: draw the cell first")
+    _, devices, capacitors, others = read_subcircuit(run_magic(cell, gds, Path(f"build/extracted/{cell}_magic")))
+    ports, schematic, _, _ = read_subcircuit(Path(f"circuits/{cell}.spice").read_text(), cell)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(netlist(cell, ports, devices, capacitors, others, schematic, gds))
+    print(f"{out}: {len(merge(devices))} devices from {len(devices)} fingers, {len(others)} other kit devices")
 
 
 if __name__ == "__main__":
