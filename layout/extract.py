@@ -21,6 +21,9 @@ PASSED = {"cap_cmim": 2, "isolbox": 3}
 # a whole 64-unit bit into one instance would give all its units one length error.
 FINGERS = 8
 
+# cells whose devices may merge further, because no mismatch of theirs matters
+FINGERS_BY_CELL = {}
+
 # The kit's wrapper divides the outer gate fringe (cfrw in sg13g2_moslv_parm.lib) by ng, so a
 # device has one fringe of cfrw * (w/ng + dwq) a side however many fingers it has. Magic's
 # netlist has one device a finger, so for every finger merged away we put that fringe back as
@@ -278,8 +281,9 @@ def fringes(merged, rename=lambda net: net):
 
 def netlist(cell, ports, devices, capacitors, others, schematic, source):
     """The merged subcircuit as SPICE text, nets named as in the schematic wherever they can be."""
-    merged = merge(devices)
-    names = schematic_names(merged, merge(schematic), ports)
+    fingers = FINGERS_BY_CELL.get(cell, FINGERS)
+    merged = merge(devices, fingers)
+    names = schematic_names(merged, merge(schematic, fingers), ports)
 
     def rename(net):
         return names.get(net, net)
@@ -336,8 +340,23 @@ def main():
     _, devices, capacitors, others = read_subcircuit(run_magic(cell, gds, Path(f"build/extracted/{cell}_magic")))
     ports, schematic, _, _ = read_subcircuit(Path(f"circuits/{cell}.spice").read_text(), cell)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(netlist(cell, ports, devices, capacitors, others, schematic, gds))
-    print(f"{out}: {len(merge(devices))} devices from {len(devices)} fingers, {len(others)} other kit devices")
+    text = netlist(cell, ports, devices, capacitors, others, schematic, gds)
+    out.write_text(text)
+    print(f"{out}: {len(merge(devices, FINGERS_BY_CELL.get(cell, FINGERS)))} devices from {len(devices)} fingers, {len(others)} other kit devices")
+    for port, farads in port_wiring(text, ports).items():
+        print(f"  {port}: {farads * 1e15:.2f} fF of wiring")
+
+
+def port_wiring(text, ports):
+    """{port: farads} of the extracted wiring capacitors (Cw) on each port, to every other net."""
+    found = dict.fromkeys(ports, 0.0)
+    for card in cards(text):
+        words = card.split()
+        if words[0].lower().startswith("cw") and len(words) == 4:
+            for net in words[1:3]:
+                if net in found:
+                    found[net] += number(words[3])
+    return found
 
 
 if __name__ == "__main__":

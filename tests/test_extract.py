@@ -1,6 +1,6 @@
 import pytest
 
-from layout.extract import NetlistError, merge, netlist, read_subcircuit
+from layout.extract import NetlistError, merge, netlist, port_wiring, read_subcircuit
 
 FINGERS = """* NGSPICE file created from comparator_core_flat.ext - technology: ihp-sg13g2
 
@@ -107,3 +107,11 @@ def test_mim_units_kept_one_for_one():
 def test_garbled_hierarchy_fails(garbled):
     with pytest.raises(NetlistError):
         read_subcircuit(garbled, "cell")
+
+
+def test_port_wiring():
+    text = ".subckt cell a b vss\nCw0 a vss 2f\nCw1 a b 1f\nCfringe0 a b 5f\n.ends cell\n"
+    wiring = port_wiring(text, ["a", "b", "vss"])
+    assert wiring["a"] == pytest.approx(3e-15)
+    assert wiring["b"] == pytest.approx(1e-15)
+    assert wiring["vss"] == pytest.approx(2e-15)
