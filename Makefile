@@ -82,15 +82,17 @@ crossed: deps all
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-# unit tests, then both configurations whole; only a last line of SIGNOFF PASS is signed off
+# unit tests, then every configuration in signoff/ whole, the converter last; only a last line of
+# SIGNOFF PASS is signed off. signoff/crossed.toml is the crossed-corner run of make crossed.
+CONFIGURATIONS := $(filter-out signoff/adc.toml signoff/crossed.toml %.limits.toml,$(sort $(wildcard signoff/*.toml))) signoff/adc.toml
+
 test: deps all
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; status=$$?; \
 	echo "phase unit tests: $$(( $$(date +%s) - start )) s"; exit $$status
-	@start=$$(date +%s); signoff run signoff/comparator.toml; status=$$?; \
-	echo "phase signoff run comparator: $$(( $$(date +%s) - start )) s"; \
-	start=$$(date +%s); signoff run signoff/adc.toml; adc=$$?; \
-	echo "phase signoff run adc: $$(( $$(date +%s) - start )) s"; \
-	[ $$status -eq 0 ] && [ $$adc -eq 0 ]
+	@failed=0; for configuration in $(CONFIGURATIONS); do \
+	  start=$$(date +%s); signoff run $$configuration || failed=1; \
+	  echo "phase signoff run $$configuration: $$(( $$(date +%s) - start )) s"; \
+	done; exit $$failed
 
 clean:
 	rm -rf $(COSIM_LIBRARIES) build/sar_logic_cosim_obj_dir build/walking_one_cosim_obj_dir build/tb

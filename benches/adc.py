@@ -15,9 +15,9 @@ PERIOD = frames.PERIOD
 CLOCK_START = 10e-9
 RESET_CYCLE = 12
 
-# Frames start on the grid of falling edges 9 + 12k after reset release (129 at the latest), at the
-# first one after calibration holds its code. The bench finds out which while it runs.
-FIRST_FRAME_EDGES = list(range(33, 130, 12))
+# Frames start on the logic's grid of falling edges after reset release, at the first one after
+# calibration holds its code. The bench finds out which while it runs.
+FIRST_FRAME_EDGES = frames.first_frame_edges()
 SUPPLIES = ("vdd", "vrefp", "vrefn", "vcm")
 REFERENCES = SUPPLIES[1:]
 REFERENCE_OHMS = 10.0

@@ -45,9 +45,23 @@ rin_p vin_ideal vin_p 100
 rin_n vin_ideal vin_n 100
 xswitch_p vin_p top_p sample vdd 0 bootstrap_switch
 xswitch_n vin_n top_n sample vdd 0 bootstrap_switch
-* comparator input pair gate and its route, estimated until the drawn block exists
-ccomparator_p top_p 0 15f
-ccomparator_n top_n 0 15f
+* comparator input, in reset, trim arrays at code 127 (bit 6 set on each side)
+xcmp top_p top_n 0 outp outn platep6 platep5 platep4 platep3 platep2 platep1 platep0
++ platen6 platen5 platen4 platen3 platen2 platen1 platen0 vdd 0 comparator_core
+vplatep6 platep6 0 0
+vplatep5 platep5 0 {vdd}
+vplatep4 platep4 0 {vdd}
+vplatep3 platep3 0 {vdd}
+vplatep2 platep2 0 {vdd}
+vplatep1 platep1 0 {vdd}
+vplatep0 platep0 0 {vdd}
+vplaten6 platen6 0 0
+vplaten5 platen5 0 {vdd}
+vplaten4 platen4 0 {vdd}
+vplaten3 platen3 0 {vdd}
+vplaten2 platen2 0 {vdd}
+vplaten1 platen1 0 {vdd}
+vplaten0 platen0 0 {vdd}
 
 .control
 save v(top_p) v(top_n) v(vcm_p) v(vcm_n) i(vsense_p) i(vsense_n) v(vrefp_ideal) v(vrefn_ideal)
@@ -155,6 +169,15 @@ let settle_lsb = vecmax(settle)
 let settle_tau_ns = (tail_near - tail_far) / ln(10) * 1e9
 let dac_gain = (held - final8) / (span / 2)
 let cm_short_ohm = vecmax(resistance)
+* the differential top plate around each step, for the model's own gain and settling
+echo "span_v = $&span"
+echo "held_v = $&held"
+echo "edge8_v = $&edge8"
+echo "final8_v = $&final8"
+echo "edge7_v = $&edge7"
+echo "final7_v = $&final7"
+echo "edge6_v = $&edge6"
+echo "final6_v = $&final6"
 echo "settle8_lsb = $&settle8_lsb"
 echo "settle7_lsb = $&settle7_lsb"
 echo "settle6_lsb = $&settle6_lsb"

@@ -6,14 +6,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sarbench import deck, ngspice  # noqa: E402
+from sarbench import deck, frames, ngspice  # noqa: E402
 from sarbench.offset import offsets_mv, trim_bits  # noqa: E402
 
 # A 4-sigma offset before trim (about 17 mV) moves the held code about 45 codes at ss, -40 C.
 CODES = [82, 172]
 WINDOW_MV = 40.0
 OVERDRIVE = 0.8e-3
-PERIOD = 1e-9 * 1e3 / 120.0
+PERIOD = frames.PERIOD
 
 
 def decision_deck(codes, offsets_volts):
@@ -26,7 +26,7 @@ def decision_deck(codes, offsets_volts):
              "xtiehigh high vdd 0 sg13g2_tiehi",
              "xtielow low vdd 0 sg13g2_tielo",
              "vsupply vdd 0 pwl(0 0 1n {vdd})",
-             "vclock clock_source 0 pulse(0 {vdd} 1.95n 100p 100p 4.0667n 8.3333n)",
+             f"vclock clock_source 0 pulse(0 {{vdd}} 1.95n 100p 100p {PERIOD / 2 - 100e-12:.6g} {PERIOD:.6g})",
              "rclock clock_source clock_in 100",
              "xclock clk clock_in vdd 0 sg13g2_buf_4"]
     measures = []

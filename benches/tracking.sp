@@ -11,20 +11,22 @@ rcm vcm_ideal vcm 10
 * the switches take their supply through an ammeter, for their power
 vsense vdd_bench vdd_switch 0
 
-* sample: 16.667 ns high from 30, 130 and 230 ns, through 100 ohm and a kit buffer
+* sample: 16.667 ns high from 30, 130, 230 and 330 ns, through 100 ohm and a kit buffer
 vsample_source sample_source 0 pwl(0 0
 + 30n 0 30.1n {vdd} 46.667n {vdd} 46.767n 0
 + 130n 0 130.1n {vdd} 146.667n {vdd} 146.767n 0
-+ 230n 0 230.1n {vdd} 246.667n {vdd} 246.767n 0)
++ 230n 0 230.1n {vdd} 246.667n {vdd} 246.767n 0
++ 330n 0 330.1n {vdd} 346.667n {vdd} 346.767n 0)
 rsample sample_source sample_in 100
 xbuffer_sample sample sample_in vdd_bench 0 sg13g2_buf_1
 
-* input: both sides at vcm, then full scale (1.0 V and 0.2 V) while held, then the
-* opposite full scale 5 ns into the next hold, so that the held value sees the input swing
+* input: both sides at vcm, then full scale (1.0 and 0.2 V) while held, then 0.4 and 0.8 V, then
+* both at vcm, each change 5 ns into a hold so that the held value sees the input swing. The
+* three tracking windows end at the five levels of the model's tracking table.
 vinp_source inp_ideal 0 pwl(0 0 20n {vcm} 80n {vcm} 80.1n {vrefp}
-+ 151.667n {vrefp} 151.767n {vrefn})
++ 151.667n {vrefp} 151.767n {(vrefn+vcm)/2} 251.667n {(vrefn+vcm)/2} 251.767n {vcm})
 vinn_source inn_ideal 0 pwl(0 0 20n {vcm} 80n {vcm} 80.1n {vrefn}
-+ 151.667n {vrefn} 151.767n {vrefp})
++ 151.667n {vrefn} 151.767n {(vrefp+vcm)/2} 251.667n {(vrefp+vcm)/2} 251.767n {vcm})
 rinp inp_ideal inp 100
 rinn inn_ideal inn 100
 
@@ -32,17 +34,32 @@ rinn inn_ideal inn 100
 xswitch_p inp top_p sample vdd_switch 0 bootstrap_switch
 xswitch_n inn top_n sample vdd_switch 0 bootstrap_switch
 
-* loads: DACs in their start state and the comparator's input (estimated)
+* loads: DACs in their start state and the comparator
 xdac_p top_p 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vrefp vrefn vcm vdd_bench 0 cap_dac
 xdac_n top_n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vrefp vrefn vcm vdd_bench 0 cap_dac
-ccomparator_p top_p 0 15f
-ccomparator_n top_n 0 15f
+* comparator input, in reset, trim arrays at code 127 (bit 6 set on each side)
+xcmp top_p top_n 0 outp outn platep6 platep5 platep4 platep3 platep2 platep1 platep0
++ platen6 platen5 platen4 platen3 platen2 platen1 platen0 vdd_bench 0 comparator_core
+vplatep6 platep6 0 0
+vplatep5 platep5 0 {vdd}
+vplatep4 platep4 0 {vdd}
+vplatep3 platep3 0 {vdd}
+vplatep2 platep2 0 {vdd}
+vplatep1 platep1 0 {vdd}
+vplatep0 platep0 0 {vdd}
+vplaten6 platen6 0 0
+vplaten5 platen5 0 {vdd}
+vplaten4 platen4 0 {vdd}
+vplaten3 platen3 0 {vdd}
+vplaten2 platen2 0 {vdd}
+vplaten1 platen1 0 {vdd}
+vplaten0 platen0 0 {vdd}
 
 .control
 save v(top_p) v(top_n) v(inp_ideal) v(inn_ideal) v(vrefp_ideal) v(vrefn_ideal) i(vsense) v(vdd_bench)
 * Without a limit of its own the step is held to tstep (10 ps). At 50 ps the run takes a
 * quarter of the time and track_tau_ns moves by 0.3%.
-tran 10p 250n 0 50p
+tran 10p 350n 0 50p
 
 let span_wave = v(vrefp_ideal) - v(vrefn_ideal)
 let error = (v(top_p) - v(top_n)) - (v(inp_ideal) - v(inn_ideal))
@@ -50,37 +67,27 @@ let held = v(top_p) - v(top_n)
 let supply = i(vsense) * v(vdd_bench)
 
 * a measure that fails leaves its marker, and the run stops
-foreach name span mid high low tp1_far tp1_near tn1_far tn1_near tp2_far tp2_near tn2_far tn2_near error_up error_reverse open start_hold end_hold energy
+foreach name span start_p start_n level_p1 level_n1 level_p2 level_n2 level_p3 level_n3 error1 error2 error3 open start_hold end_hold energy
   let $name = 1e30
 end
 
-meas tran span find span_wave at=245n
+meas tran span find span_wave at=345n
 let lsb = span / 512
 
-* time constant from 10% to 1% of each step, frame 1 (from vcm) and frame 2 (reversal)
-meas tran mid find v(inp_ideal) at=70n
-meas tran high find v(inp_ideal) at=145n
-meas tran low find v(inn_ideal) at=145n
-let up_far = high - 0.1 * (high - mid)
-let up_near = high - 0.01 * (high - mid)
-let down_far = low + 0.1 * (mid - low)
-let down_near = low + 0.01 * (mid - low)
-let reverse_up_far = high - 0.1 * (high - low)
-let reverse_up_near = high - 0.01 * (high - low)
-let reverse_down_far = low + 0.1 * (high - low)
-let reverse_down_near = low + 0.01 * (high - low)
-meas tran tp1_far when v(top_p)=$&up_far rise=1 td=130n
-meas tran tp1_near when v(top_p)=$&up_near rise=1 td=130n
-meas tran tn1_far when v(top_n)=$&down_far fall=1 td=130n
-meas tran tn1_near when v(top_n)=$&down_near fall=1 td=130n
-meas tran tp2_far when v(top_p)=$&reverse_down_far fall=1 td=230n
-meas tran tp2_near when v(top_p)=$&reverse_down_near fall=1 td=230n
-meas tran tn2_far when v(top_n)=$&reverse_up_far rise=1 td=230n
-meas tran tn2_near when v(top_n)=$&reverse_up_near rise=1 td=230n
+* input before each window and at its end
+meas tran start_p find v(inp_ideal) at=70n
+meas tran start_n find v(inn_ideal) at=70n
+meas tran level_p1 find v(inp_ideal) at=145n
+meas tran level_n1 find v(inn_ideal) at=145n
+meas tran level_p2 find v(inp_ideal) at=245n
+meas tran level_n2 find v(inn_ideal) at=245n
+meas tran level_p3 find v(inp_ideal) at=345n
+meas tran level_n3 find v(inn_ideal) at=345n
 
-* error at the end of tracking, from vcm to full scale and from full scale to its opposite
-meas tran error_up find error at=146.667n
-meas tran error_reverse find error at=246.667n
+* error at the end of each tracking window
+meas tran error1 find error at=146.667n
+meas tran error2 find error at=246.667n
+meas tran error3 find error at=346.667n
 
 * pedestal of the switch opening, then droop over the hold with the input swinging
 meas tran open find held at=146.667n
@@ -90,23 +97,99 @@ meas tran end_hold find held at=229.9n
 * switch supply energy over one frame
 meas tran energy integ supply from=130n to=230n
 
-foreach name span mid high low tp1_far tp1_near tn1_far tn1_near tp2_far tp2_near tn2_far tn2_near error_up error_reverse open start_hold end_hold energy
+foreach name span start_p start_n level_p1 level_n1 level_p2 level_n2 level_p3 level_n3 error1 error2 error3 open start_hold end_hold energy
   if $name > 1e29
     echo "error: measure $name failed"
     quit 1
   end
 end
 
-let track = vector(2)
-let track[0] = abs(error_up) / lsb
-let track[1] = abs(error_reverse) / lsb
+* time constant of each side in each window, from 10% to 1% of its step
+let before_p = vector(3)
+let before_n = vector(3)
+let after_p = vector(3)
+let after_n = vector(3)
+let before_p[0] = start_p
+let before_n[0] = start_n
+let before_p[1] = level_p1
+let before_n[1] = level_n1
+let before_p[2] = level_p2
+let before_n[2] = level_n2
+let after_p[0] = level_p1
+let after_n[0] = level_n1
+let after_p[1] = level_p2
+let after_n[1] = level_n2
+let after_p[2] = level_p3
+let after_n[2] = level_n3
+let tau_p = vector(3)
+let tau_n = vector(3)
+let window = 0
+while window < 3
+  let opens = 130n + window * 100n
+  let far = after_p[window] + 0.1 * (before_p[window] - after_p[window])
+  let near = after_p[window] + 0.01 * (before_p[window] - after_p[window])
+  let t_far = 1e30
+  let t_near = 1e30
+  if after_p[window] > before_p[window]
+    meas tran t_far when v(top_p)=$&far rise=1 td=$&opens
+    meas tran t_near when v(top_p)=$&near rise=1 td=$&opens
+  else
+    meas tran t_far when v(top_p)=$&far fall=1 td=$&opens
+    meas tran t_near when v(top_p)=$&near fall=1 td=$&opens
+  end
+  if t_far > 1e29 | t_near > 1e29
+    echo "error: the P side did not settle in window $&window"
+    quit 1
+  end
+  let tau_p[window] = (t_near - t_far) / ln(10) * 1e9
+  let far = after_n[window] + 0.1 * (before_n[window] - after_n[window])
+  let near = after_n[window] + 0.01 * (before_n[window] - after_n[window])
+  let t_far = 1e30
+  let t_near = 1e30
+  if after_n[window] > before_n[window]
+    meas tran t_far when v(top_n)=$&far rise=1 td=$&opens
+    meas tran t_near when v(top_n)=$&near rise=1 td=$&opens
+  else
+    meas tran t_far when v(top_n)=$&far fall=1 td=$&opens
+    meas tran t_near when v(top_n)=$&near fall=1 td=$&opens
+  end
+  if t_far > 1e29 | t_near > 1e29
+    echo "error: the N side did not settle in window $&window"
+    quit 1
+  end
+  let tau_n[window] = (t_near - t_far) / ln(10) * 1e9
+  let window = window + 1
+end
+
+* the model's table: the time constant at each level, both sides at vcm in the last window
+let tau_level = vector(5)
+let tau_level[0] = tau_n[0]
+let tau_level[1] = tau_p[1]
+let tau_level[2] = (tau_p[2] + tau_n[2]) / 2
+let tau_level[3] = tau_n[1]
+let tau_level[4] = tau_p[0]
+echo "level0_v = $&level_n1"
+echo "level1_v = $&level_p2"
+echo "level2_v = $&level_p3"
+echo "level3_v = $&level_n2"
+echo "level4_v = $&level_p1"
+let value = tau_level[0]
+echo "tau_level0_ns = $&value"
+let value = tau_level[1]
+echo "tau_level1_ns = $&value"
+let value = tau_level[2]
+echo "tau_level2_ns = $&value"
+let value = tau_level[3]
+echo "tau_level3_ns = $&value"
+let value = tau_level[4]
+echo "tau_level4_ns = $&value"
+
+let track = vector(3)
+let track[0] = abs(error1) / lsb
+let track[1] = abs(error2) / lsb
+let track[2] = abs(error3) / lsb
 let track_lsb = vecmax(track)
-let tau = vector(4)
-let tau[0] = (tp1_near - tp1_far) / ln(10) * 1e9
-let tau[1] = (tn1_near - tn1_far) / ln(10) * 1e9
-let tau[2] = (tp2_near - tp2_far) / ln(10) * 1e9
-let tau[3] = (tn2_near - tn2_far) / ln(10) * 1e9
-let track_tau_ns = vecmax(tau)
+let track_tau_ns = max(vecmax(tau_p), vecmax(tau_n))
 let pedestal_lsb = abs(start_hold - open) / lsb
 let droop_lsb = abs(end_hold - start_hold) / lsb
 let bootstrap_uw = energy / 100n * 1e6

@@ -7,20 +7,22 @@ from pathlib import Path
 
 import numpy as np
 
-from sarbench import deck, ngspice, offset
+from sarbench import deck, frames, ngspice, offset
 
-PERIOD = 1e-9 * offset.PERIOD_NS
+PERIOD = frames.PERIOD
 RAMP = 10e-9
-CONTROL_DELAY = 1.0e-9
 UNIT_MISMATCH = 0.01
 ELEMENTS = [f"{bit}{half}" for bit in range(8, 0, -1) for half in "ab"] + ["lsb", "term"]
-TRACK_LEVELS = [0.2, 0.4, 0.6, 0.8, 1.0]
-TRACK_STEP = 0.05
+TRACK_POINTS = 5
+# the block rows' figures, printed again by the model bench from the same runs
+DAC_FIGURES = ["settle_lsb", "settle_tau_ns", "dac_gain", "cm_short_ohm"]
+TRACK_FIGURES = ["track_tau_ns", "track_lsb", "pedestal_lsb", "droop_lsb", "bootstrap_uw"]
 OFFSET_CODES = [0, 127, 254]
 OFFSET_WINDOWS_MV = [160.0, 40.0, 160.0]
 OFFSET_RESOLUTION_MV = 0.05
-# as in the trim bench's search, which moved no offset by more than 0.03 mV at 1e-3
-OFFSET_OPTIONS = "reltol=1e-3"
+# as in the trim bench's search, which moved no offset by more than 0.03 mV at 1e-3, and on the
+# trapezoidal rule, which costs less
+OFFSET_OPTIONS = "reltol=1e-3 method=trap"
 NOISE_SEED = 20261
 
 
@@ -167,66 +169,6 @@ def ramped(name, node, value, resistance=None):
     return line
 
 
-def edge_source(name, node, changes):
-    """A control through a kit buffer, 100 ps edges, changing at the given (time, high) points."""
-    return deck.logic_input(name, node, changes)
-
-
-def dac_step_deck(code):
-    """Pairs 8, 7 and 6 stepped as the logic does, 1.0 ns (the d_cosim output delay) after falling
-    edges, with the comparator in reset as the load."""
-    falling = [20e-9 + k * PERIOD for k in range(4)]
-    steps = [edge + CONTROL_DELAY for edge in falling[:3]]
-    lines = [
-        deck.kit_cells(["sg13g2_buf_1"]),
-        ramped("dd", "vdd", "{vdd}"),
-        "vbench vdd_bench 0 pwl(0 0 10n {vdd})",
-        ramped("refp", "vrefp", "{vrefp}", 10),
-        ramped("refn", "vrefn", "{vrefn}", 10),
-        ramped("cm", "vcm", "{vcm}", 10),
-        edge_source("short", "cm_short", [(1e-9, True), (falling[0] - 5e-9, False)]),
-        edge_source("step8", "step8", [(steps[0], True)]),
-        edge_source("step7", "step7", [(steps[1], True)]),
-        edge_source("step6", "step6", [(steps[2], True)]),
-        "xdac_p top_p step8 step7 step6 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cm_short vrefp vrefn vcm vdd 0 cap_dac",
-        "xdac_n top_n 0 0 0 0 0 0 0 0 step8 step7 step6 0 0 0 0 0 0 cm_short vrefp vrefn vcm vdd 0 cap_dac",
-        "vin vin 0 pwl(0 0 10n {vcm})",
-        "rin_p vin vin_p 100",
-        "rin_n vin vin_n 100",
-        "xswitch_p vin_p top_p 0 vdd 0 bootstrap_switch",
-        "xswitch_n vin_n top_n 0 vdd 0 bootstrap_switch",
-        "xcmp top_p top_n 0 outp outn " + " ".join(deck.PLATES) + " vdd 0 comparator_core",
-        plates(code),
-        ".control",
-        "save v(top_p) v(top_n) v(vrefp_source) v(vrefn_source)",
-        f"tran 10p {falling[3] + 0.5e-9:.6g} 0 50p",
-        "let diff = v(top_p) - v(top_n)",
-        "let span_wave = v(vrefp_source) - v(vrefn_source)",
-    ]
-    probes = {"span": ("span_wave", falling[0])}
-    for k, bit in enumerate((8, 7, 6)):
-        probes[f"before{bit}"] = ("diff", steps[k] - 0.05e-9)
-        probes[f"edge{bit}"] = ("diff", falling[k] + PERIOD / 2)
-        probes[f"final{bit}"] = ("diff", steps[k + 1] - 0.05e-9 if k < 2 else falling[3] + 0.4e-9)
-    lines += measures(probes)
-    lines.append(".endc")
-    return "\n".join(lines), list(probes)
-
-
-def measures(probes):
-    """meas lines that print 'name = value', each checked: a failed measure stops the run."""
-    lines = []
-    for name, (vector, time) in probes.items():
-        lines += [f"let {name} = 1e30",
-                  f"meas tran {name} find {vector} at={time:.6g}",
-                  f"if {name} > 1e29",
-                  f"  echo error: measure {name} failed",
-                  "  quit 1",
-                  "end",
-                  f"echo {name} = $&{name}"]
-    return lines
-
-
 def printed(text, names):
     found = {}
     for name in names:
@@ -237,82 +179,53 @@ def printed(text, names):
     return found
 
 
-def dac_step(pair8_share, code=127):
-    """Top-plate gain of the pair 8 step and the unsettled fraction of pairs 8, 7 and 6 at the next rising edge.
+def bench_deck(name):
+    """A plain bench deck of the project as the body of a run, with the kit cells that it uses.
+
+    The model's block simulations run the very decks of the block rows, so the stimulus is
+    written once."""
+    text = (ngspice.root() / "benches" / f"{name}.sp").read_text()
+    return deck.kit_cells(sorted(set(re.findall(r"\bsg13g2_\w+", text)))) + "\n" + text
+
+
+def dac_step(pair8_share):
+    """Top-plate gain of the pair 8 step, the unsettled fraction of pairs 8, 7 and 6 at the next
+    rising edge, and the deck's own figures, from benches/dac_settling.sp.
 
     pair8_share is pair 8's share of the DAC's own capacitance (both halves, 0.5 as drawn), so
     that the step without a top-plate parasitic is pair8_share times the reference span.
     """
-    text, names = dac_step_deck(code)
-    result = printed(ngspice.run("model_dac", text), names)
-    ideal = -result["span"] * pair8_share
-    gain = (result["final8"] - result["before8"]) / ideal
+    names = ["span_v", "held_v"] + [f"{kind}{bit}_v" for bit in (8, 7, 6) for kind in ("edge", "final")]
+    text = ngspice.run("model_dac", bench_deck("dac_settling"))
+    result = printed(text, names + DAC_FIGURES)
+    before = {8: result["held_v"], 7: result["final8_v"], 6: result["final7_v"]}
+    ideal = -result["span_v"] * pair8_share
+    gain = (result["final8_v"] - before[8]) / ideal
     settling = {}
     for bit in (8, 7, 6):
-        step = result[f"final{bit}"] - result[f"before{bit}"]
+        step = result[f"final{bit}_v"] - before[bit]
         if abs(step) < 1e-6:
             raise ValueError(f"pair {bit} did not step")
-        settling[str(bit)] = (result[f"final{bit}"] - result[f"edge{bit}"]) / step
+        settling[str(bit)] = (result[f"final{bit}_v"] - result[f"edge{bit}_v"]) / step
     if not 0.5 < gain < 1.0:
         raise ValueError(f"top-plate gain {gain:.4f} is not a gain")
-    return gain, settling
+    return gain, settling, {name: result[name] for name in DAC_FIGURES}
 
 
-def tracking_deck(load_farads):
-    """One switch a level into the DAC's capacitance, a 50 mV step 5 ns into a 16.7 ns tracking window.
-
-    The window opens after a whole hold phase (83 ns), because the boost capacitor charges only
-    in hold, through a weak device.
-    """
-    start = RAMP + 10 * PERIOD
-    stop = start + 2 * PERIOD
-    step = start + 5e-9
-    lines = [
-        deck.kit_cells(["sg13g2_buf_1"]),
-        ramped("dd", "vdd", "{vdd}"),
-        "vbench vdd_bench 0 pwl(0 0 10n {vdd})",
-        edge_source("sample", "sample", [(start, True), (stop, False)]),
-    ]
-    probes = []
-    for index, level in enumerate(TRACK_LEVELS):
-        before = level - TRACK_STEP
-        lines += [f"vin{index} in{index}_source 0 pwl(0 0 {RAMP:g} {before:g} {step:g} {before:g}"
-                  f" {step + 100e-12:g} {level:g})",
-                  f"rin{index} in{index}_source in{index} 100",
-                  f"xswitch{index} in{index} top{index} sample vdd 0 bootstrap_switch",
-                  f"cload{index} top{index} 0 {load_farads:.6g}"]
-        probes.append((index, level))
-    lines += [".control",
-              "save " + " ".join(f"v(top{index})" for index, _ in probes),
-              f"tran 10p {stop:.6g} 0 50p"]
-    names = []
-    for index, level in probes:
-        for fraction, label in ((0.1, "far"), (0.01, "near")):
-            name = f"t{label}{index}"
-            threshold = level - TRACK_STEP * fraction
-            lines += [f"let {name} = 1e30",
-                      f"meas tran {name} when v(top{index})={threshold:.6g} rise=1 td={step:.6g}",
-                      f"if {name} > 1e29",
-                      f"  echo error: measure {name} failed",
-                      "  quit 1",
-                      "end",
-                      f"echo {name} = $&{name}"]
-            names.append(name)
-    lines.append(".endc")
-    return "\n".join(lines), names
-
-
-def tracking_tau(load_farads):
-    """Tracking time constant in ns at each input level, from 10 % to 1 % of a 50 mV step."""
-    text, names = tracking_deck(load_farads)
-    result = printed(ngspice.run("model_tracking", text), names)
-    taus = []
-    for index, _ in enumerate(TRACK_LEVELS):
-        tau = (result[f"tnear{index}"] - result[f"tfar{index}"]) / math.log(10) * 1e9
+def tracking():
+    """Tracking time constant in ns at each input level, and the deck's own figures, from
+    benches/tracking.sp (the switches into the DACs and the comparator)."""
+    text = ngspice.run("model_tracking", bench_deck("tracking"))
+    levels = [f"level{index}_v" for index in range(TRACK_POINTS)]
+    taus = [f"tau_level{index}_ns" for index in range(TRACK_POINTS)]
+    result = printed(text, levels + taus + TRACK_FIGURES)
+    table = sorted((result[level], result[tau]) for level, tau in zip(levels, taus))
+    for (level, tau), (following, _) in zip(table, table[1:] + [(math.inf, None)]):
         if not 0 < tau < 10:
-            raise ValueError(f"tracking time constant {tau:.3f} ns at {TRACK_LEVELS[index]} V")
-        taus.append(tau)
-    return taus
+            raise ValueError(f"tracking time constant {tau:.3f} ns at {level:.3f} V")
+        if following - level < 0.05:
+            raise ValueError(f"tracking levels {level:.3f} and {following:.3f} V are not distinct")
+    return [level for level, _ in table], [tau for _, tau in table], {name: result[name] for name in TRACK_FIGURES}
 
 
 def comparator_offsets():
@@ -453,12 +366,12 @@ def model_parameters(stimulus, noise=True):
     units = {side: unit_values_ff(elements, scale, seed, index) for index, side in enumerate("pn")}
     total_ff = sum(sum(values) for values in units["p"].values())
 
-    # top-plate gain and settling, then the tracking load they imply
+    # top-plate gain and settling, then tracking into the DACs
     nominal = unit_values_ff(elements, scale, None, 0)
     pair8_share = (sum(nominal["8a"]) + sum(nominal["8b"])) / sum(sum(values) for values in nominal.values())
-    gain, settling = dac_step(pair8_share)
+    gain, settling, dac_figures = dac_step(pair8_share)
     parasitic_ff = total_ff * (1 / gain - 1)
-    taus = tracking_tau((total_ff + parasitic_ff) * 1e-15)
+    levels, taus, track_figures = tracking()
     offsets = comparator_offsets()
     summary = {
         "dac_units": sum(len(values) for values in units["p"].values()),
@@ -471,6 +384,8 @@ def model_parameters(stimulus, noise=True):
         "settle6_fraction": settling["6"],
         "tau_min_ns": min(taus),
         "tau_max_ns": max(taus),
+        **dac_figures,
+        **track_figures,
         "offset_low_mv": offsets[0],
         "offset_mid_mv": offsets[1],
         "offset_high_mv": offsets[2],
@@ -486,8 +401,8 @@ def model_parameters(stimulus, noise=True):
         "vrefp": float(os.environ["SIGNOFF_VREFP"]),
         "vrefn": float(os.environ["SIGNOFF_VREFN"]),
         "vcm": float(os.environ["SIGNOFF_VCM"]),
-        "clock_period_ns": 1e3 / 120.0,
-        "sampler": {"levels_v": TRACK_LEVELS, "tau_ns": taus},
+        "clock_period_ns": frames.PERIOD_NS,
+        "sampler": {"levels_v": levels, "tau_ns": taus},
         "dac": {side: {"units_ff": units[side], "parasitic_ff": parasitic_ff} for side in "pn"},
         "settling": settling,
         "comparator": {"codes": OFFSET_CODES, "offset_mv": offsets, "noise_mv_rms": noise_mv,

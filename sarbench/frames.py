@@ -1,11 +1,35 @@
 """Frame timing of the converter and the reading of its output waveforms."""
 
+import re
+from pathlib import Path
+
 import numpy as np
 
 CLOCK_HZ = 120e6
 PERIOD = 1 / CLOCK_HZ
-FRAME_CYCLES = 12
+PERIOD_NS = PERIOD * 1e9
 BITS = 10
+LOGIC = Path(__file__).resolve().parent.parent / "rtl/sar_logic.sv"
+
+
+def logic_parameter(name, text=None):
+    """A localparam of the logic, so that the benches follow its frame grid."""
+    text = LOGIC.read_text() if text is None else text
+    match = re.search(rf"localparam\s+logic\s*\[[^\]]*\]\s*{name}\s*=\s*\d+'d(\d+)\s*;", text)
+    if not match:
+        raise ValueError(f"the logic has no localparam {name}")
+    return int(match.group(1))
+
+
+FRAME_CYCLES = logic_parameter("LAST_FRAME_CYCLE") + 1
+FIRST_FRAME_CYCLE = logic_parameter("FIRST_FRAME_CYCLE")
+
+
+def first_frame_edges():
+    """Falling edges after reset release, the first being 1, on which a frame can start: the grid
+    fixed by reset release, up to the first frame after the longest calibration."""
+    last = FIRST_FRAME_CYCLE + 1
+    return list(range(last % FRAME_CYCLES or FRAME_CYCLES, last + 1, FRAME_CYCLES))
 
 
 class WaveformError(ValueError):

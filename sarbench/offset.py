@@ -3,14 +3,14 @@
 import math
 import re
 
-from sarbench import deck, ngspice, ramp
+from sarbench import deck, frames, ngspice, ramp
 
 RESOLUTION_MV = 0.01
 # outputs this share of the supply apart show which way a late decision goes
 SPLIT = 0.01
 # trials farther than this from the offset must find the latch set their way
 LATCH_MARGIN_MV = 0.5
-PERIOD_NS = 1e3 / 120.0
+PERIOD_NS = frames.PERIOD_NS
 FIRST_EDGE_NS = 1.5
 BITS = 7
 

@@ -69,3 +69,26 @@ def test_mean_power_magnitude_and_window():
     assert frames.mean_power(time, volts, amps, 0.5e-6, 1e-6) == pytest.approx(3.6e-4, rel=1e-2)
     with pytest.raises(frames.WaveformError):
         frames.mean_power(time, volts, amps, 0, 2e-6)
+
+
+LOGIC = """
+    localparam logic [7:0] FIRST_FRAME_CYCLE = 8'd128;
+    localparam logic [3:0] LAST_FRAME_CYCLE = 4'd11;
+"""
+
+
+def test_logic_parameters():
+    assert frames.logic_parameter("FIRST_FRAME_CYCLE", LOGIC) == 128
+    assert frames.logic_parameter("LAST_FRAME_CYCLE", LOGIC) == 11
+    with pytest.raises(ValueError):
+        frames.logic_parameter("GRID_START", LOGIC)
+    with pytest.raises(ValueError):
+        frames.logic_parameter("LAST_FRAME_CYCLE", LOGIC.replace("4'd11", "4'hb"))
+
+
+def test_frame_grid_follows_the_logic():
+    assert frames.FRAME_CYCLES == 12
+    edges = frames.first_frame_edges()
+    assert edges[-1] == frames.FIRST_FRAME_CYCLE + 1
+    assert all(later - earlier == 12 for earlier, later in zip(edges, edges[1:]))
+    assert 33 in edges and edges[0] < 12
