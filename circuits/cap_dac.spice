@@ -138,28 +138,7 @@ xdlsb lsb bottomlsb vrefp vrefn vss cap_dac_drive_down_small
 
 * termination unit
 xcterm top vrefn cap_dac_units1
-
-* bottom-plate wire loads, 0.9 fF a unit plus 2 fF of route to the driver
-cw_bottom8a bottom8a vss 117f
-cw_bottom8b bottom8b vss 117f
-cw_bottom7a bottom7a vss 59.6f
-cw_bottom7b bottom7b vss 59.6f
-cw_bottom6a bottom6a vss 30.8f
-cw_bottom6b bottom6b vss 30.8f
-cw_bottom5a bottom5a vss 16.4f
-cw_bottom5b bottom5b vss 16.4f
-cw_bottom4a bottom4a vss 9.2f
-cw_bottom4b bottom4b vss 9.2f
-cw_bottom3a bottom3a vss 5.6f
-cw_bottom3b bottom3b vss 5.6f
-cw_bottom2a bottom2a vss 3.8f
-cw_bottom2b bottom2b vss 3.8f
-cw_bottom1a bottom1a vss 2.9f
-cw_bottom1b bottom1b vss 2.9f
-cw_bottomlsb bottomlsb vss 2.9f
-
-* top-plate wire load: TopMetal1 straps over the array and the route to switch and comparator
-cw_top top vss 40f
+* The layout's dummy ring has both plates on vss; LVS drops such shorted units, so they are not here.
 
 * top plates to vcm
 * Sized for 3 kohm at ss, -40 C where both devices are weakest (top near 0.53 V).

@@ -5,7 +5,9 @@ The plan was reviewed before any design work by reviewers who had only the
 requirements and the plan. They worked concrete cases through it by hand and
 ran no simulation. A second review of the plan added cases S1 and S2, and a
 review of the first cut (the whole converter on schematic netlists) added
-cases C1 to C6. The table keeps each fault they could show, its severity, the
+cases C1 to C6. A review of the signed-off converter, by reading the model,
+the benches and the layout code against the circuits, added cases S3 to S6
+and X1, which the drawn-blocks work covers. The table keeps each fault they could show, its severity, the
 fix and the test or run that covers it. "Exists" says whether that test is in
 the project now.
 
@@ -179,6 +181,47 @@ the project now.
        yet.
      - CPU time note, with the sum of the last whole run; pending row ci_time
      - part
+   * - S3
+     - The block decks dac_settling.sp and tracking.sp loaded the DAC with an
+       estimated 15 fF for the comparator, while the model's block simulations
+       rebuilt the same stimuli in Python with the real comparator and other
+       loads, so the row and the model could disagree unseen.
+     - moderate
+     - One deck a block. Both decks load the top plates with the comparator
+       core. The model bench runs the same two decks for its gain, settling
+       and tracking table, and the rows dac_settling and tracking_tau read
+       those runs.
+     - model bench at every corner and sample; rows dac_settling and
+       tracking_tau
+     - yes
+   * - S4
+     - The clock period was defined in four Python files and the logic's frame
+       grid was copied into the converter bench, so a change of either would
+       leave some benches on the old timing.
+     - minor
+     - sarbench/frames.py holds the period, and reads the frame length and the
+       first frame's cycle from the logic's own localparams.
+     - unit tests of frames.py (a garbled localparam fails); adc bench
+     - yes
+   * - S5
+     - The layout script drew on import with module globals, so no second cell
+       could reuse its placement and wiring code.
+     - moderate
+     - layout/cells.py holds the placement, wiring, via and label code and
+       draws nothing on import. Each cell has a short script of its own, one
+       extraction and one picture script serve every cell, and the Makefile
+       builds them by pattern rules. The comparator core draws the same GDS as
+       before (layer by layer XOR empty).
+     - lvs and drc of every drawn cell; decision_time_extracted
+     - yes
+   * - S6
+     - The comparator note had grown into a 551-line log with commit hashes and
+       run folders that a clean clone does not have.
+     - minor
+     - The note now keeps the design, the figures with their runs and each
+       design failure with its cause and fix.
+     - none (a document)
+     - yes
 
 Minor findings
 --------------

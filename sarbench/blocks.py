@@ -70,10 +70,12 @@ def si(text):
 
 
 def dac_units(text):
-    """The units of one cap_dac side, {element: [(w, l), ...]}, and its explicit top-plate capacitance.
+    """The units of one cap_dac side, {element: [(w, l), ...]}, and its explicit top-plate capacitance
+    to fixed nets.
 
     Elements are named as in the DAC: pair 8 half a is '8a' (bottom8a), the lsb unit 'lsb' and the
-    termination unit, tied to vrefn, 'term'.
+    termination unit, tied to vrefn, 'term'. Wiring from the top plate to a bottom plate moves
+    with that element, so it adds to the element rather than to the parasitic.
     """
     cells = subcircuits(text)
     if "cap_dac" not in cells:
@@ -86,7 +88,9 @@ def dac_units(text):
         nodes = [field for field in fields[1:] if "=" not in field]
         kind = fields[0][0].lower()
         if kind == "c" and "top" in nodes[:2]:
-            explicit += si(nodes[2])
+            other = nodes[1] if nodes[0] == "top" else nodes[0]
+            if not other.lower().startswith("bottom"):
+                explicit += si(nodes[2])
             continue
         if kind != "x" or nodes[0] != "top":
             continue
@@ -102,6 +106,9 @@ def dac_units(text):
             raise ValueError(f"DAC units on an unknown bottom plate: {line}")
         name = match.group(3) or ("term" if match.group(4) else match.group(1) + match.group(2))
         elements.setdefault(name, []).extend(units)
+    unknown = sorted(set(elements) - set(ELEMENTS))
+    if unknown:
+        raise ValueError(f"cap_dac has units on unknown elements {', '.join(unknown)}")
     missing = [name for name in ELEMENTS if name not in elements]
     if missing:
         raise ValueError(f"cap_dac has no units on {', '.join(missing)}")
