@@ -5,7 +5,7 @@ The comparator is a strong-arm latch with an NMOS input pair. Each integration n
 of an input device) carries a fixed MOS capacitor and a 7-bit binary array of MOS trim
 capacitors, and an SR latch holds the decision while the strong-arm resets. The core is drawn,
 and every bench of the converter simulates its extracted netlist. The trim drivers and the
-latch are leaves of their own (Output latch and trim drivers note).
+latch are leaves of their own (SR latch and trim driver note).
 
 Operation
 ---------
