@@ -87,10 +87,13 @@ def main():
     except (ngspice.SimulationError, stress.StressError, OSError, KeyError, ValueError) as error:
         print(f"stress bench failed: {error}", file=sys.stderr)
         return 1
+    # an extracted switch has its devices renumbered, so each is shown with its nets
+    terminals = {name: " ".join(nodes) for name, _, *nodes in found}
     for key, label in (("vds", "vds_max_v"), ("pair", "pair_max_v"), ("gate_bulk_on", "gate_bulk_on_v")):
         volts, device, pair, when = worst[key]
+        shown = f"{device} ({terminals[device]})" if device in terminals else device
         print(f"{label} = {volts:.4f}")
-        print(f"  worst {label}: {device} {pair} at {when * 1e9:.3f} ns")
+        print(f"  worst {label}: {shown} {pair} at {when * 1e9:.3f} ns")
     return 0
 
 

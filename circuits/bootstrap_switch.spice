@@ -18,13 +18,14 @@ xn_boost2 boost hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xp_boost1 boost_mid sample_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 xp_boost2 boost hold boost_mid vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 
-* release = not(boost), delayed by two capacitor-loaded stages
+* release = not(boost), delayed by two capacitor-loaded stages. The capacitors' top plates
+* are on vss, so delay1 and delay2 are the drawn Metal5 plates.
 xn_delay1 delay1 boost vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xp_delay1 delay1 boost vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xc_delay1 delay1 vss cap_cmim w=3u l=3u
+xc_delay1 vss delay1 cap_cmim w=3u l=3u
 xn_delay2 delay2 delay1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xp_delay2 delay2 delay1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xc_delay2 delay2 vss cap_cmim w=3u l=3u
+xc_delay2 vss delay2 cap_cmim w=3u l=3u
 xn_release release delay2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xp_release release delay2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 
@@ -43,9 +44,12 @@ xp_charge top gate vdd top sg13_lv_pmos w=0.3u l=1u ng=1
 * bottom plate, so it sees vdd, never vin + vdd. In hold xp_park and xp_pass recharge the
 * capacitor from vdd, and xp_park turns off at once when boost rises.
 xp_top gate pass top top sg13_lv_pmos w=1u l=0.13u ng=1
-xp_pass pass gate top top sg13_lv_pmos w=0.3u l=0.13u ng=1
+* Once the gate is down and before release grounds the bottom plate, xp_pass and xp_park
+* bring the top plate back to vdd. At 0.3 um the top plate still stood 1.44 V above the
+* grounded gate across xp_top at ss, 1.32 V, -40 C (extracted); at 0.6 um 1.39 V.
+xp_pass pass gate top top sg13_lv_pmos w=0.6u l=0.13u ng=1
 * Well on vdd: on the top plate it held 2.0 V to the gate for 0.4 ns after boost fell.
-* Against xp_pass (0.3 um) it keeps pass within 0.07 V of vdd, so its drain junction is off.
+* Against xp_pass it keeps pass within 0.11 V of vdd, so its drain junction stays off.
 xp_park pass boost vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xn_pass1 pass boost bottom vss sg13_lv_nmos w=1u l=0.13u ng=1
 xn_pass2 pass gate bottom vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -55,12 +59,15 @@ xn_input bottom gate vin vss sg13_lv_nmos w=2u l=0.13u ng=1
 * The cascode keeps xn_off's drain below vdd while the gate is at vin + vdd. Its drain is
 * the gate (up to 2.15 V), so it sits in an isolated p-well tied to its source; on the
 * substrate that junction would exceed the kit's 1.6 V.
-* 10 um against xn_off's 2 um: gate_low falls only as far as the cascode needs to carry
-* xn_off's current, so the cascode holds at most 1.40 V at ff (1.68 V with 3 um each).
-* A weaker xn_off slows the fall at low inputs and adds to the differential pedestal.
-xn_cascode gate vdd gate_low gate_low sg13_lv_nmos w=10u l=0.13u ng=4
-* the cascode's p-well and tap: nBuLay with an n-well ring on vdd (size estimated)
-xiso gate_low vdd vss isolbox w=6u l=7u
+* When hold rises, xn_off pulls gate_low down until the cascode carries its current, and
+* only then does the gate start to fall. gate_low drops to vdd less the cascode's gate-source
+* voltage at that current, which is largest at ss and -40 C. 16 um against xn_off's 2 um
+* keeps the cascode at 1.40 V there at 1.32 V; with 10 um gate_low fell to 0.59 V under a
+* gate still at 2.09 V (1.496 V). A weaker xn_off slows the fall at low inputs and adds to
+* the differential pedestal.
+xn_cascode gate vdd gate_low gate_low sg13_lv_nmos w=16u l=0.13u ng=4
+* the cascode's p-well and tap: nBuLay with an n-well ring on vdd, 6.6 by 8.2 um as drawn
+xiso gate_low vdd vss isolbox w=8.2u l=6.6u
 * Holds gate_low on vdd while tracking: the discharge starts with 0.8 V on the cascode, and
 * the p-well (about 25 fF) charges from vdd, not from the boost. At 0.3 um it was still
 * charging when boost rose, which cost about 20 mV of boost.
@@ -68,11 +75,7 @@ xp_low gate_low hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xn_off gate_low hold vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * switch
-* About 150 ohm at ss with a 1.0 V input: 0.9 ns with the 100 ohm source on 3.7 pF.
+* About 150 ohm at ss with a 1.0 V input: under 1 ns with the 100 ohm source on 3.7 pF.
 xn_switch vout gate vin vss sg13_lv_nmos w=14u l=0.13u ng=4
 
-* wire and well loads
-cw_bottom bottom vss 3f
-cw_well top vss 3f
-cw_gate gate vss 2f
 .ends bootstrap_switch

@@ -85,7 +85,50 @@ What failed and what it showed
   right. The search now takes the comparator's resolved outputs when the latch is still between
   the rails, and refuses a latch that holds the opposite. Rerun, the crossing gave the figures
   above. The same can happen at any corner, so the change is in every offset search.
-- The switch's worst drain-source voltage is highest at x_ss_1v32_m40c (1.496 V against the
-  kit's 1.5 V), not at the locked fast corners (1.401 V). It holds, with 4 mV of margin, and
-  its cause has not been traced. The stress rows stay at the locked fast corners, so a change
-  of the switch must be checked at this crossing by hand (``make crossed``).
+- The switch's worst drain-source voltage was highest at x_ss_1v32_m40c (1.496 V against the
+  kit's 1.5 V), not at the locked fast corners (1.401 V). It was the cascode at the sampling
+  edge with a 1.0 V input, and the cascode is now wider (Bootstrapped sampling switch note,
+  Design failures). The stress rows stay at the locked fast corners, so a change of the switch
+  must still be checked at this crossing by hand (``make crossed``).
+
+Switch stress after the fix
+---------------------------
+
+We ran the stress bench at each crossing on the switch as now drawn. The schematic figures are
+``signoff sim signoff/crossed.toml stress --corner CORNER --samples 0``. The extracted ones ran
+the same bench on the extracted switch, at x_ss_1v32_m40c as ``signoff sim signoff/switch.toml
+stress --corner x_ss_1v32_m40c --samples 0``. Our target is 50 mV of margin to the kit's limits
+at x_ss_1v32_m40c and the fast corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit, target)
+     - x_ss_1v32_m40c
+     - x_ff_1v08_85c
+     - x_ss_1v08_m40c_bcs
+     - x_ff_1v32_85c_wcs
+   * - vds_max_v (1.5 V, 1.45 V), schematic
+     - 1.402 V
+     - 1.184 V
+     - 1.351 V
+     - 1.364 V
+   * - vds_max_v, extracted
+     - 1.391 V
+     - 1.140 V
+     - 1.290 V
+     - 1.361 V
+   * - pair_max_v (1.6 V, 1.55 V), schematic
+     - 1.523 V
+     - 1.530 V
+     - 1.537 V
+     - 1.517 V
+   * - pair_max_v, extracted
+     - 1.528 V
+     - 1.535 V
+     - 1.539 V
+     - 1.523 V
+
+At x_ss_1v32_m40c the worst device is now ``xp_top`` (extracted, 247.12 ns, once the gate is
+down) and the cascode holds 1.336 V. Every worst pair is the switch's gate to bulk as its
+channel vanishes. The other benches were not rerun at the crossings.

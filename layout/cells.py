@@ -70,7 +70,10 @@ class Cell:
             self.rect(METALS[metal], x - wide, y - tall, x + wide, y + tall, s)
 
     def top_via(self, x, y, s=1):
-        """One TopVia1 (0.42 um) from Metal5 to TopMetal1, with the enclosures of both."""
+        """One TopVia1 (0.42 um) from Metal5 to TopMetal1, with the enclosures of both.
+
+        The TopMetal1 pad (1.26 um) is narrower than the layer's 1.64 um minimum width, so that
+        pads fit beside other TopMetal1: join it to a wider TopMetal1 shape."""
         self.rect("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21, s)
         self.rect("Metal5", x - 0.31, y - 0.31, x + 0.31, y + 0.31, s)
         self.rect("TopMetal1", x - 0.63, y - 0.63, x + 0.63, y + 0.63, s)

@@ -22,7 +22,8 @@ PASSED = {"cap_cmim": 2, "isolbox": 3}
 FINGERS = 8
 
 # cells whose devices may merge further, because no mismatch of theirs matters
-FINGERS_BY_CELL = {}
+FINGERS_BY_CELL = {"cap_dac": 20}     # drivers and the top-plate short: one device each, as drawn
+FINGERS_BY_CELL["trim_driver"] = 64   # plates held at the rails: one device a bit, as in the schematic
 
 # The kit's wrapper divides the outer gate fringe (cfrw in sg13g2_moslv_parm.lib) by ng, so a
 # device has one fringe of cfrw * (w/ng + dwq) a side however many fingers it has. Magic's
@@ -49,7 +50,7 @@ select top cell
 extract no resistance
 extract do aliases
 extract all
-ext2spice lvs
+{probes}ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
@@ -74,7 +75,7 @@ def number(text):
 def cards(text):
     lines = []
     for line in text.splitlines():
-        line = line.split("$")[0].rstrip()
+        line = re.split(r"\s\$", line)[0].rstrip()      # a $ inside a name (ptap1$1_0.sub) is no comment
         if line.startswith("+"):
             if not lines:
                 raise NetlistError("continuation with no card before it")
@@ -288,6 +289,9 @@ def netlist(cell, ports, devices, capacitors, others, schematic, source):
     def rename(net):
         return names.get(net, net)
 
+    # a kit device with all its terminals on one net (a dummy MIM unit) carries no charge
+    others = [(model, nets, parameters) for model, nets, parameters in others if len(set(map(rename, nets))) > 1]
+
     wiring = defaultdict(float)
     for a, b, farads in capacitors:
         a, b = sorted((rename(a), rename(b)))
@@ -314,10 +318,10 @@ def netlist(cell, ports, devices, capacitors, others, schematic, source):
     return "\n".join(lines)
 
 
-def run_magic(cell, gds, work):
+def run_magic(cell, gds, work, probes=""):
     work.mkdir(parents=True, exist_ok=True)
     script = work / "extract.tcl"
-    script.write_text(MAGIC_SCRIPT.format(gds=gds.resolve(), cell=cell))
+    script.write_text(MAGIC_SCRIPT.format(gds=gds.resolve(), cell=cell, probes=probes))
     rc = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
     result = work / f"{cell}_fingers.spice"
     result.unlink(missing_ok=True)
@@ -337,12 +341,17 @@ def main():
     out = Path(f"build/extracted/{cell}_merged.spice")
     if not gds.exists():
         sys.exit(f"{gds} is missing: draw the cell first")
-    _, devices, capacitors, others = read_subcircuit(run_magic(cell, gds, Path(f"build/extracted/{cell}_magic")))
+    work = Path(f"build/extracted/{cell}_magic")
+    rings = isolbox_rings(gds)
+    _, devices, capacitors, others = read_subcircuit(run_magic(cell, gds, work, buried_probes(rings)))
+    others += isolboxes(rings, work, cell)
     ports, schematic, _, _ = read_subcircuit(Path(f"circuits/{cell}.spice").read_text(), cell)
     out.parent.mkdir(parents=True, exist_ok=True)
     text = netlist(cell, ports, devices, capacitors, others, schematic, gds)
     out.write_text(text)
-    print(f"{out}: {len(merge(devices, FINGERS_BY_CELL.get(cell, FINGERS)))} devices from {len(devices)} fingers, {len(others)} other kit devices")
+    kept = sum(1 for card in cards(text) if card.startswith("Xk"))
+    print(f"{out}: {len(merge(devices, FINGERS_BY_CELL.get(cell, FINGERS)))} devices from {len(devices)} fingers, "
+          f"{kept} other kit devices ({len(others) - kept} with every terminal on one net left out)")
     for port, farads in port_wiring(text, ports).items():
         print(f"  {port}: {farads * 1e15:.2f} fF of wiring")
 
@@ -356,6 +365,68 @@ def port_wiring(text, ports):
             for net in words[1:3]:
                 if net in found:
                     found[net] += number(words[3])
+    return found
+
+
+# Magic has no isolbox device. Each ring of the kit's isolbox PCell (its diode recognition layer)
+# becomes one: its size is the ring's outline, its p-well the node that Magic finds in the hole,
+# its buried n-layer the node under the hole, and its third terminal the substrate.
+ISOLBOX_RING = (99, 31)
+
+
+def isolbox_rings(gds):
+    """(l, w, hole) of each isolbox ring in the layout, in um, hole as (x1, y1, x2, y2)."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    region = db.Region(top.begin_shapes_rec(layout.layer(*ISOLBOX_RING))).merged()
+    rings = []
+    for polygon in region.each():
+        if polygon.holes() != 1:
+            raise NetlistError(f"an isolbox ring at {polygon.bbox()} has {polygon.holes()} holes, not one")
+        outer = polygon.bbox()
+        hole = db.Polygon(list(polygon.each_point_hole(0))).bbox()
+        rings.append((outer.width() * layout.dbu, outer.height() * layout.dbu,
+                      tuple(value * layout.dbu for value in (hole.left, hole.bottom, hole.right, hole.top))))
+    return rings
+
+
+def buried_probes(rings):
+    """Magic commands that print the node of the buried layer under each ring's hole."""
+    lines = []
+    for n, (_, _, (x1, y1, x2, y2)) in enumerate(rings):
+        lines += [f"box {x1:.3f}um {y1:.3f}um {x2:.3f}um {y2:.3f}um", "select area dnwell",
+                  f'puts "ISOLBOX {n} [getnode]"', "select clear"]
+    return "".join(line + "\n" for line in lines)
+
+
+def isolboxes(rings, work, cell):
+    """The isolbox devices of the rings, as read_subcircuit() gives the other kit devices."""
+    if not rings:
+        return []
+    log = (work / "extract.log").read_text()
+    ext = (work / f"{cell}_flat.ext").read_text()
+    scale = re.search(r"^scale \S+ \S+ (\S+)", ext, re.M)
+    substrate = re.search(r'^substrate "([^"]+)"', ext, re.M)
+    if not scale or not substrate:
+        raise NetlistError(f"no scale or substrate in {work / f'{cell}_flat.ext'}")
+    um = float(scale[1]) * 0.01
+    # Magic's first resist class is the p-well: a node other than the substrate with area there
+    # is an isolated p-well
+    wells = [(name, float(area) * um * um, float(perimeter) * um) for name, area, perimeter
+             in re.findall(r'^node "([^"]+)" \S+ \S+ \S+ \S+ \S+ (\d+) (\d+)', ext, re.M) if int(area) > 0]
+    found = []
+    for n, (length, width, (x1, y1, x2, y2)) in enumerate(rings):
+        buried = re.findall(rf"^ISOLBOX {n} (.*)$", log, re.M)
+        names = set(buried[0].replace("{", " ").replace("}", " ").split()) if buried else set()
+        area, perimeter = (x2 - x1) * (y2 - y1), 2 * (x2 - x1 + y2 - y1)
+        well = [name for name, a, p in wells if abs(a - area) < 0.01 * area and abs(p - perimeter) < 0.01 * perimeter]
+        if len(names) != 1 or len(well) != 1:
+            raise NetlistError(f"isolbox {n}: buried layer on {sorted(names) or 'no node'}, p-well on {well or 'no node'}")
+        nets = [name.rstrip("!") for name in (well[0], names.pop(), substrate[1])]
+        found.append(("isolbox", nets, {"l": length * 1e-6, "w": width * 1e-6}))
     return found
 
 

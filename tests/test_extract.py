@@ -1,6 +1,6 @@
 import pytest
 
-from layout.extract import NetlistError, merge, netlist, port_wiring, read_subcircuit
+from layout.extract import NetlistError, isolboxes, merge, netlist, port_wiring, read_subcircuit
 
 FINGERS = """* NGSPICE file created from comparator_core_flat.ext - technology: ihp-sg13g2
 
@@ -115,3 +115,30 @@ def test_port_wiring():
     assert wiring["a"] == pytest.approx(3e-15)
     assert wiring["b"] == pytest.approx(1e-15)
     assert wiring["vss"] == pytest.approx(2e-15)
+
+
+def write_magic_run(folder, log, nodes):
+    (folder / "extract.log").write_text(log)
+    (folder / "cell_flat.ext").write_text("tech ihp-sg13g2\nscale 1000 1 1\nsubstrate \"sub!\" 0 0\n" + nodes)
+
+
+def test_isolbox_from_ring(tmp_path):
+    # a ring of 8 x 6 um round a 2 x 3 um hole: the p-well in the hole has 6 um2 and 10 um
+    ring = [(8.0, 6.0, (1.0, 1.0, 3.0, 4.0))]
+    write_magic_run(tmp_path, "ISOLBOX 0 {vdd}\n",
+                    'node "gate_low" 0 0 0 0 p 60000 1000 0 0\nnode "vdd" 0 0 0 0 n 0 0 0 0\n')
+    (model, nets, parameters), = isolboxes(ring, tmp_path, "cell")
+    assert model == "isolbox" and nets == ["gate_low", "vdd", "sub"]
+    assert parameters == {"l": pytest.approx(8e-6), "w": pytest.approx(6e-6)}
+    assert isolboxes([], tmp_path, "cell") == []
+
+
+@pytest.mark.parametrize("log, nodes", [
+    ("", 'node "gate_low" 0 0 0 0 p 60000 1000 0 0\n'),
+    ("ISOLBOX 0 {vdd}\n", 'node "gate_low" 0 0 0 0 p 30000 1000 0 0\n'),
+    ("ISOLBOX 0 {vdd vcc}\n", 'node "gate_low" 0 0 0 0 p 60000 1000 0 0\n'),
+])
+def test_isolbox_without_its_nodes_fails(tmp_path, log, nodes):
+    write_magic_run(tmp_path, log, nodes)
+    with pytest.raises(NetlistError):
+        isolboxes([(8.0, 6.0, (1.0, 1.0, 3.0, 4.0))], tmp_path, "cell")
