@@ -335,118 +335,8 @@ corner a run).
 Sampling switch
 ---------------
 
-The switch is a 14 um sg13_lv NMOS (4 fingers) whose gate is held at about vin + vdd
-while ``sample`` is high. A 16 x 16 um ``cap_cmim`` (about 390 fF) is charged to vdd
-while ``sample`` is low and is then placed between ``vin`` and the gate. The boosted gate
-sits 0.95 V above vin at ss, 1.08 V and 1.12 V above at ff, 1.32 V, because the gate
-node itself (about 60 fF) shares the capacitor's charge; holding the cascode's source on
-vdd while tracking (below) added 10 to 20 mV to that. With 100 ohm of source, the
-switch (about 150 ohm) and 3.7 pF of load, the tracking time constant is 0.91 ns at the
-worst corner.
-
-``sample`` enters through a minimum inverter. Four control signals follow from it:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Signal
-     - Function
-     - Timing
-   * - ``hold``
-     - pulls the gate down through a cascode (10 um, in an isolated p-well) and
-       ``xn_off`` (2 um); while low, holds the cascode's source on vdd
-     - third stage, sets the sampling instant
-   * - ``boost``
-     - ties the gate of ``xp_top`` to the capacitor's bottom plate
-     - nor(sample_b, hold): starts last, stops first
-   * - ``release``
-     - grounds the capacitor's bottom plate
-     - not(boost) through two stages loaded by 3 x 3 um capacitors
-   * - gate
-     - recharges the capacitor through a long, weak PMOS in hold
-     - 83 ns is ample for 0.3/1 um
-
-At the start of tracking ``release`` stays high for about 0.4 ns after ``boost`` rises,
-so the gate charges from the capacitor while its bottom plate is still grounded. Without
-that overlap the capacitor floats and the gate's charge drags it 0.5 V below ground. At
-the end of tracking ``xp_park`` (gated by ``boost``) parks the gate of ``xp_top`` on vdd,
-so ``xp_top`` turns off at once for low inputs. For high inputs ``xp_top`` stays on until
-``release`` grounds the bottom plate and the top plate falls to vdd, so it is kept weak
-(1 um) against the gate pull-down. The wells of ``xp_top``, ``xp_pass``
-and ``xp_charge`` sit on the capacitor's top plate; the well of ``xp_park`` sits on vdd,
-and ``xp_park`` holds ``pass`` within 0.07 V of vdd against ``xp_pass``.
-
-The cascode's drain is the boosted gate, so the cascode stands in an isolated p-well
-(``isolbox``, nBuLay with an n-well ring on vdd, 6 x 7 um estimated) tied to its source
-``gate_low``. While tracking, ``xp_low`` holds ``gate_low`` on vdd, so the cascode holds
-only gate - vdd (at most 0.9 V) and the p-well (about 25 fF) charges from vdd rather than
-from the boost capacitor. When ``hold`` rises, ``xn_off`` (2 um) pulls ``gate_low`` down
-only as far as the cascode (10 um) needs to carry its current, so the gate falls before
-``gate_low`` does. The gate reaches vin + 0.5 V 55 to 65 ps after ``hold`` at ff and 100
-to 125 ps at ss (35 to 70 ps in the first cut).
-
-Device voltages
-~~~~~~~~~~~~~~~
-
-The kit gives sg13_lv devices a maximum drain-source voltage of 1.5 V and 1.6 V between
-any other two terminals (VGS_MAX, VGD_MAX, VGB_MAX, VDB_MAX, VSB_MAX in
-``sg13g2_moslv_parm.lib``). ngspice does not check them (SWSOA = 0), so the ``stress``
-bench reads every terminal of every MOS device of the switch from its netlist and reports
-the worst drain-source voltage (``vds_max_v``, row ``switch_stress_vds``, max 1.5 V) and
-the worst of the other pairs (``pair_max_v``, row ``switch_stress_pairs``, max 1.6 V), at
-ff_1v32_m40c and ff_1v32_85c, where the gate is boosted highest and the edges are fastest.
-
-**Exception.** While the switch tracks, its gate sits at vin + 1.15 V (2.15 V at a 1.0 V
-input, ff) over a grounded p-substrate, and so do the gates of ``xn_input`` and
-``xn_pass2``, which share it. That gate-bulk voltage exceeds 1.6 V for inputs above about
-0.45 V, and it cannot be lower without a lower boost: it is what bootstrapping is. It is
-left out of ``pair_max_v`` only for NMOS devices whose gate is the boosted node ``gate``,
-and only while their channel is inverted, which the bench takes as the gate more than
-0.55 V above the lower of source and drain (the threshold with 1 V of source-bulk bias is
-0.46 to 0.54 V at the ff corners). With the channel formed, the oxide holds at most the
-gate-source or gate-drain voltage, and the depletion under the channel at most the
-source-bulk or drain-bulk voltage, and those four stay in ``pair_max_v``. Where the
-channel forms or vanishes between two time points, the gate-bulk voltage at the crossing
-counts in ``pair_max_v``. The bench prints the excluded voltage as ``gate_bulk_on_v``
-(2.14 V at ff_1v32_m40c); no row judges it. Every other pair of every device, including
-the PMOS devices on the boosted nodes, stays in ``pair_max_v``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - first cut, ff_1v32_m40c
-     - first cut, ff_1v32_85c
-     - now, ff_1v32_m40c
-     - now, ff_1v32_85c
-   * - ``stress.vds_max_v`` (max 1.5)
-     - 1.68 (cascode)
-     - 1.62 (cascode)
-     - 1.40 (cascode)
-     - 1.37 (``xp_hold`` overshoot)
-   * - ``stress.pair_max_v`` (max 1.6)
-     - 2.13 (cascode drain to substrate)
-     - 2.13 (cascode drain to substrate)
-     - 1.51 (switch gate-bulk as its channel vanishes)
-     - 1.52 (the same)
-   * - ``stress.gate_bulk_on_v`` (exception)
-     - 2.13
-     - 2.13
-     - 2.14
-     - 2.14
-
-In the first cut ``xp_park``'s well on the top plate also held 1.99 V to its gate for
-about 0.4 ns a cycle at ff_1v32_m40c (1.97 V at ff_1v32_85c), the worst pair after the
-cascode's drain. At the corners where no row runs, the bench gives ``vds_max_v`` 1.46 V
-at ss_1v08_m40c, 1.38 V at ss_1v08_85c and 1.39 V at tt_1v20_27c (the first cut: 1.67 V
-at ss_1v08_m40c). The capacitor's bottom plate stays above -0.07 V, and from the first
-tracking cycle on no junction is forward biased by more than 0.25 V (``xp_charge``'s
-source while the top plate recharges).
-
-Charge injection leaves a common-mode pedestal of about 5 mV and a differential one of
-0.66 to 0.76 LSB at full scale, which is a gain error (0.58 to 0.67 LSB in the first cut:
-the gate now falls more slowly at low inputs). Leakage in hold is small (0.017 LSB
-over 83 ns at ff, 85 C).
+The switch, its device voltages and its layout are described in the Bootstrapped sampling
+switch note.
 
 Testbenches
 -----------

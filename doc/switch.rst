@@ -6,9 +6,7 @@ held near vin + vdd while ``sample`` is high, so that its on-resistance hardly d
 input. A 16 x 16 um ``cap_cmim`` (about 390 fF) is charged to vdd while the switch holds and is
 then placed between ``vin`` and the gate. The cell is drawn from the kit's PCells and passes
 DRC, and every figure below marked extracted comes from its Magic extraction with the wiring
-capacitance (layout/extract.py). signoff cannot judge its LVS yet (Design failures below). This
-note supersedes the first cut's description in the Capacitive DAC and sampling switch note,
-section Sampling switch.
+capacitance (layout/extract.py). signoff cannot judge its LVS yet (Design failures below).
 
 Operation
 ---------
