@@ -219,10 +219,12 @@ def main():
 def agreement(codes):
     """The model at the same eight levels, its parameters from block simulations of this run.
 
-    The transistor run has no noise, so neither has the model here.
+    The transistor run has no noise, so neither has the model here. Each level holds for a whole
+    frame and tracks for 16.7 ns, so the tracking table cannot move a code, and the model takes
+    the tracking budget's time constant instead of a run of the tracking deck.
     """
     values, summary = blocks.model_parameters({"kind": "levels", "levels_v": [float(level) for level in LEVELS]},
-                                              noise=False)
+                                              noise=False, tracking_table=False)
     result = model.run(values, ngspice.folder() / "model")
     if len(result["codes"]) != len(codes):
         raise model.ModelError(f"the model gave {len(result['codes'])} codes for {len(codes)} levels")

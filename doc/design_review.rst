@@ -222,6 +222,20 @@ the project now.
        design failure with its cause and fix.
      - none (a document)
      - yes
+   * - X1
+     - At the crossed corner ss, 1.32 V, -40 C the switch's cascode held
+       1.496 V drain to source against the kit's 1.5 V, on the sampling edge
+       at the end of tracking a 1.0 V input: xn_off pulled gate_low to 0.59 V
+       before the cascode conducted, with the gate still at 2.09 V.
+     - serious
+     - Cascode widened from 10 to 16 um, and xp_pass from 0.3 to 0.6 um for
+       the top plate's return, which the extracted switch showed at 1.442 V
+       on xp_top. Every figure keeps 50 mV of margin on the drawn switch:
+       vds at most 1.402 V, the other pairs at most 1.528 V.
+     - switch_stress_vds on the extracted switch (signoff/switch.toml);
+       switch_stress_pairs; the crossed case in signoff/crossed.toml (make
+       crossed, Crossed corners note)
+     - yes
 
 Minor findings
 --------------

@@ -14,6 +14,8 @@ RAMP = 10e-9
 UNIT_MISMATCH = 0.01
 ELEMENTS = [f"{bit}{half}" for bit in range(8, 0, -1) for half in "ab"] + ["lsb", "term"]
 TRACK_POINTS = 5
+# the architecture's tracking budget, 14 time constants in the 16.7 ns of tracking
+TRACK_BUDGET_NS = 1.2
 # the block rows' figures, printed again by the model bench from the same runs
 DAC_FIGURES = ["settle_lsb", "settle_tau_ns", "dac_gain", "cm_short_ohm"]
 TRACK_FIGURES = ["track_tau_ns", "track_lsb", "pedestal_lsb", "droop_lsb", "bootstrap_uw"]
@@ -360,10 +362,13 @@ def sample_seed(header):
         raise ngspice.SimulationError("a mismatch run without SIGNOFF_SEED") from None
 
 
-def model_parameters(stimulus, noise=True):
+def model_parameters(stimulus, noise=True, tracking_table=True):
     """Every model parameter from this run's netlist and block simulations, and a summary to print.
 
-    Without noise the comparator is noiseless and its .noise estimate is not run.
+    Without noise the comparator is noiseless and its .noise estimate is not run. Without the
+    tracking table the sampler takes the tracking budget's time constant at every level, which
+    serves inputs that hold still for a whole frame (the converter's DC levels), and the
+    tracking deck is not run.
     """
     header = header_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -378,7 +383,10 @@ def model_parameters(stimulus, noise=True):
     pair8_share = (sum(nominal["8a"]) + sum(nominal["8b"])) / sum(sum(values) for values in nominal.values())
     gain, settling, dac_figures = dac_step(pair8_share)
     parasitic_ff = total_ff * (1 / gain - 1)
-    levels, taus, track_figures = tracking()
+    if tracking_table:
+        levels, taus, track_figures = tracking()
+    else:
+        levels, taus, track_figures = [float(os.environ["SIGNOFF_VCM"])], [TRACK_BUDGET_NS], {}
     offsets = comparator_offsets()
     summary = {
         "dac_units": sum(len(values) for values in units["p"].values()),

@@ -7,8 +7,11 @@ binary trim capacitors, so the converter's own DC offset stays within 2 LSB with
 step. The input is sampled on the top plates of a split binary-weighted cap_cmim DAC through
 bootstrapped switches, and the DAC keeps the comparator input at the common mode through the
 whole conversion, so the offset trimmed at power-up is the offset that every conversion sees.
-The comparator core is drawn from the kit's PCells with a common-centroid input quad, passes
-DRC and LVS, and its extracted netlist replaces the schematic in every converter bench.
+Every analog leaf is drawn from the kit's PCells: the comparator core with a common-centroid
+input quad, the DAC with both halves of its large pairs about the array's centre inside a ring
+of dummy units, the bootstrapped switch with its cascode in an isolated p-well, the SR latch
+and the trim drivers. Each has its own sign-off configuration with DRC, LVS and a row on the
+block alone, and every converter bench simulates the extracted netlists.
 
 | Item | Value |
 |---|---|
@@ -107,8 +110,8 @@ The project needs these on the machine:
   judges every row of the specification. Only a last line of `SIGNOFF PASS` is signed off.
   `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 - ngspice 45 with d_cosim, Verilator 5 and Icarus Verilog 13.
-- KLayout (with its Python) for the layout script and Magic for the extraction that the benches
-  simulate.
+- KLayout (with its Python) for the layout scripts and Magic for the extraction that the
+  benches simulate.
 - The IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`.
 - OpenROAD-flow-scripts with the ihp-sg13g2 platform in `$FLOW_HOME`, for the logic's flow.
 - Python 3.11 with the packages in requirements.txt (numpy, scipy, pytest, and matplotlib for
@@ -122,9 +125,11 @@ the co-simulation library):
 | Command | What it does |
 |---|---|
 | `make typical` | the whole converter at typical: supply ramp, calibration, eight DC levels; prints the codes, the held trim code, INL, offset, gain, power, the reference currents and the model's codes at the same levels. On one core (one ngspice thread) the same bench took 13 and 16 minutes at ff_1v32_85c and ss_1v08_m40c, the model comparison included (CPU time note, attempt 8) |
-| `make test` | the unit tests, then `signoff run` whole on signoff/comparator.toml and signoff/adc.toml |
+| `make test` | the unit tests, then `signoff run` whole on every configuration in signoff/: the five drawn cells' (comparator, dac, switch, latch, trim_driver), then the converter's (adc). signoff/crossed.toml is the crossed-corner run of `make crossed`, outside CI |
 
-`signoff sim signoff/adc.toml BENCH --corner NAME` runs one bench at one corner, and
+`signoff sim signoff/adc.toml BENCH --corner NAME` runs one bench at one corner,
+`make build/gds/CELL.gds build/extracted/CELL_merged.spice` draws and extracts one cell,
+`make layout-pictures` redraws the layout pictures, and
 `python3 flow/run.py` runs the logic's flow alone. `make crossed` runs each block's shortest
 bench at the crossed corners of signoff/crossed.toml (outside CI, Crossed corners note).
 `python3 doc/datasheet_plots.py build/signoff/adc` redraws the datasheet's plots from a whole
@@ -135,7 +140,7 @@ run.
 | Path | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the top level sar_adc.spice |
-| layout/ | the comparator core's layout script, its merged extraction and its picture |
+| layout/ | cells.py (placement and wiring helpers), one script a drawn cell, extract.py (Magic extraction with fingers merged, for every cell) and plot.py (the pictures) |
 | rtl/ | sar_logic.sv and its co-simulation wrappers |
 | model/ | the real-number SystemVerilog model of the converter around rtl/sar_logic.sv |
 | flow/ | the logic's stock OpenROAD flow: settings, constraints and the script that runs it |
