@@ -124,8 +124,10 @@ def body(vdd):
     ]
     # Trapezoidal integration in this deck, over gear from the configuration: at ff_1v32_85c and
     # ss_1v08_m40c it gave the same codes, held code, first frame and INL in 63 and 73% of the
-    # transient's time (CPU time note, attempt 8).
-    lines.append(".options method=trap")
+    # transient's time (CPU time note). Plain trapezoidal (xmu 0.5) stopped one mismatch sample
+    # with 'timestep too small' on the isolation diode of the drawn switch's p-well; a little
+    # damping (xmu 0.4) runs it through with the codes that gear gives.
+    lines.append(".options method=trap xmu=0.4")
     # one analysis, from the control block only, so that batch mode does not run it twice
     lines += [
         ".control",

@@ -222,17 +222,19 @@ bench counts at 0.55 V over the input, so it stays near 1.0 + 0.55 V less the in
 The extracted figures come from ``signoff sim signoff/switch.toml stress --corner CORNER
 --samples 0``. The schematic ones come from the same command with ``--schematic`` at the ff
 corners, and from ``signoff sim signoff/crossed.toml stress --corner x_ss_1v32_m40c
---samples 0`` at the crossing, because signoff/adc.toml still simulates the schematic. The
+--samples 0`` at the crossing, run while signoff/adc.toml still simulated the schematic
+switch (signoff/crossed.toml includes it, so the crossing now runs the extracted switch). The
 first cut's figures are from ``signoff sim signoff/adc.toml stress`` and the same crossed run
 before the changes below. At typical the extracted switch gives 1.256 V (signoff/switch.toml),
-and at ss_1v08_m40c 1.320 V (the same bench on the extracted netlist), where the
-Capacitive DAC and sampling switch note gives 1.46 V for an earlier schematic. One stress run takes about 10 s of CPU time.
+and at ss_1v08_m40c 1.320 V (the same bench on the extracted netlist), against 1.46 V for the
+first cut's schematic. One stress run takes about 10 s of CPU time.
 
 Tracking
 --------
 
-The ``tracking`` bench (signoff/adc.toml) drives both switches into their DACs and the
-comparator. At ss_1v08_85c, its worst corner:
+The ``tracking`` deck drives both switches into their DACs and the comparator. The model
+bench runs it at every corner and sample, and the row tracking_tau of signoff/adc.toml reads
+those runs. At ss_1v08_85c, its worst corner, with the deck run alone:
 
 .. list-table::
    :header-rows: 1
