@@ -95,12 +95,20 @@ draw (Comparator note, Trim bench).
 Design failures
 ---------------
 
-With the isolated p-well of the switch's cascode (Capacitive DAC and sampling switch note,
-Device voltages), the adc bench's operating point at t = 0 failed at ss_1v08_m40c ('timestep
+With the isolated p-well of the switch's cascode (Bootstrapped sampling switch note), the adc bench's operating point at t = 0 failed at ss_1v08_m40c ('timestep
 too small' on a diode of the isolation box), and at reltol 1e-3 the first time step failed at
 ff_1v32_85c as well. Every supply and reference is zero at t = 0, so the bench now starts from
 that state with ``uic`` and keeps reltol 1e-4, with which all seven runs of the last whole run
 went through.
+
+With the drawn and extracted switch, the trapezoidal rule of the adc deck stopped the second
+mismatch sample at typical 645 ns into the run ('timestep too small', with the isolation diode
+of the switch's p-well named as the trouble), in a conversion with the switch in hold. The
+same deck ran through with gear and with the trapezoidal rule damped a little (xmu 0.4), and
+both gave the same eight codes, held code and INL. The deck now uses xmu 0.4. Rerun with it,
+the typical corner gave the same codes as plain trapezoidal, and ff_1v32_85c one code more at
+-0.3 V (313 against 312, INL 0.46 against 0.39 LSB). A shunt of 1 Tohm on every node also ran
+through, but moved a code at +0.3 V, and was not kept.
 
 The sr_latch was first a NAND latch. Its input capacitance depends on the stored state, which
 gave the comparator about 2.1 mV of hysteresis. In the first trim run at typical the loop walked
@@ -121,17 +129,17 @@ release, at the first slot after calibration, and the adc bench follows cal_done
 Results
 -------
 
-From the clean-clone CI run of commit 17dfff4 (extracted comparator core, other blocks
-schematic, no mismatch at the corners, the trapezoidal rule):
+From the clean-clone CI run of commit 3265968 (every analog block extracted, no mismatch at the
+corners, the trapezoidal rule with xmu 0.4):
 
 ============  ======================================================  =========  ======  =====  =========  =========
 Corner        Codes at -0.7 to +0.7 V                                 Held code  INL     Gain   Offset     Power
 ============  ======================================================  =========  ======  =====  =========  =========
-tt_1v20_27c   49, 181, 313, 445, 577, 709, 842, 974                   127        0.46    1.032  -0.25 LSB  89.2 uW
-ss_1v08_m40c  50, 182, 314, 446, 577, 709, 841, 972                   127        0.49    1.029  -0.13 LSB  77.2 uW
-ss_1v08_85c   50, 182, 314, 446, 577, 709, 841, 973                   127        0.40    1.030  0.00 LSB   78.6 uW
-ff_1v32_85c   48, 180, 313, 445, 578, 710, 842, 975                   127        0.42    1.035  -0.13 LSB  104.7 uW
-ff_1v32_m40c  48, 180, 313, 445, 578, 710, 842, 975                   127        0.42    1.035  -0.13 LSB  101.8 uW
+tt_1v20_27c   48, 181, 313, 445, 578, 710, 842, 974                   127        0.49    1.033  -0.13 LSB  99.2 uW
+ss_1v08_m40c  50, 182, 314, 445, 577, 709, 841, 973                   127        0.46    1.030  -0.13 LSB  87.2 uW
+ss_1v08_85c   50, 182, 313, 445, 577, 709, 841, 973                   127        0.46    1.030  -0.25 LSB  88.6 uW
+ff_1v32_85c   47, 180, 313, 445, 578, 710, 843, 976                   127        0.46    1.036  0.00 LSB   115.0 uW
+ff_1v32_m40c  47, 180, 312, 445, 578, 710, 843, 976                   127        0.39    1.037  -0.13 LSB  112.0 uW
 ============  ======================================================  =========  ======  =====  =========  =========
 
 At ss_1v08_m40c the converter started from the supply ramp, calibrated and held code 127 with
@@ -140,11 +148,11 @@ stepping (design review R5). cal_done rose on the 33rd falling edge after reset 
 every corner, and the first frame started on the 45th. The gain of about 1.03 is the top-plate
 attenuation of the DAC. Without mismatch the comparator's own offset is far below one trim
 step, so the held code is 127 everywhere. On the two mismatch samples at typical the logic held
-codes 101 and 127, and the converter offset was -0.375 and +0.50 LSB. The model on the same
-eight levels differed from the transistor codes by one code at one level at every corner
+codes 101 and 127, and the converter offset was +0.125 and +0.375 LSB. The model on the same
+eight levels differed from the transistor codes by at most one code at every corner
 (model_error_lsb 1, limit 1).
 
 In the trim bench of the same run, over 8 mismatch samples at each of the 5 corners, the offset
-before trim ranged from -5.59 to +5.60 mV and the offset after trim from -0.64 to +0.57 mV. With
+before trim ranged from -5.66 to +5.67 mV and the offset after trim from -0.71 to +0.63 mV. With
 +10 mV held between the inputs during calibration, the offset found after trim was 10 mV less
-0.14 mV.
+0.12 mV.

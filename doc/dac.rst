@@ -1,5 +1,5 @@
-Capacitive DAC and sampling switch
-==================================
+Capacitive DAC
+==============
 
 Each side of the converter samples its input on the top plates of a 512-unit MIM
 capacitor array (``cap_dac``) through a bootstrapped NMOS switch

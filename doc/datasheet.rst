@@ -9,9 +9,9 @@ to the common mode and an up/down accumulator steps the comparator's trim code u
 decisions dither, then holds it. The converter's own DC offset then stays within 2 LSB with
 no factory step, which matters in a zero-IF receiver because that offset lands in band.
 
-Every figure below names the run that made it and says whether it comes from the model, from
-schematics or from the extracted comparator core (the converter benches simulate the drawn
-core's extraction with the other blocks as schematics).
+Every figure below names the run that made it and says whether it comes from the model or from
+the extracted layout. Every analog block is drawn, and the converter benches simulate the
+extracted netlists of all five.
 
 Pins
 ----
@@ -61,12 +61,11 @@ falling edge of the last cycle, and valid is high for one cycle.
 Electrical characteristics
 --------------------------
 
-All figures below are from the clean-clone CI run of commit 17dfff4 (``make test``, whole
-``signoff run`` of both configurations), over the five corners (tt at 1.2 V and 27 C, ss at
+All figures below are from the clean-clone CI run of commit 3265968 (``make test``, whole
+``signoff run`` of every configuration), over the five corners (tt at 1.2 V and 27 C, ss at
 1.08 V and ff at 1.32 V, each at -40 and 85 C) and the fixed-seed mismatch samples of each
 row. Typical is tt_1v20_27c (sample 1 where the row has samples). "Extracted" means the
-converter benches with the drawn comparator core's extraction and the other blocks as
-schematics.
+converter benches with every analog block's extraction (Magic, capacitance only).
 
 .. list-table::
    :header-rows: 1
@@ -78,47 +77,59 @@ schematics.
      - Unit
      - Source, conditions
    * - SNDR, 4.8987 MHz at -1 dBFS
-     - 60.21
-     - 60.55
-     - 60.82
+     - 60.16
+     - 60.54
+     - 60.86
      - dB
      - model, 5 corners x 3 samples, limit 56
    * - SFDR, same input
-     - 79.00
-     - 83.66
-     - 86.92
+     - 81.41
+     - 86.39
+     - 86.39
      - dBc
      - model, 5 corners x 3 samples, limit 65
    * - ENOB, same input
-     - 9.71
-     - 9.77
-     - 9.81
+     - 9.70
+     - 9.76
+     - 9.82
      - bit
      - model
    * - INL at the eight DC levels (-0.7 to 0.7 V)
      -
-     - 0.46
+     - 0.49
      - 0.49
      - LSB
      - extracted, 5 corners, limit 1
    * - Converter offset after trim
      - -0.25
-     - -0.25
+     - -0.125
      - 0
      - LSB
      - extracted, 5 corners without mismatch, limit +-2
    * - Converter offset after trim, mismatch
-     - -0.375
+     - 0.125
      -
-     - 0.50
+     - 0.375
      - LSB
      - extracted, 2 samples at typical (held codes 101 and 127)
    * - Gain (codes per ideal code)
-     - 1.029
-     - 1.032
-     - 1.035
-     - 
-     - extracted, 5 corners
+     - 1.030
+     - 1.033
+     - 1.037
+     -
+     - extracted, 5 corners; 1 over the top-plate gain
+   * - Top-plate gain of the DAC
+     - 0.963
+     - 0.966
+     - 0.969
+     -
+     - extracted DAC, pair 8 step of the dac_settling deck, model bench
+   * - Top-plate parasitic of each DAC
+     - 110
+     - 113
+     - 116
+     - fF
+     - extracted, from the top-plate gain, budget 256 (8% of 3.2 pF)
    * - Model against transistors, eight levels
      -
      -
@@ -126,75 +137,81 @@ schematics.
      - LSB
      - model and extracted, 5 corners, limit 1
    * - Comparator offset before trim
-     - -5.59
+     - -5.66
      -
-     - 5.60
+     - 5.67
      - mV
-     - extracted core, 5 corners x 8 samples
+     - extracted, 5 corners x 8 samples
    * - Comparator offset after trim
-     - -0.64
+     - -0.71
      -
-     - 0.57
+     - 0.63
      - mV
-     - extracted core and RTL, 5 corners x 8 samples, limit +-1.6
+     - extracted and RTL, 5 corners x 8 samples, limit +-1.6
    * - Offset at 85 C after a calibration at -40 C
-     - -1.67
+     - -1.59
      -
-     - 1.77
+     - 1.85
      - mV
-     - extracted core and RTL, tt 1.2 V, 8 samples
+     - extracted and RTL, tt 1.2 V, 8 samples
    * - Trim range (code 0 and 254)
-     - -38.6, +38.8
-     - -62.1, +62.4
-     - -83.0, +83.5
+     - -38.7, +39.0
+     - -62.2, +62.6
+     - -83.2, +83.7
      - mV
-     - extracted core, 5 corners, limit +-30
+     - extracted, 5 corners, limit +-30
    * - Trim step at code 127
-     - 0.301
+     - 0.305
      - 0.484
      - 0.648
      - mV
-     - extracted core, 5 corners
+     - extracted, 5 corners
    * - Decision time at 0.8 mV, ss, 1.08 V, -40 C
      -
      -
-     - 1.845
+     - 1.832
      - ns
-     - extracted core, limit 3.0
+     - extracted, limit 3.0
+   * - Latch delay, comparator output to q
+     - 0.119
+     - 0.225
+     - 0.396
+     - ns
+     - extracted latch, 3 corners (signoff/latch.toml), limit 0.4
    * - Comparator input noise
-     - 0.125
-     - 0.171
-     - 0.220
+     - 0.126
+     - 0.173
+     - 0.223
      - mV rms
-     - .noise estimate over the integration time (0.55 to 1.29 ns), model bench
+     - .noise estimate over the integration time (0.53 to 1.27 ns), model bench
    * - Tracking time constant, 0.2 to 1.0 V a side
-     - 0.43
-     - 0.52 to 0.58
-     - 0.77
+     - 0.52
+     - 0.64 to 0.72
+     - 0.99
      - ns
-     - schematic switch into the DAC's capacitance, model bench
-   * - Tracking time constant, full-scale step
-     - 0.53
-     - 0.67
-     - 0.91
-     - ns
-     - schematic, 100 ohm source into the DAC pair (tracking bench), limit 1.2
+     - extracted, 100 ohm source into the DAC pair (the tracking deck in the model bench), limit 1.2
    * - DAC settling at the next comparator edge
      -
      -
-     - 0.00058
+     - 0.0026
      - LSB
-     - schematic, 10 ohm references, 5 corners
+     - extracted, 10 ohm references, 5 corners x 3 samples
+   * - Switch drain-source voltage, worst device
+     -
+     -
+     - 1.367
+     - V
+     - extracted, ff corners (signoff/switch.toml), kit limit 1.5
    * - Supply and reference power, 10 MS/s
-     - 77.2
-     - 89.2
-     - 104.7
+     - 87.2
+     - 99.2
+     - 115.0
      - uW
      - extracted, limit 200 at typical
    * - Reference current, mean and peak
-     - 
-     - 27 and 4.6
-     - 29 and 6.7
+     -
+     - 35 and 5.0
+     - 37 and 7.2
      - uA, mA
      - extracted, each of VREFP and VREFN through 10 ohm
    * - Logic power, 120 MHz
@@ -208,17 +225,41 @@ schematics.
      - 33
      - 128
      - cycles
-     - extracted, every corner without mismatch (34 on one mismatch sample); first frame at edge 45
-   * - Comparator core area
-     -
-     - 852.9
-     -
-     - um2
-     - drawn
+     - extracted, every corner without mismatch; first frame at edge 45
 
-The figure of merit, P / (2^ENOB x fs), is 10.3 fJ per conversion step at typical for the
-supply and reference power (89.2 uW, ENOB 9.77). With the logic's power from the flow added
-(1135 uW) it is 141 fJ per step: at 120 MHz the logic's registers and clock tree, not the
+The top plate of each DAC carries 203.6 fF of extracted wiring. Of that, 155.7 fF couples to
+the DAC's own bottom plates in proportion to each element's units, so it scales the DAC rather
+than attenuating it, and 48.0 fF goes to fixed nets. With the switches, the comparator's input
+and the top-plate short, the parasitic that attenuates the steps is 110 to 116 fF, which gives
+the top-plate gain of 0.963 to 0.969 and the converter gain of 1.030 to 1.037 (Capacitive DAC
+note, Extracted parasitics). The converter clips near 0.8 V times the top-plate gain (0.77 V),
+above -1 dBFS (0.713 V).
+
+.. list-table:: Drawn cells (DRC, LVS and extraction in each cell's own configuration)
+   :header-rows: 1
+
+   * - Cell
+     - Area, um2
+     - Extracted wiring, fF
+   * - comparator_core
+     - 853
+     - 94.4
+   * - cap_dac (one side)
+     - 12413
+     - 1123
+   * - bootstrap_switch (LVS open on a tool limit, pending)
+     - 993
+     - 53.3
+   * - sr_latch
+     - 60.7
+     - 6.4
+   * - trim_driver
+     - 606
+     - 115.7
+
+The figure of merit, P / (2^ENOB x fs), is 11.4 fJ per conversion step at typical for the
+supply and reference power (99.2 uW, ENOB 9.76). With the logic's power from the flow added
+(1135 uW) it is 142 fJ per step: at 120 MHz the logic's registers and clock tree, not the
 analog blocks, set the converter's power.
 
 Offset drift after power-up
@@ -229,8 +270,8 @@ code that nulls the offset at one temperature leaves a residue at another. The t
 bench calibrates at -40 C and reads the offset at 85 C at the held code, on the same mismatch
 draw, for the eight seeds of the trim bench at typical process and supply.
 
-On the eight samples the offset at 85 C ranged from -1.67 to +1.77 mV after a calibration at
--40 C (held codes 118 to 139), about 1.1 LSB at most, against a residue of at most one trim
+On the eight samples the offset at 85 C ranged from -1.59 to +1.85 mV after a calibration at
+-40 C (held codes 118 to 139), about 1.2 LSB at most, against a residue of at most one trim
 step at the calibration temperature. The residue grows with the offset that was trimmed out,
 so a receiver that runs far from its power-up temperature must expect it, or calibrate again
 (a reset of the converter). This is a stretch row (offset_drift) and gates nothing.
@@ -243,10 +284,14 @@ The plots are generated by doc/datasheet_plots.py from the run folder of a whole
 .. image:: datasheet_spectrum.png
 .. image:: datasheet_inl.png
 
-The two fast corners gave the same eight codes, so their lines lie on each other.
+The two fast corners differ by one code, at -0.3 V.
 
 .. image:: datasheet_offset_trim.png
 .. image:: datasheet_trim_code.png
 .. image:: comparator_core_layout.png
+.. image:: cap_dac_layout.png
+.. image:: bootstrap_switch_layout.png
+.. image:: sr_latch_layout.png
+.. image:: trim_driver_layout.png
 
-The last picture is the drawn comparator core, generated by layout/plot_comparator_core.py.
+The last five pictures are the drawn cells, generated by layout/plot.py from their GDS.

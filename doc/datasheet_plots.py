@@ -75,11 +75,11 @@ def inl_plot(spec, label):
     axes.axhline(1.0, color="0.5", linestyle=":", linewidth=0.8)
     axes.axhline(-1.0, color="0.5", linestyle=":", linewidth=0.8)
     axes.set(xlabel="differential input (V)", ylabel="distance from fitted line (LSB)", ylim=(-1.2, 1.2),
-             title="DC linearity at the eight levels, transistors with the extracted comparator core")
+             title="DC linearity at the eight levels, transistors, every analog block extracted")
     axes.title.set_fontsize(8)
     axes.legend(fontsize=6, ncol=3)
     axes.grid(alpha=0.3)
-    stamp(figure, label, "schematic with extracted comparator_core")
+    stamp(figure, label, "every analog block extracted")
     save(figure, "datasheet_inl.png")
 
 
@@ -101,7 +101,7 @@ def offset_plot(spec, label):
     axes.title.set_fontsize(8)
     axes.legend(fontsize=6, ncol=3)
     axes.grid(alpha=0.3)
-    stamp(figure, label, "transistors and logic, extracted comparator_core")
+    stamp(figure, label, "transistors and logic, every analog block extracted")
     save(figure, "datasheet_offset_trim.png")
 
 
@@ -118,7 +118,7 @@ def trim_code_plot(spec, label):
     axes.title.set_fontsize(8)
     axes.legend(fontsize=6)
     axes.grid(alpha=0.3)
-    stamp(figure, label, "extracted comparator_core")
+    stamp(figure, label, "every analog block extracted")
     save(figure, "datasheet_trim_code.png")
 
 

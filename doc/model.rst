@@ -218,14 +218,14 @@ units of every element              cap_cmim instances under each bottom-plate n
                                     the corner's area factor, 40 aF/um of perimeter)
 unit mismatch                       1% over the square root of the area in um2 (the kit's
                                     figure), drawn from the sample's seed, one stream a side
-top-plate gain, parasitic           the pair 8 step of a DAC pair with its switches in hold and
-                                    the comparator core in reset as the load, against the step
-                                    that pair 8's share of the units gives without a parasitic
-settling of pairs 8, 7, 6           the unsettled fraction at the next rising edge, controls
-                                    stepped 1.0 ns after the falling edges, 10 ohm references
-tracking time constant              one bootstrapped switch a level (0.2 to 1.0 V in 0.2 V
-                                    steps) into the DAC's capacitance, 10% to 1% of a 50 mV step
-                                    5 ns into a tracking window that follows a whole hold phase
+top-plate gain, parasitic           the pair 8 step of benches/dac_settling.sp (both DACs, their
+                                    switches in hold, the comparator core in reset), against the
+                                    step that pair 8's share of the units gives without a parasitic
+settling of pairs 8, 7, 6           the unsettled fraction at the next rising edge in the same
+                                    run, controls 1.0 ns after the falling edges, 10 ohm references
+tracking time constant              benches/tracking.sp (both switches into their DACs and the
+                                    comparator), 10% to 1% of each side's step in three tracking
+                                    windows, which end at 0.2, 0.4, 0.6, 0.8 and 1.0 V
 offset against trim code            bisection at codes 0, 127 and 254 on one draw (0.05 mV)
 noise                               .noise estimate below
 ==================================  ==========================================================
@@ -240,12 +240,16 @@ difference of the two holding sources' currents, and ngspice refers it to the in
 input-referred density is integrated with the sinc^2 of the integration time
 (sarbench/noise.py), and the deck fails if ngspice fell back to a transient operating point.
 The model then converts 8192 samples of a 4013/8192 x 10 MHz sine at -1 dBFS, and
-sarbench/spectrum.py gives SNDR and SFDR. A sample took 0.95 to 1.39 minutes in the
-clean-clone CI run of 17dfff4, most of it the DAC deck, the offset search and the tracking deck
-(CPU time note).
+sarbench/spectrum.py gives SNDR and SFDR. The two block decks are the very decks of the block
+rows, so their stimuli are written once, and the model bench prints their own figures too
+(settle_lsb, track_tau_ns and the rest), which the rows dac_settling and tracking_tau of
+signoff/adc.toml judge. Most of a sample's time goes into those two decks (CPU time note).
 
-The adc bench runs the same block simulations, without the noise deck, and the model on its
-eight DC levels, and prints the largest code difference as model_error_lsb. It does so only in
+The adc bench runs the same block simulations, without the noise deck and the tracking deck,
+and the model on its eight DC levels, and prints the largest code difference as
+model_error_lsb. Each DC level holds for a whole frame and tracks for 16.7 ns, so there the
+sampler takes the tracking budget's 1.2 ns at every level, which cannot move a code (the codes
+came out the same with the tracking table at typical). It does so only in
 runs without mismatch, because the block simulations and the model draw their mismatch apart
 from the converter deck.
 

@@ -32,71 +32,85 @@ block alone, and every converter bench simulates the extracted netlists.
 
 ## Results
 
-All figures are from the clean-clone CI run of commit 17dfff4 (`make test`: `signoff run` on
-signoff/comparator.toml, then on signoff/adc.toml, with an empty HOME). Both configurations
-ended in SIGNOFF PASS: every row held and all four planted faults failed their rows. The
-comparator core is drawn, and every converter bench simulates its extracted netlist
-(capacitance only, parallel fingers merged); the other blocks are schematics with estimated
-wire loads. signoff's own table labels those rows "schematic" because some of their blocks are,
-and the Source column below says which part is extracted. The model rows come from the
-real-number model with parameters from block simulations of the same corner and sample, and
-the logic rows from the RTL and the stock OpenROAD flow. The worst corner is given where a
-row runs at several.
+All figures are from the clean-clone CI run of commit 3265968 (`make test`: `signoff run` on
+every configuration in signoff/, with an empty HOME). Every analog leaf is drawn, and every
+converter bench simulates the extracted netlists (Magic, capacitance only, parallel MOS
+fingers merged, one device a MIM unit). signoff/adc.toml and the configurations of the
+comparator core, the DAC, the latch and the trim driver ended in SIGNOFF PASS, with all five
+planted faults failing their rows. The switch's configuration ended in SIGNOFF OPEN: DRC, the
+extraction's match and its row pass, and its LVS stands open on a limit of signoff's (pending
+row, below). signoff's own table labels two deck rows "schematic" because the kit's standard
+cells in them come from the kit's netlists. The model rows come from the real-number model
+with parameters from block simulations of the same corner and sample, and the logic rows from
+the RTL and the stock OpenROAD flow. The worst corner is given where a row runs at several.
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
-| decision_time_extracted (comparator config) | at most 3.0 ns | 1.846 ns | ss_1v08_m40c | extracted |
-| decision_time | at most 3.0 ns | 1.845 ns | ss_1v08_m40c | extracted core |
-| trim_range_low | at most -30 mV | -38.6 mV | ss_1v08_m40c (5 corners, -83.0 to -38.6) | extracted core |
-| trim_range_high | at least 30 mV | 38.8 mV | ss_1v08_m40c (5 corners, 38.8 to 83.5) | extracted core |
-| offset_after_trim | within +-1.6 mV | -0.64 mV | ff_1v32_85c sample 2 (40 samples, -0.64 to 0.57) | extracted core and RTL |
-| offset_before_trim | reported | -5.59 to 5.60 mV | 40 samples, 5 corners | extracted core |
-| dc_linearity_typical | at most 1 LSB | 0.46 LSB | tt_1v20_27c | extracted core and RTL |
-| dc_linearity | at most 1 LSB | 0.49 LSB | ss_1v08_m40c (5 corners, 0.40 to 0.49) | extracted core and RTL |
-| converter_offset | within +-2 LSB | -0.25 LSB | tt_1v20_27c (5 corners, -0.25 to 0) | extracted core and RTL |
-| converter_gain | reported | 1.029 to 1.035 | 5 corners | extracted core and RTL |
-| power | at most 200 uW | 89.2 uW | tt_1v20_27c | extracted core |
-| model_agreement | at most 1 LSB | 1 LSB | every corner (one level of eight differs by one code) | model against extracted core and RTL |
-| sndr | at least 56 dB | 60.21 dB | ff_1v32_85c sample 2 (15 runs, 60.21 to 60.82) | model |
-| sfdr | at least 65 dBc | 79.00 dBc | ss_1v08_85c sample 3 (15 runs, 79.00 to 86.92) | model |
-| sndr_stretch, sfdr_stretch | at least 58 dB, 70 dBc | 60.21 dB, 79.00 dBc | as above | model |
-| logic_bench | 0 failures | 0 of 11986 checks | | RTL around the model's blocks, Icarus |
+| decision_time_extracted (comparator config) | at most 3.0 ns | 1.833 ns | ss_1v08_m40c | extracted |
+| decision_time | at most 3.0 ns | 1.832 ns | ss_1v08_m40c | extracted |
+| trim_range_low | at most -30 mV | -38.7 mV | ss_1v08_m40c (5 corners, -83.2 to -38.7) | extracted |
+| trim_range_high | at least 30 mV | 39.0 mV | ss_1v08_m40c (5 corners, 39.0 to 83.7) | extracted |
+| offset_after_trim | within +-1.6 mV | -0.71 mV | ff_1v32_85c sample 2 (40 samples, -0.71 to 0.63) | extracted and RTL |
+| offset_before_trim | reported | -5.66 to 5.67 mV | 40 samples, 5 corners | extracted |
+| dc_linearity_typical | at most 1 LSB | 0.49 LSB | tt_1v20_27c | extracted and RTL |
+| dc_linearity | at most 1 LSB | 0.49 LSB | tt_1v20_27c (5 corners, 0.39 to 0.49) | extracted and RTL |
+| converter_offset | within +-2 LSB | -0.25 LSB | ss_1v08_85c (5 corners, -0.25 to 0) | extracted and RTL |
+| converter_gain | reported | 1.030 to 1.037 | 5 corners | extracted and RTL |
+| power | at most 200 uW | 99.2 uW | tt_1v20_27c | extracted |
+| model_agreement | at most 1 LSB | 1 LSB | every corner | model against extracted and RTL |
+| sndr | at least 56 dB | 60.16 dB | ff_1v32_85c sample 2 (15 runs, 60.16 to 60.86) | model |
+| sfdr | at least 65 dBc | 81.41 dBc | ss_1v08_m40c sample 2 (15 runs, 81.41 to 86.39) | model |
+| sndr_stretch, sfdr_stretch | at least 58 dB, 70 dBc | 60.16 dB, 81.41 dBc | as above | model |
+| logic_bench | 0 failures | 0 | | RTL around the model's blocks, Icarus |
 | logic_reset | 0 unknowns | 0 | | RTL, Icarus |
 | flow_violations | 0 | 0 | | routed logic |
 | flow_setup_slack | at least 0 ns | 0.041 ns | slow Liberty, 5% derate | routed logic |
 | flow_hold_slack | at least 0 ns | 0.178 ns | fast Liberty, 5% derate | routed logic |
 | logic_power | reported | 1135 uW | typical Liberty, 120 MHz | routed logic |
 
-The project's own rows, from the same run:
+The rows on the drawn cells alone, one a configuration, from the same run:
+
+| Configuration | Row | Limit | Result | Worst at | Source |
+|---|---|---|---|---|---|
+| dac | dac_settling | at most 0.25 LSB | 0.0024 LSB | ss_1v08_m40c (3 corners) | extracted DAC and core, schematic switch |
+| switch | switch_stress_vds | at most 1.5 V | 1.367 V | ff_1v32_m40c (1.361 at ff_1v32_85c) | extracted |
+| latch | latch_delay | at most 0.4 ns | 0.396 ns | ss_1v08_m40c (3 corners, 0.119 to 0.396) | extracted |
+| trim_driver | plate_settling | at most 4.0 ns | 0.22 ns | ss_1v08_m40c (3 corners, 0.09 to 0.22) | extracted driver and core |
+
+The project's own rows in signoff/adc.toml, from the same run:
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
-| trim_step | 0.28 to 1.0 mV | 0.301 to 0.648 mV | ss_1v08_m40c and ff_1v32_85c |
-| trim_loop_case (+10 mV held in calibration) | within +-1.0 mV | -0.14 mV | tt_1v20_27c |
-| decision_time_trimmed (codes 82 and 172) | at most 3.0 ns | 1.844 ns | ss_1v08_m40c |
-| converter_offset_mismatch | within +-2 LSB | 0.50 LSB | tt_1v20_27c sample 2 (2 samples, -0.375 and 0.50) |
-| dc_linearity_mismatch | at most 1 LSB | 0.58 LSB | tt_1v20_27c sample 1 (2 samples, 0.58 and 0) |
-| switch_stress_vds | at most 1.5 V | 1.401 V | ff_1v32_m40c |
-| switch_stress_pairs | at most 1.6 V | 1.519 V | ff_1v32_85c |
-| dac_settling | at most 0.25 LSB | 0.00058 LSB | ff_1v32_85c |
-| tracking_tau | at most 1.2 ns | 0.91 ns | ss_1v08_85c |
+| trim_step | 0.28 to 1.0 mV | 0.305 to 0.648 mV | ss_1v08_m40c and ff_1v32_85c |
+| trim_loop_case (+10 mV held in calibration) | within +-1.0 mV | -0.12 mV | tt_1v20_27c |
+| decision_time_trimmed (codes 82 and 172) | at most 3.0 ns | 1.833 ns | ss_1v08_m40c |
+| converter_offset_mismatch | within +-2 LSB | 0.375 LSB | tt_1v20_27c sample 2 (2 samples, 0.125 and 0.375) |
+| dc_linearity_mismatch | at most 1 LSB | 0.49 LSB | tt_1v20_27c sample 1 (2 samples, 0.49 and 0.39) |
+| switch_stress_pairs | at most 1.6 V | 1.524 V | ff_1v32_85c |
+| dac_settling (the model's runs of the deck) | at most 0.25 LSB | 0.0026 LSB | ss_1v08_85c sample 2 (15 runs) |
+| tracking_tau (the model's runs of the deck) | at most 1.2 ns | 0.99 ns | ss_1v08_85c sample 2 (15 runs) |
+| sndr_typical_samples (the pair-7 fault's row) | at least 56 dB | 60.49 dB | tt_1v20_27c, 2 samples |
+| trim_range_low_slow (the trim-array fault's row) | at most -30 mV | -38.7 mV | ss_1v08_m40c |
 | walking_one | 0 misplaced bits | 0 | tt_1v20_27c |
 | flow_control_delay | at most 1.0 ns (the d_cosim output delay) | 0.905 ns | slow Liberty |
-| offset_drift (calibrated at -40 C, read at 85 C) | reported | -1.67 to 1.77 mV | tt_1v20_27c, 8 samples |
+| offset_drift (calibrated at -40 C, read at 85 C) | reported | -1.59 to 1.85 mV | tt_1v20_27c, 8 samples |
 
-The converter codes at typical for -0.7 to +0.7 V in 0.2 V steps were 49, 181, 313, 445, 577,
-709, 842 and 974, with the trim code held at 127 (the corners run without mismatch), cal_done
+The converter codes at typical for -0.7 to +0.7 V in 0.2 V steps were 48, 181, 313, 445, 578,
+710, 842 and 974, with the trim code held at 127 (the corners run without mismatch), cal_done
 on the 33rd falling edge after reset release and the first frame on the 45th. On the two
 mismatch samples at typical the logic held codes 101 and 127. With the references fed through
-10 ohm, each reference delivers about 27 uA on average at typical and up to 4.7 mA at the
-moment pair 8 switches (6.7 mA at ff_1v32_m40c). The model's comparator noise estimate is 0.125
-to 0.220 mV rms (ss_1v08_m40c to ff_1v32_85c). The drawn core is 852.9 um2. The four planted
-faults (trim arrays swapped, pair 7 with pair 6's units, accumulator stepping the wrong way,
-one input-quad device on the other gate) failed trim_range_low, sndr (15.87 to 15.97 dB over its 15 runs), logic_bench
-and lvs. CI took 44 minutes of wall time and 221 CPU-minutes on 8 cores, and a second
-clean-clone run of the same benches (commit 921be14, documents changed) 38 minutes and 192
-CPU-minutes, with the same figures. Both are over the 170 CPU-minute budget, which the CPU time
-note shows out of reach with the locked runs (pending row ci_time). The datasheet is doc/datasheet.rst.
+10 ohm, each reference delivers about 35 uA on average at typical and up to 5.0 mA at the
+moment pair 8 switches (7.2 mA at ff_1v32_m40c). The power at typical rose from 89.2 uW with
+the schematic blocks to 99.2 uW, mostly the drivers charging the drawn DAC's bottom-plate
+wiring. The extracted top-plate parasitic of each DAC, from the top-plate gain, is 110 to
+116 fF (3.4 to 3.6% of 3.2 pF, budget 8%). The model's comparator noise estimate is 0.126 to
+0.223 mV rms (ss_1v08_m40c to ff_1v32_85c). The five planted faults failed their rows: the
+accumulator stepping the wrong way (logic_bench, 2021 failures), the trim arrays swapped in
+the drawn trim driver (trim_range_low_slow, +39.0 mV), pair 7 with pair 6's units in the drawn
+DAC (sndr_typical_samples, 17.1 dB), one input-quad device on the other gate (comparator lvs) and
+one pair-8 DAC unit on pair 7's net (dac lvs). CI took 39 minutes of wall time and
+204 CPU-minutes on 8 cores, within the 230 CPU-minute ceiling (CPU time note). The datasheet
+is doc/datasheet.rst.
 
 The drawn cells, each pictured by layout/plot.py from its GDS:
 
