@@ -55,3 +55,56 @@ def test_missing_element_fails():
 def test_unknown_bottom_plate_fails():
     with pytest.raises(ValueError):
         blocks.dac_units(flat_dac(extra="Xk10000 top bottom9a cap_cmim l=2e-06 w=2e-06"))
+
+
+def printout(values):
+    return "\n".join(f"{name} = {value}" for name, value in values.items())
+
+
+TRACKING = {**{f"level{n}_v": level for n, level in enumerate([0.2, 0.4, 0.6, 0.8, 1.0])},
+            **{f"tau_level{n}_ns": tau for n, tau in enumerate([0.79, 0.83, 0.84, 0.85, 0.91])},
+            "track_tau_ns": 0.91, "track_lsb": 1e-4, "pedestal_lsb": 0.67, "droop_lsb": 0.004, "bootstrap_uw": 3.8}
+
+
+def test_tracking_table(monkeypatch):
+    shuffled = dict(TRACKING, level0_v=0.6, level2_v=0.2, tau_level0_ns=0.84, tau_level2_ns=0.79)
+    monkeypatch.setattr(blocks, "bench_deck", lambda name: name)
+    monkeypatch.setattr(blocks.ngspice, "run", lambda name, body: printout(shuffled))
+    levels, taus, figures = blocks.tracking()
+    assert levels == [0.2, 0.4, 0.6, 0.8, 1.0]
+    assert taus == [0.79, 0.83, 0.84, 0.85, 0.91]
+    assert figures["track_tau_ns"] == 0.91
+
+
+@pytest.mark.parametrize("change", [{"level1_v": 0.21}, {"tau_level3_ns": -0.1}, {"tau_level3_ns": 850.0}])
+def test_tracking_table_refuses_bad_points(monkeypatch, change):
+    monkeypatch.setattr(blocks, "bench_deck", lambda name: name)
+    monkeypatch.setattr(blocks.ngspice, "run", lambda name, body: printout(dict(TRACKING, **change)))
+    with pytest.raises(ValueError):
+        blocks.tracking()
+
+
+def test_tracking_table_needs_every_point(monkeypatch):
+    missing = dict(TRACKING)
+    del missing["tau_level4_ns"]
+    monkeypatch.setattr(blocks, "bench_deck", lambda name: name)
+    monkeypatch.setattr(blocks.ngspice, "run", lambda name, body: printout(missing))
+    with pytest.raises(ValueError):
+        blocks.tracking()
+
+
+def test_dac_step_gain_and_settling(monkeypatch):
+    # span 0.8 V, pair 8 steps by 0.4 V times a top-plate gain of 0.96, then pairs 7 and 6
+    values = {"span_v": 0.8, "held_v": 0.0, "edge8_v": -0.3839, "final8_v": -0.384,
+              "edge7_v": -0.5759, "final7_v": -0.576, "edge6_v": -0.6719, "final6_v": -0.672,
+              "settle_lsb": 0.1, "settle_tau_ns": 0.11, "dac_gain": 0.96, "cm_short_ohm": 150.0}
+    monkeypatch.setattr(blocks, "bench_deck", lambda name: name)
+    monkeypatch.setattr(blocks.ngspice, "run", lambda name, body: printout(values))
+    gain, settling, figures = blocks.dac_step(0.5)
+    assert gain == pytest.approx(0.96)
+    assert settling["8"] == pytest.approx(-0.0001 / -0.384)
+    assert settling["7"] == pytest.approx(-0.0001 / -0.192)
+    assert settling["6"] == pytest.approx(-0.0001 / -0.096)
+    assert figures["cm_short_ohm"] == 150.0
+    # with pair 7 at pair 6's count, pair 8 is 4/7 of the array, and the same step is a lower gain
+    assert blocks.dac_step(4 / 7)[0] == pytest.approx(0.96 * 0.5 / (4 / 7))

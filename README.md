@@ -136,8 +136,8 @@ The project needs these on the machine:
   benches simulate.
 - The IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`.
 - OpenROAD-flow-scripts with the ihp-sg13g2 platform in `$FLOW_HOME`, for the logic's flow.
-- Python 3.11 with the packages in requirements.txt (numpy, scipy, pytest, and matplotlib for
-  the datasheet plots).
+- Python 3.11 with the packages in requirements.txt (numpy, scipy, pytest, matplotlib for the
+  datasheet plots, and klayout's module, which the extraction uses to find the isolation wells).
 
 ## Running
 
