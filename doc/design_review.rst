@@ -236,6 +236,20 @@ the project now.
        switch_stress_pairs; the crossed case in signoff/crossed.toml (make
        crossed, Crossed corners note)
      - yes
+   * - X2
+     - The extracted switch carries 1.69 fF from vin to vout, mostly between
+       the source and drain strips of its own fingers, which the transistor
+       model leaves out. In hold, an input that moves passes 4.5e-4 of its
+       change to the held top plate: the tracking deck's droop reads 0.34 to
+       0.42 LSB over 83 ns with the input swinging 1.2 V differentially,
+       against 0.004 LSB with the schematic switch.
+     - moderate
+     - None yet. The real-number model has no such feedthrough, so the sine's
+       SNDR and SFDR do not include it; the model work that follows is the
+       place to add it or to show it harmless.
+     - tracking deck (droop_lsb, printed by the model bench at every corner
+       and sample)
+     - part
 
 Minor findings
 --------------
