@@ -9,7 +9,9 @@ CPU-minutes, because eight runs side by side inflate each other's CPU time by 1.
 The last whole run, the clean-clone CI of commit 3265968 (every analog leaf drawn and
 extracted), took 39 minutes of wall time and 204 CPU-minutes (202.6 user and 1.5 system, as
 .ci/run prints them). The five configurations of the drawn cells took 2.2 minutes of
-wall time together. The runs before this work printed 192 and 221 CPU-minutes for the same
+wall time together. A second clean-clone CI, of commit 3baeaaf (the same benches, with
+documents, unit tests and the requirements changed), took 38 minutes and 199 CPU-minutes and
+gave the same figures. The runs before this work printed 192 and 221 CPU-minutes for their
 benches, so the machine's load moves the sum by about 15%.
 
 Benches

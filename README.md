@@ -109,7 +109,9 @@ accumulator stepping the wrong way (logic_bench, 2021 failures), the trim arrays
 the drawn trim driver (trim_range_low_slow, +39.0 mV), pair 7 with pair 6's units in the drawn
 DAC (sndr_typical_samples, 17.1 dB), one input-quad device on the other gate (comparator lvs) and
 one pair-8 DAC unit on pair 7's net (dac lvs). CI took 39 minutes of wall time and
-204 CPU-minutes on 8 cores, within the 230 CPU-minute ceiling (CPU time note). The datasheet
+204 CPU-minutes on 8 cores, within the 230 CPU-minute ceiling (CPU time note). A second
+clean-clone CI, of commit 3baeaaf (documents, unit tests and the requirements changed), gave
+the same figures in 38 minutes and 199 CPU-minutes. The datasheet
 is doc/datasheet.rst.
 
 The drawn cells, each pictured by layout/plot.py from its GDS:
