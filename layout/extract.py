@@ -22,8 +22,10 @@ PASSED = {"cap_cmim": 2, "isolbox": 3}
 FINGERS = 8
 
 # cells whose devices may merge further, because no mismatch of theirs matters
-FINGERS_BY_CELL = {"cap_dac": 20}     # drivers and the top-plate short: one device each, as drawn
-FINGERS_BY_CELL["trim_driver"] = 64   # plates held at the rails: one device a bit, as in the schematic
+FINGERS_BY_CELL = {
+    "cap_dac": 20,        # drivers and the top-plate short: one device each, as drawn
+    "trim_driver": 64,    # plates held at the rails: one device a bit, as in the schematic
+}
 
 # The kit's wrapper divides the outer gate fringe (cfrw in sg13g2_moslv_parm.lib) by ng, so a
 # device has one fringe of cfrw * (w/ng + dwq) a side however many fingers it has. Magic's
@@ -350,7 +352,7 @@ def main():
     text = netlist(cell, ports, devices, capacitors, others, schematic, gds)
     out.write_text(text)
     kept = sum(1 for card in cards(text) if card.startswith("Xk"))
-    print(f"{out}: {len(merge(devices, FINGERS_BY_CELL.get(cell, FINGERS)))} devices from {len(devices)} fingers, "
+    print(f"{out}: {sum(1 for card in cards(text) if card.startswith('X') and not card.startswith('Xk'))} devices from {len(devices)} fingers, "
           f"{kept} other kit devices ({len(others) - kept} with every terminal on one net left out)")
     for port, farads in port_wiring(text, ports).items():
         print(f"  {port}: {farads * 1e15:.2f} fF of wiring")

@@ -54,16 +54,6 @@ def test_split_at_eight_fingers():
     assert sum(device["w"] for device in merge(units)) == pytest.approx(20 * 0.15e-6)
 
 
-@pytest.mark.parametrize("garbled", [
-    FINGERS.replace(".ends", ""),
-    FINGERS.replace("w=1u l=0.5u\nX1", "w=1u\nX1"),
-    FINGERS.replace("sg13_lv_nmos ad=55.5f", "sg13_hv_nmos ad=55.5f"),
-    FINGERS.replace("l=0.32u", "l=0.32q!"),
-    FINGERS.replace("C1 g a_1# 0.5f", "C1 g 0.5f"),
-])
-def test_garbled_input_fails(garbled):
-    with pytest.raises(NetlistError):
-        read_subcircuit(garbled)
 
 
 HIERARCHY = """* a parameterised child and a MIM unit
@@ -98,15 +88,20 @@ def test_mim_units_kept_one_for_one():
     assert text.count(" cap_cmim ") == 2
 
 
-@pytest.mark.parametrize("garbled", [
-    HIERARCHY.replace("w={wn}", "w={wp}"),
-    HIERARCHY.replace("x1 out in vss pair", "x1 out in pair"),
-    HIERARCHY.replace("xc a tap cap_cmim", "xc a cap_cmim"),
-    HIERARCHY.replace(".ends pair", ""),
+@pytest.mark.parametrize("garbled, name", [
+    (FINGERS.replace(".ends", ""), None),
+    (FINGERS.replace("w=1u l=0.5u\nX1", "w=1u\nX1"), None),
+    (FINGERS.replace("sg13_lv_nmos ad=55.5f", "sg13_hv_nmos ad=55.5f"), None),
+    (FINGERS.replace("l=0.32u", "l=0.32q!"), None),
+    (FINGERS.replace("C1 g a_1# 0.5f", "C1 g 0.5f"), None),
+    (HIERARCHY.replace("w={wn}", "w={wp}"), "cell"),
+    (HIERARCHY.replace("x1 out in vss pair", "x1 out in pair"), "cell"),
+    (HIERARCHY.replace("xc a tap cap_cmim", "xc a cap_cmim"), "cell"),
+    (HIERARCHY.replace(".ends pair", ""), "cell"),
 ])
-def test_garbled_hierarchy_fails(garbled):
+def test_garbled_input_fails(garbled, name):
     with pytest.raises(NetlistError):
-        read_subcircuit(garbled, "cell")
+        read_subcircuit(garbled, name)
 
 
 def test_port_wiring():
