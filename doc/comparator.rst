@@ -221,8 +221,11 @@ signoff/adc.toml`` and scratch decks built like the comparator bench):
 Planted faults
 --------------
 
-``tests/faults/trim_arrays_swapped.patch`` wires the trimp units to ``intn`` and the trimn units
-to ``intp``, so trim_range_low reads +47 mV and fails. ``tests/faults/input_quad_finger.patch``
+``tests/faults/trim_arrays_swapped.patch`` wires the trimp bits to the plates of the trimn
+array and the trimn bits to those of the trimp array, in the drawn trim driver and its schematic
+alike, so trim_range_low_slow reads +39.0 mV and fails. Patched into the schematic alone, as
+before the driver was drawn, the fault was no longer caught: the benches simulate the extracted
+driver, and signoff refused the extraction as no longer matching the patched schematic. ``tests/faults/input_quad_finger.patch``
 puts the gate of one half of inputp on inn in the layout script, so LVS of
 ``signoff/comparator.toml`` fails.
 
