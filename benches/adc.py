@@ -10,7 +10,11 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 
 from sarbench import blocks, deck, frames, linearity, model, ngspice  # noqa: E402
 
-LEVELS = np.round(np.arange(-0.7, 0.71, 0.2), 3)
+NOMINAL_LEVELS = np.round(np.arange(-0.7, 0.71, 0.2), 3)
+LEVELS = NOMINAL_LEVELS
+LSB = 1.6 / 1024
+# the model's own transfer is swept this far either side of each nominal level, in LSB
+SWEEP_LSB = np.arange(-40, 41) / 16
 PERIOD = frames.PERIOD
 CLOCK_START = 10e-9
 RESET_CYCLE = 12
@@ -165,8 +169,42 @@ def body(vdd):
     return "\n".join(lines)
 
 
+def centred_levels(values):
+    """Levels at the centres of the model's codes nearest the nominal levels.
+
+    The code gain (about 1.03) moves by about 0.007 between corners, so the centres of one corner
+    are not those of another. The model converts a sweep of 1/16 LSB steps around each nominal
+    level, with the parameters of this run, and each level is put half-way between the two edges
+    of the code that the model gives at the nominal level. A code of difference from the
+    transistor run then means half an LSB or more.
+    """
+    sweep = [float(level + step * LSB) for level in NOMINAL_LEVELS for step in SWEEP_LSB]
+    result = model.run(dict(values, input={"kind": "levels", "levels_v": sweep}), ngspice.folder() / "model_sweep")
+    codes = np.array(result["codes"]).reshape(len(NOMINAL_LEVELS), len(SWEEP_LSB))
+    centre = int(np.flatnonzero(SWEEP_LSB == 0)[0])
+    chosen = []
+    for level, row in zip(NOMINAL_LEVELS, codes):
+        code = row[centre]
+        below = np.flatnonzero(row[:centre] < code)
+        above = np.flatnonzero(row[centre:] > code)
+        if not below.size or not above.size:
+            raise model.ModelError(f"the model's code {code} near {level} V has no edge within the sweep")
+        low = (SWEEP_LSB[below[-1]] + SWEEP_LSB[below[-1] + 1]) / 2
+        high = (SWEEP_LSB[centre + above[0] - 1] + SWEEP_LSB[centre + above[0]]) / 2
+        chosen.append(round(float(level + (low + high) / 2 * LSB), 6))
+    return np.array(chosen)
+
+
 def main():
+    global LEVELS
     vdd = float(os.environ["SIGNOFF_VDD"])
+    # The block simulations draw their mismatch in another instance order than this deck, and
+    # the model draws its own units, so a mismatch sample has no transistor twin in the model.
+    twin = not blocks.has_mismatch(blocks.header_text())
+    if twin:
+        values, summary = blocks.model_parameters({"kind": "levels", "levels_v": [float(level) for level in LEVELS]},
+                                                  noise=False, tracking_table=False)
+        LEVELS = centred_levels(values)
     text = ngspice.run("adc", body(vdd), minutes=60)
 
     measured = {}
@@ -197,8 +235,9 @@ def main():
     trimn = sum(bit << (6 - i) for i, bit in enumerate(high[7:]))
     power = sum(abs(measured[f"power_{name}"]) for name in SUPPLIES)
 
-    for level, code in zip(LEVELS, codes):
-        print(f"code_{'m' if level < 0 else 'p'}{abs(level) * 1000:03.0f}mv = {code}")
+    for nominal, level, code in zip(NOMINAL_LEVELS, LEVELS, codes):
+        print(f"code_{name(nominal)} = {code}")
+        print(f"level_{name(nominal)}_v = {level:.6f}")
     print(f"held_code = {trimp + 127 - trimn}")
     print(f"first_frame_edge = {first_edge}")
     print(f"cal_done = {int(measured['end_cal_done'] > vdd / 2)}")
@@ -212,26 +251,27 @@ def main():
         peak = max(abs(measured[f"most_{name}"]), abs(measured[f"least_{name}"]))
         print(f"{name}_mean_ua = {-measured[f'mean_{name}'] * 1e6:.3f}")
         print(f"{name}_peak_ma = {peak * 1e3:.4f}")
-    # The block simulations draw their mismatch in another instance order than this deck, and
-    # the model draws its own units, so a mismatch sample has no transistor twin in the model.
-    if not blocks.has_mismatch(blocks.header_text()):
-        agreement(codes)
+    if twin:
+        agreement(codes, values, summary)
 
 
-def agreement(codes):
+def name(level):
+    return f"{'m' if level < 0 else 'p'}{abs(level) * 1000:03.0f}mv"
+
+
+def agreement(codes, values, summary):
     """The model at the same eight levels, its parameters from block simulations of this run.
 
     The transistor run has no noise, so neither has the model here. Each level holds for a whole
     frame and tracks for 16.7 ns, so the tracking table cannot move a code, and the model takes
     the tracking budget's time constant instead of a run of the tracking deck.
     """
-    values, summary = blocks.model_parameters({"kind": "levels", "levels_v": [float(level) for level in LEVELS]},
-                                              noise=False, tracking_table=False)
+    values = dict(values, input={"kind": "levels", "levels_v": [float(level) for level in LEVELS]})
     result = model.run(values, ngspice.folder() / "model")
     if len(result["codes"]) != len(codes):
         raise model.ModelError(f"the model gave {len(result['codes'])} codes for {len(codes)} levels")
-    for level, code in zip(LEVELS, result["codes"]):
-        print(f"model_code_{'m' if level < 0 else 'p'}{abs(level) * 1000:03.0f}mv = {code}")
+    for nominal, code in zip(NOMINAL_LEVELS, result["codes"]):
+        print(f"model_code_{name(nominal)} = {code}")
     print(f"model_held_code = {result['held_code']}")
     print(f"model_top_gain = {summary['top_gain']:.5f}")
     print(f"model_error_lsb = {max(abs(mine - theirs) for mine, theirs in zip(result['codes'], codes))}")

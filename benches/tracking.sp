@@ -1,4 +1,4 @@
-* tracking: sampling switch tracking error, hold droop and power
+* tracking: sampling switch tracking error, sample instant, hold droop and power
 
 * supply and references ramp together from zero, references through 10 ohm
 vdd_source vdd_bench 0 pwl(0 0 20n {vdd})
@@ -11,22 +11,36 @@ rcm vcm_ideal vcm 10
 * the switches take their supply through an ammeter, for their power
 vsense vdd_bench vdd_switch 0
 
-* sample: 16.667 ns high from 30, 130, 230 and 330 ns, through 100 ohm and a kit buffer
+* sample: 16.667 ns high every 100 ns from 30 ns, through 100 ohm and a kit buffer. The middle
+* of each falling edge (46.717 ns, 146.717 ns, ...) is the nominal sample instant.
 vsample_source sample_source 0 pwl(0 0
 + 30n 0 30.1n {vdd} 46.667n {vdd} 46.767n 0
 + 130n 0 130.1n {vdd} 146.667n {vdd} 146.767n 0
 + 230n 0 230.1n {vdd} 246.667n {vdd} 246.767n 0
-+ 330n 0 330.1n {vdd} 346.667n {vdd} 346.767n 0)
++ 330n 0 330.1n {vdd} 346.667n {vdd} 346.767n 0
++ 430n 0 430.1n {vdd} 446.667n {vdd} 446.767n 0
++ 530n 0 530.1n {vdd} 546.667n {vdd} 546.767n 0
++ 630n 0 630.1n {vdd} 646.667n {vdd} 646.767n 0)
 rsample sample_source sample_in 100
 xbuffer_sample sample sample_in vdd_bench 0 sg13g2_buf_1
 
 * input: both sides at vcm, then full scale (1.0 and 0.2 V) while held, then 0.4 and 0.8 V, then
 * both at vcm, each change 5 ns into a hold so that the held value sees the input swing. The
-* three tracking windows end at the five levels of the model's tracking table.
+* three tracking windows end at the five levels of the model's tracking table. The last three
+* windows repeat those levels on ramps of 11 mV/ns (the steepest slope of a -1 dBFS sine at
+* 4.9 MHz), rising on the P side and falling on the N side, which pass the level at the
+* nominal instant and stop 2 ns later.
+.param slope = 11e6
 vinp_source inp_ideal 0 pwl(0 0 20n {vcm} 80n {vcm} 80.1n {vrefp}
-+ 151.667n {vrefp} 151.767n {(vrefn+vcm)/2} 251.667n {(vrefn+vcm)/2} 251.767n {vcm})
++ 151.667n {vrefp} 151.767n {(vrefn+vcm)/2} 251.667n {(vrefn+vcm)/2} 251.767n {vcm}
++ 429.617n {vcm} 429.717n {vrefp-slope*17e-9} 448.717n {vrefp+slope*2e-9}
++ 529.617n {vrefp+slope*2e-9} 529.717n {(vrefn+vcm)/2-slope*17e-9} 548.717n {(vrefn+vcm)/2+slope*2e-9}
++ 629.617n {(vrefn+vcm)/2+slope*2e-9} 629.717n {vcm-slope*17e-9} 648.717n {vcm+slope*2e-9})
 vinn_source inn_ideal 0 pwl(0 0 20n {vcm} 80n {vcm} 80.1n {vrefn}
-+ 151.667n {vrefn} 151.767n {(vrefp+vcm)/2} 251.667n {(vrefp+vcm)/2} 251.767n {vcm})
++ 151.667n {vrefn} 151.767n {(vrefp+vcm)/2} 251.667n {(vrefp+vcm)/2} 251.767n {vcm}
++ 429.617n {vcm} 429.717n {vrefn+slope*17e-9} 448.717n {vrefn-slope*2e-9}
++ 529.617n {vrefn-slope*2e-9} 529.717n {(vrefp+vcm)/2+slope*17e-9} 548.717n {(vrefp+vcm)/2-slope*2e-9}
++ 629.617n {(vrefp+vcm)/2-slope*2e-9} 629.717n {vcm+slope*17e-9} 648.717n {vcm-slope*2e-9})
 rinp inp_ideal inp 100
 rinn inn_ideal inn 100
 
@@ -55,11 +69,24 @@ vplaten2 platen2 0 {vdd}
 vplaten1 platen1 0 {vdd}
 vplaten0 platen0 0 {vdd}
 
+* Short steps where the figures are taken: from the opening of each measured tracking window
+* until the step has settled, and around its end. A 1 GHz sine on a spare RC, switched on there,
+* holds the step to about 30 ps through its truncation error, and the rest runs on steps of up
+* to 0.5 ns. Against a fixed 50 ps step the time constants moved by under 0.1 %.
+vdense_window dense_window 0 pwl(0 0
++ 129.5n 0 129.6n 1 136n 1 136.1n 0 144.5n 0 144.6n 1 149n 1 149.1n 0
++ 229.5n 0 229.6n 1 236n 1 236.1n 0 244.5n 0 244.6n 1 249n 1 249.1n 0
++ 329.5n 0 329.6n 1 336n 1 336.1n 0 344.5n 0 344.6n 1 349n 1 349.1n 0
++ 429.5n 0 429.6n 1 436n 1 436.1n 0 444.5n 0 444.6n 1 449n 1 449.1n 0
++ 529.5n 0 529.6n 1 536n 1 536.1n 0 544.5n 0 544.6n 1 549n 1 549.1n 0
++ 629.5n 0 629.6n 1 636n 1 636.1n 0 644.5n 0 644.6n 1 649n 1 649.1n 0)
+bdense dense 0 v = v(dense_window) * sin(6.2832e9 * time)
+rdense dense dense_load 1
+cdense dense_load 0 1p
+
 .control
 save v(top_p) v(top_n) v(inp_ideal) v(inn_ideal) v(vrefp_ideal) v(vrefn_ideal) i(vsense) v(vdd_bench)
-* Without a limit of its own the step is held to tstep (10 ps). At 50 ps the run takes a
-* quarter of the time and track_tau_ns moves by 0.3%.
-tran 10p 350n 0 50p
+tran 0.5n 650n
 
 let span_wave = v(vrefp_ideal) - v(vrefn_ideal)
 let error = (v(top_p) - v(top_n)) - (v(inp_ideal) - v(inn_ideal))
@@ -67,7 +94,11 @@ let held = v(top_p) - v(top_n)
 let supply = i(vsense) * v(vdd_bench)
 
 * a measure that fails leaves its marker, and the run stops
-foreach name span start_p start_n level_p1 level_n1 level_p2 level_n2 level_p3 level_n3 error1 error2 error3 open start_hold end_hold energy
+set measured = ( span start_p start_n level_p1 level_n1 level_p2 level_n2 level_p3 level_n3 error1 error2 error3 open start_hold end_hold energy )
+set measured = ( $measured still_p1 still_n1 still_p2 still_n2 still_p3 still_n3 )
+set measured = ( $measured ramp_p1 ramp_n1 ramp_p2 ramp_n2 ramp_p3 ramp_n3 )
+set measured = ( $measured through_p1 through_n1 through_p2 through_n2 through_p3 through_n3 past_p past_n )
+foreach name $measured
   let $name = 1e30
 end
 
@@ -97,7 +128,29 @@ meas tran end_hold find held at=229.9n
 * switch supply energy over one frame
 meas tran energy integ supply from=130n to=230n
 
-foreach name span start_p start_n level_p1 level_n1 level_p2 level_n2 level_p3 level_n3 error1 error2 error3 open start_hold end_hold energy
+* top plates 2 ns after the nominal instant, on the steady levels and on the ramps
+meas tran still_p1 find v(top_p) at=148.717n
+meas tran still_n1 find v(top_n) at=148.717n
+meas tran still_p2 find v(top_p) at=248.717n
+meas tran still_n2 find v(top_n) at=248.717n
+meas tran still_p3 find v(top_p) at=348.717n
+meas tran still_n3 find v(top_n) at=348.717n
+meas tran ramp_p1 find v(top_p) at=448.717n
+meas tran ramp_n1 find v(top_n) at=448.717n
+meas tran ramp_p2 find v(top_p) at=548.717n
+meas tran ramp_n2 find v(top_n) at=548.717n
+meas tran ramp_p3 find v(top_p) at=648.717n
+meas tran ramp_n3 find v(top_n) at=648.717n
+meas tran through_p1 find v(inp_ideal) at=446.717n
+meas tran through_n1 find v(inn_ideal) at=446.717n
+meas tran through_p2 find v(inp_ideal) at=546.717n
+meas tran through_n2 find v(inn_ideal) at=546.717n
+meas tran through_p3 find v(inp_ideal) at=646.717n
+meas tran through_n3 find v(inn_ideal) at=646.717n
+meas tran past_p find v(inp_ideal) at=448.717n
+meas tran past_n find v(inn_ideal) at=448.717n
+
+foreach name $measured
   if $name > 1e29
     echo "error: measure $name failed"
     quit 1
@@ -183,6 +236,42 @@ let value = tau_level[3]
 echo "tau_level3_ns = $&value"
 let value = tau_level[4]
 echo "tau_level4_ns = $&value"
+
+* Sample instant after the nominal one at each level. On a ramp of slope s the held value lies
+* s (delay - tau) from the level at the nominal instant, and the steady window at the same level
+* gives the pedestal, which drops out of the difference.
+let slope_p = (past_p - through_p1) / 2n
+let slope_n = (past_n - through_n1) / 2n
+let delay_p = vector(3)
+let delay_n = vector(3)
+let delay_p[0] = ((ramp_p1 - through_p1) - (still_p1 - level_p1)) / slope_p + tau_p[0] * 1n
+let delay_n[0] = ((ramp_n1 - through_n1) - (still_n1 - level_n1)) / slope_n + tau_n[0] * 1n
+let delay_p[1] = ((ramp_p2 - through_p2) - (still_p2 - level_p2)) / slope_p + tau_p[1] * 1n
+let delay_n[1] = ((ramp_n2 - through_n2) - (still_n2 - level_n2)) / slope_n + tau_n[1] * 1n
+let delay_p[2] = ((ramp_p3 - through_p3) - (still_p3 - level_p3)) / slope_p + tau_p[2] * 1n
+let delay_n[2] = ((ramp_n3 - through_n3) - (still_n3 - level_n3)) / slope_n + tau_n[2] * 1n
+let instant_level = vector(5)
+let instant_level[0] = delay_n[0] * 1e12
+let instant_level[1] = delay_p[1] * 1e12
+let instant_level[2] = (delay_p[2] + delay_n[2]) / 2 * 1e12
+let instant_level[3] = delay_n[1] * 1e12
+let instant_level[4] = delay_p[0] * 1e12
+let value = instant_level[0]
+echo "instant_level0_ps = $&value"
+let value = instant_level[1]
+echo "instant_level1_ps = $&value"
+let value = instant_level[2]
+echo "instant_level2_ps = $&value"
+let value = instant_level[3]
+echo "instant_level3_ps = $&value"
+let value = instant_level[4]
+echo "instant_level4_ps = $&value"
+let instant_spread_ps = vecmax(instant_level) - vecmin(instant_level)
+echo "instant_spread_ps = $&instant_spread_ps"
+
+* share of the differential input move in the first hold that reaches the held value
+let feedthrough = (end_hold - start_hold) / ((level_p2 - level_n2) - (level_p1 - level_n1))
+echo "feedthrough = $&feedthrough"
 
 let track = vector(3)
 let track[0] = abs(error1) / lsb

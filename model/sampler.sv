@@ -18,8 +18,13 @@ module sampler #(
     localparam int GRID = 8192;
     localparam real GRID_REACH = 1.0;
 
+    localparam int HOLD_CYCLES = FRAME_CYCLES - TRACK_CYCLES;
+    // the hold updates land this long before each rising clock edge, ahead of the decision
+    localparam real UPDATE_LEAD_PS = 50.0;
+
     real vcm = 0.6;
     real clock_period = 100e-9 / 12;
+    real frame_period = 100e-9;
     real step = 0.25e-9;
 
     // tau against the single-ended input level
@@ -27,6 +32,14 @@ module sampler #(
     real point_level[MAX_POINTS];
     real point_tau[MAX_POINTS];
     real largest_tau = 0.0;
+
+    // sample instant against the single-ended input level, after the falling edge
+    int  instant_points = 0;
+    real instant_level[MAX_POINTS];
+    real instant_delay[MAX_POINTS];
+
+    // share of an input move in hold that reaches the held top plate
+    real feedthrough = 0.0;
 
     real amplitude = 0.0;
     real frequency = 0.0;
@@ -57,6 +70,31 @@ module sampler #(
         points++;
     endtask
 
+    task automatic add_instant(real level_v, real delay_ps);
+        if (instant_points == MAX_POINTS)
+            $fatal(1, "sampler: more than %0d instant points", MAX_POINTS);
+        if (instant_points > 0 && level_v <= instant_level[instant_points - 1])
+            $fatal(1, "sampler: instant levels must rise");
+        if (delay_ps < -2000.0 || delay_ps > 2000.0)
+            $fatal(1, "sampler: instant %0.1f ps is beyond +-2 ns", delay_ps);
+        instant_level[instant_points] = level_v;
+        instant_delay[instant_points] = delay_ps * 1e-12;
+        instant_points++;
+    endtask
+
+    task automatic set_feedthrough(real share);
+        if (share < -0.01 || share > 0.01)
+            $fatal(1, "sampler: feedthrough %g is beyond +-0.01", share);
+        feedthrough = share;
+    endtask
+
+    // frames of another length than 12 clock periods, for a testbench of the sampler alone
+    task automatic set_frame_period(real period_ns);
+        if (period_ns * 1e-9 < FRAME_CYCLES * clock_period * (1.0 - 1e-9))
+            $fatal(1, "sampler: a frame of %0.3f ns is shorter than 12 clock periods", period_ns);
+        frame_period = period_ns * 1e-9;
+    endtask
+
     task automatic set_sine(real amplitude_v, real frequency_hz, real phase_rad);
         amplitude = amplitude_v;
         frequency = frequency_hz;
@@ -74,6 +112,18 @@ module sampler #(
         return point_tau[points - 1];
     endfunction
 
+    function automatic real instant(real vin);
+        if (instant_points == 0)
+            return 0.0;
+        if (vin <= instant_level[0])
+            return instant_delay[0];
+        for (int i = 1; i < instant_points; i++)
+            if (vin < instant_level[i])
+                return instant_delay[i - 1] + (instant_delay[i] - instant_delay[i - 1])
+                       * (vin - instant_level[i - 1]) / (instant_level[i] - instant_level[i - 1]);
+        return instant_delay[instant_points - 1];
+    endfunction
+
     // Called once every tau point is in. Icarus spends about 7 us on the table search
     // above, so the sine path reads its coefficients from a grid of 8192 levels instead,
     // 0.24 mV apart over vcm +-1 V.
@@ -84,6 +134,7 @@ module sampler #(
         vcm = common_mode;
         clock_period = clock_period_ns * 1e-9;
         step = step_ns * 1e-9;
+        frame_period = FRAME_CYCLES * clock_period;
         top = vcm;
         held = vcm;
 
@@ -118,22 +169,34 @@ module sampler #(
     // because a 1 ps grid cannot place the samples exactly 12 clock periods apart.
     // Each sub-step is exact for an input that moves linearly across it, with tau taken at
     // its middle level: v1 = u1 + (v0 - u0) * decay - (u1 - u0) * tau * (1 - decay) / h.
+    // The window ends at the falling edge plus the instant of the level there, because the
+    // switch opens later at some levels than at others.
     real start, cycles, sine, cosine, turn_sine, turn_cosine, next_sine, base, swing;
     real omega, local_tau, gain, u0, u1;
+    real nominal, sampled_at, sampled_input;
     int  index;
 
+    function automatic real input_at(real t);
+        real turns = frequency * t;
+        turns = turns - $floor(turns);
+        return base + swing * $sin(2.0 * PI * turns + phase);
+    endfunction
+
     task automatic track_sine(int n);
-        start = n * FRAME_CYCLES * clock_period - span;
+        base = vcm + SIGN * level / 2.0;
+        swing = SIGN * amplitude / 2.0;
+        if ((level < 0.0 ? -level : level) + (amplitude < 0.0 ? -amplitude : amplitude) > 2.0 * GRID_REACH)
+            $fatal(1, "sampler: input beyond vcm +-%0.1f V", GRID_REACH);
+
+        nominal = n * frame_period;
+        sampled_at = nominal + instant(input_at(nominal));
+        start = sampled_at - span;
         cycles = frequency * start;
         cycles = cycles - $floor(cycles);
         sine = $sin(2.0 * PI * cycles + phase);
         cosine = $cos(2.0 * PI * cycles + phase);
         turn_sine = $sin(2.0 * PI * frequency * h);
         turn_cosine = $cos(2.0 * PI * frequency * h);
-        base = vcm + SIGN * level / 2.0;
-        swing = SIGN * amplitude / 2.0;
-        if ((level < 0.0 ? -level : level) + (amplitude < 0.0 ? -amplitude : amplitude) > 2.0 * GRID_REACH)
-            $fatal(1, "sampler: input beyond vcm +-%0.1f V", GRID_REACH);
 
         u0 = base + swing * sine;
         omega = 2.0 * PI * frequency;
@@ -150,6 +213,7 @@ module sampler #(
             top = u1 + (top - u0) * grid_decay[index] - (u1 - u0) * grid_ramp[index];
             u0 = u1;
         end
+        sampled_input = u0;
     endtask
 
     // top plates shorted to vcm
@@ -163,6 +227,7 @@ module sampler #(
     always @(posedge sample)
         tracking = 1'b1;
 
+    event hold_started;
     always @(negedge sample)
         if (tracking) begin
             if (amplitude == 0.0)
@@ -172,6 +237,24 @@ module sampler #(
             held = top;
             frame++;
             tracking = 1'b0;
+            if (amplitude != 0.0 && feedthrough != 0.0)
+                -> hold_started;
         end
+
+    // In hold the input still reaches the top plate through the switch's own capacitance.
+    // The held value follows it at every rising clock edge, where the comparator reads it,
+    // and stops once sample rises again.
+    real opened, elapsed, moved;
+    always @(hold_started) begin
+        opened = $realtime;
+        for (int cycle = 1; cycle <= HOLD_CYCLES; cycle++) begin
+            elapsed = (cycle - 0.5) * clock_period;
+            #(opened + elapsed * 1e12 - UPDATE_LEAD_PS - $realtime);
+            if (sample === 1'b1)
+                break;
+            moved = input_at(nominal + elapsed) - sampled_input;
+            held = top + feedthrough * moved;
+        end
+    end
 
 endmodule

@@ -65,10 +65,11 @@ module sar_adc_model;
 
     string element_names[18] = '{"8a", "8b", "7a", "7b", "6a", "6b", "5a", "5b", "4a", "4b",
                                  "3a", "3b", "2a", "2b", "1a", "1b", "lsb", "term"};
-    string needed[13] = '{"vdd", "vrefp", "vrefn", "vcm", "clock_period_ns", "sampler_step_ns",
-                          "sampler_tau", "comparator_offset", "comparator_noise_mv_rms",
-                          "comparator_seed", "input", "dac", "end"};
-    bit    seen[13];
+    string needed[15] = '{"vdd", "vrefp", "vrefn", "vcm", "clock_period_ns", "sampler_step_ns",
+                          "sampler_tau", "sampler_instant", "sampler_feedthrough",
+                          "comparator_offset", "comparator_noise_mv_rms", "comparator_seed",
+                          "input", "dac", "end"};
+    bit    seen[15];
     bit    seen_units[2][18];
     bit    seen_parasitic[2];
     bit    seen_settling[6:8];
@@ -133,7 +134,7 @@ module sar_adc_model;
     task automatic read_parameters();
         string key;
         int    known;
-        real   at, tau, fraction, offset;
+        real   at, tau, delay, share, fraction, offset;
         int    k, code;
 
         params_file = $fopen(params_name, "r");
@@ -166,6 +167,15 @@ module sar_adc_model;
                 tau = number(key);
                 sampler_p.add_tau(at, tau);
                 sampler_n.add_tau(at, tau);
+            end else if (key == "sampler_instant") begin
+                at = number(key);
+                delay = number(key);
+                sampler_p.add_instant(at, delay);
+                sampler_n.add_instant(at, delay);
+            end else if (key == "sampler_feedthrough") begin
+                share = number(key);
+                sampler_p.set_feedthrough(share);
+                sampler_n.set_feedthrough(share);
             end else if (key == "dac")
                 read_dac();
             else if (key == "settling") begin

@@ -18,7 +18,10 @@ TRACK_POINTS = 5
 TRACK_BUDGET_NS = 1.2
 # the block rows' figures, printed again by the model bench from the same runs
 DAC_FIGURES = ["settle_lsb", "settle_tau_ns", "dac_gain", "cm_short_ohm"]
-TRACK_FIGURES = ["track_tau_ns", "track_lsb", "pedestal_lsb", "droop_lsb", "bootstrap_uw"]
+TRACK_FIGURES = ["track_tau_ns", "track_lsb", "pedestal_lsb", "droop_lsb", "bootstrap_uw", "instant_spread_ps",
+                 "feedthrough"]
+# the sample instant may move by this much with the level; beyond it the deck measured nonsense
+INSTANT_LIMIT_PS = 1000.0
 OFFSET_CODES = [0, 127, 254]
 OFFSET_WINDOWS_MV = [160.0, 40.0, 160.0]
 OFFSET_RESOLUTION_MV = 0.05
@@ -222,19 +225,30 @@ def dac_step(pair8_share):
 
 
 def tracking():
-    """Tracking time constant in ns at each input level, and the deck's own figures, from
-    benches/tracking.sp (the switches into the DACs and the comparator)."""
+    """The sampler's tables from benches/tracking.sp (the switches into the DACs and the comparator):
+    levels (V) with the tracking time constant (ns) and the sample instant after the nominal one (ps)
+    at each, the feedthrough in hold, and the deck's own figures."""
     text = ngspice.run("model_tracking", bench_deck("tracking"))
     levels = [f"level{index}_v" for index in range(TRACK_POINTS)]
     taus = [f"tau_level{index}_ns" for index in range(TRACK_POINTS)]
-    result = printed(text, levels + taus + TRACK_FIGURES)
-    table = sorted((result[level], result[tau]) for level, tau in zip(levels, taus))
-    for (level, tau), (following, _) in zip(table, table[1:] + [(math.inf, None)]):
+    instants = [f"instant_level{index}_ps" for index in range(TRACK_POINTS)]
+    result = printed(text, levels + taus + instants + TRACK_FIGURES)
+    table = sorted((result[level], result[tau], result[instant])
+                   for level, tau, instant in zip(levels, taus, instants))
+    for (level, tau, instant), (following, *_) in zip(table, table[1:] + [(math.inf, None, None)]):
         if not 0 < tau < 10:
             raise ValueError(f"tracking time constant {tau:.3f} ns at {level:.3f} V")
+        if not abs(instant) < INSTANT_LIMIT_PS:
+            raise ValueError(f"sample instant {instant:.1f} ps at {level:.3f} V")
         if following - level < 0.05:
             raise ValueError(f"tracking levels {level:.3f} and {following:.3f} V are not distinct")
-    return [level for level, _ in table], [tau for _, tau in table], {name: result[name] for name in TRACK_FIGURES}
+    if not abs(result["feedthrough"]) < 0.01:
+        raise ValueError(f"feedthrough {result['feedthrough']:.4g} in hold is not a small share")
+    figures = {name: result[name] for name in TRACK_FIGURES}
+    figures.update({name: result[name] for name in instants})
+    return {"levels_v": [row[0] for row in table], "tau_ns": [row[1] for row in table],
+            "instant_levels_v": [row[0] for row in table], "instant_ps": [row[2] for row in table],
+            "feedthrough": result["feedthrough"]}, figures
 
 
 def comparator_offsets():
@@ -366,9 +380,9 @@ def model_parameters(stimulus, noise=True, tracking_table=True):
     """Every model parameter from this run's netlist and block simulations, and a summary to print.
 
     Without noise the comparator is noiseless and its .noise estimate is not run. Without the
-    tracking table the sampler takes the tracking budget's time constant at every level, which
-    serves inputs that hold still for a whole frame (the converter's DC levels), and the
-    tracking deck is not run.
+    tracking table the sampler takes the tracking budget's time constant at every level, no
+    instant shift and no feedthrough, which serves inputs that hold still for a whole frame (the
+    converter's DC levels), and the tracking deck is not run.
     """
     header = header_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -384,9 +398,13 @@ def model_parameters(stimulus, noise=True, tracking_table=True):
     gain, settling, dac_figures = dac_step(pair8_share)
     parasitic_ff = total_ff * (1 / gain - 1)
     if tracking_table:
-        levels, taus, track_figures = tracking()
+        sampler, track_figures = tracking()
     else:
-        levels, taus, track_figures = [float(os.environ["SIGNOFF_VCM"])], [TRACK_BUDGET_NS], {}
+        vcm = float(os.environ["SIGNOFF_VCM"])
+        sampler = {"levels_v": [vcm], "tau_ns": [TRACK_BUDGET_NS], "instant_levels_v": [vcm], "instant_ps": [0.0],
+                   "feedthrough": 0.0}
+        track_figures = {}
+    taus = sampler["tau_ns"]
     offsets = comparator_offsets()
     summary = {
         "dac_units": sum(len(values) for values in units["p"].values()),
@@ -417,7 +435,7 @@ def model_parameters(stimulus, noise=True, tracking_table=True):
         "vrefn": float(os.environ["SIGNOFF_VREFN"]),
         "vcm": float(os.environ["SIGNOFF_VCM"]),
         "clock_period_ns": frames.PERIOD_NS,
-        "sampler": {"levels_v": levels, "tau_ns": taus},
+        "sampler": sampler,
         "dac": {side: {"units_ff": units[side], "parasitic_ff": parasitic_ff} for side in "pn"},
         "settling": settling,
         "comparator": {"codes": OFFSET_CODES, "offset_mv": offsets, "noise_mv_rms": noise_mv,

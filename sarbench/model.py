@@ -56,6 +56,12 @@ def parameter_text(params):
         if len(levels) != len(taus):
             raise ModelError(f"{len(levels)} sampler levels against {len(taus)} time constants")
         lines += [f"sampler_tau {level} {tau}" for level, tau in zip(levels, taus)]
+        levels = _numbers(sampler["instant_levels_v"], "sampler instant_levels_v")
+        delays = _numbers(sampler["instant_ps"], "sampler instant_ps")
+        if len(levels) != len(delays):
+            raise ModelError(f"{len(levels)} sampler levels against {len(delays)} instants")
+        lines += [f"sampler_instant {level} {delay}" for level, delay in zip(levels, delays)]
+        lines.append(f"sampler_feedthrough {_number(sampler['feedthrough'], 'feedthrough')}")
 
         for side in ("p", "n"):
             dac = params["dac"][side]
@@ -98,6 +104,20 @@ def parameter_text(params):
         raise ModelError(f"the parameters lack or garble {missing}") from None
     lines.append("end")
     return "\n".join(lines) + "\n"
+
+
+def code_gain(params):
+    """Codes per ideal code of the model's transfer, the mean over both sides of the DAC's total
+    capacitance with its top-plate parasitic against the total alone."""
+    try:
+        ratios = []
+        for side in ("p", "n"):
+            dac = params["dac"][side]
+            total = sum(sum(values) for values in dac["units_ff"].values())
+            ratios.append((total + dac["parasitic_ff"]) / total)
+    except (KeyError, TypeError, AttributeError, ZeroDivisionError) as missing:
+        raise ModelError(f"the DAC parameters lack or garble {missing}") from None
+    return sum(ratios) / len(ratios)
 
 
 def conversions_asked(params):
@@ -189,3 +209,63 @@ def run_file(params_file, folder, conversions):
     result = _read_calibration(calibration_file)
     result["codes"] = _read_codes(codes_file, conversions)
     return result
+
+
+def sampler_text(params):
+    """Parameter file of the samplers' testbench (model/sampler_tb.sv)."""
+    try:
+        sampler = params["sampler"]
+        lines = [f"vcm {_number(params['vcm'], 'vcm')}",
+                 f"clock_period_ns {_number(params['clock_period_ns'], 'clock_period_ns')}",
+                 f"frame_period_ns {_number(params['frame_period_ns'], 'frame_period_ns')}",
+                 f"sampler_step_ns {_number(sampler.get('step_ns', STEP_NS), 'step_ns')}"]
+        for key, levels_key, values_key in (("sampler_tau", "levels_v", "tau_ns"),
+                                             ("sampler_instant", "instant_levels_v", "instant_ps")):
+            levels = _numbers(sampler[levels_key], f"sampler {levels_key}")
+            values = _numbers(sampler[values_key], f"sampler {values_key}")
+            if len(levels) != len(values):
+                raise ModelError(f"{len(levels)} sampler levels against {len(values)} values of {values_key}")
+            lines += [f"{key} {level} {value}" for level, value in zip(levels, values)]
+        lines.append(f"sampler_feedthrough {_number(sampler['feedthrough'], 'feedthrough')}")
+        source = params["input"]
+        lines.append("sine " + " ".join([_number(source["amplitude_v"], "amplitude_v"),
+                                         _number(source["frequency_hz"], "frequency_hz"),
+                                         _number(source.get("phase", 0.0), "phase")]))
+        lines.append(f"frames {_whole(source['frames'], 'frames')}")
+    except (KeyError, TypeError, AttributeError) as missing:
+        raise ModelError(f"the sampler parameters lack or garble {missing}") from None
+    lines.append("end")
+    return "\n".join(lines) + "\n"
+
+
+def run_sampler(params, folder, sources=None):
+    """Both samplers alone on a sine, one frame per params['frame_period_ns'].
+
+    Returns a list of (first, last) differential held values in V, read at the first and last
+    decision of each frame (0.5 and 9.5 clock periods after the falling edge of sample).
+    sources replaces the sampler's source file, for tests on a changed copy.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    params_file = folder / "sampler_params.txt"
+    params_file.write_text(sampler_text(params))
+    held_file = folder / "sampler_held.txt"
+    held_file.unlink(missing_ok=True)
+    files = [str(Path(source)) for source in (sources or [ROOT / "model" / "sampler.sv"])]
+    _call(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", "sampler.vvp",
+           *files, str(ROOT / "model" / "sampler_tb.sv")], folder, "compile")
+    _call(["vvp", "-n", "sampler.vvp", f"+params={params_file}", f"+held={held_file.name}"], folder, "run")
+    if not held_file.exists():
+        raise ModelError("the sampler testbench wrote no held values")
+    held = []
+    for number, line in enumerate(held_file.read_text().splitlines(), 1):
+        try:
+            first, last = (float(word) for word in line.split())
+        except ValueError:
+            raise ModelError(f"{held_file.name} line {number} is not two values: {line!r}") from None
+        if not (math.isfinite(first) and math.isfinite(last)):
+            raise ModelError(f"{held_file.name} line {number} holds a value that is not a number")
+        held.append((first, last))
+    if len(held) != params["input"]["frames"]:
+        raise ModelError(f"{held_file.name} holds {len(held)} frames, expected {params['input']['frames']}")
+    return held

@@ -63,20 +63,27 @@ def printout(values):
 
 TRACKING = {**{f"level{n}_v": level for n, level in enumerate([0.2, 0.4, 0.6, 0.8, 1.0])},
             **{f"tau_level{n}_ns": tau for n, tau in enumerate([0.79, 0.83, 0.84, 0.85, 0.91])},
-            "track_tau_ns": 0.91, "track_lsb": 1e-4, "pedestal_lsb": 0.67, "droop_lsb": 0.004, "bootstrap_uw": 3.8}
+            **{f"instant_level{n}_ps": delay for n, delay in enumerate([310.0, 290.0, 275.0, 262.0, 251.0])},
+            "track_tau_ns": 0.91, "track_lsb": 1e-4, "pedestal_lsb": 0.67, "droop_lsb": 0.004, "bootstrap_uw": 3.8,
+            "instant_spread_ps": 59.0, "feedthrough": 4.6e-4}
 
 
 def test_tracking_table(monkeypatch):
-    shuffled = dict(TRACKING, level0_v=0.6, level2_v=0.2, tau_level0_ns=0.84, tau_level2_ns=0.79)
+    shuffled = dict(TRACKING, level0_v=0.6, level2_v=0.2, tau_level0_ns=0.84, tau_level2_ns=0.79,
+                    instant_level0_ps=275.0, instant_level2_ps=310.0)
     monkeypatch.setattr(blocks, "bench_deck", lambda name: name)
     monkeypatch.setattr(blocks.ngspice, "run", lambda name, body: printout(shuffled))
-    levels, taus, figures = blocks.tracking()
-    assert levels == [0.2, 0.4, 0.6, 0.8, 1.0]
-    assert taus == [0.79, 0.83, 0.84, 0.85, 0.91]
+    sampler, figures = blocks.tracking()
+    assert sampler["levels_v"] == sampler["instant_levels_v"] == [0.2, 0.4, 0.6, 0.8, 1.0]
+    assert sampler["tau_ns"] == [0.79, 0.83, 0.84, 0.85, 0.91]
+    assert sampler["instant_ps"] == [310.0, 290.0, 275.0, 262.0, 251.0]
+    assert sampler["feedthrough"] == 4.6e-4
     assert figures["track_tau_ns"] == 0.91
+    assert figures["instant_level4_ps"] == 251.0
 
 
-@pytest.mark.parametrize("change", [{"level1_v": 0.21}, {"tau_level3_ns": -0.1}, {"tau_level3_ns": 850.0}])
+@pytest.mark.parametrize("change", [{"level1_v": 0.21}, {"tau_level3_ns": -0.1}, {"tau_level3_ns": 850.0},
+                                    {"instant_level2_ps": 2500.0}, {"feedthrough": 0.05}])
 def test_tracking_table_refuses_bad_points(monkeypatch, change):
     monkeypatch.setattr(blocks, "bench_deck", lambda name: name)
     monkeypatch.setattr(blocks.ngspice, "run", lambda name, body: printout(dict(TRACKING, **change)))
@@ -86,7 +93,7 @@ def test_tracking_table_refuses_bad_points(monkeypatch, change):
 
 def test_tracking_table_needs_every_point(monkeypatch):
     missing = dict(TRACKING)
-    del missing["tau_level4_ns"]
+    del missing["instant_level4_ps"]
     monkeypatch.setattr(blocks, "bench_deck", lambda name: name)
     monkeypatch.setattr(blocks.ngspice, "run", lambda name, body: printout(missing))
     with pytest.raises(ValueError):

@@ -25,7 +25,8 @@ def ideal(levels=(0.0,), parasitic_ff=0.0, offset_mv=0.0, counts=None):
     codes = [0, 127, 254]
     return {
         "vdd": 1.2, "vrefp": 1.0, "vrefn": 0.2, "vcm": 0.6, "clock_period_ns": 1e3 / 120,
-        "sampler": {"levels_v": [0.2, 0.6, 1.0], "tau_ns": [0.85, 0.9, 0.97]},
+        "sampler": {"levels_v": [0.2, 0.6, 1.0], "tau_ns": [0.85, 0.9, 0.97], "instant_levels_v": [0.6],
+                    "instant_ps": [0.0], "feedthrough": 0.0},
         "dac": {side: {"units_ff": units(counts), "parasitic_ff": parasitic_ff} for side in "pn"},
         "settling": {"8": 0.0, "7": 0.0, "6": 0.0},
         "comparator": {"codes": codes, "offset_mv": [offset_mv + (code - 127) * TRIM_STEP_MV for code in codes],
@@ -129,7 +130,8 @@ def test_settling_residue_reaches_one_decision(folder):
 def test_tracking_lag_of_a_sine(folder):
     amplitude, tau_ns, count = 0.7, 3.0, 512
     params = ideal()
-    params["sampler"] = {"levels_v": [0.2, 1.0], "tau_ns": [tau_ns, tau_ns]}
+    params["sampler"] = {"levels_v": [0.2, 1.0], "tau_ns": [tau_ns, tau_ns], "instant_levels_v": [0.6],
+                         "instant_ps": [0.0], "feedthrough": 0.0}
     params["input"] = {"kind": "sine", "amplitude_v": amplitude, "frequency_hz": SINE_HZ,
                        "conversions": count, "phase": 0.3}
     result = model.run(params, folder)
