@@ -46,7 +46,7 @@ def sine_deck():
     for at in [FIRST_NS - 100.0] + instants_ns():
         rise = at - 0.05 - TRACK_NS
         pulses.append(f"{rise:.4f}n 0 {rise + 0.1:.4f}n {{vdd}} {at - 0.05:.4f}n {{vdd}} {at + 0.05:.4f}n 0")
-        windows.append(f"{at - 3.0:.4f}n 0 {at - 2.9:.4f}n 1 {at + 1.0:.4f}n 1 {at + 1.1:.4f}n 0")
+        windows.append(f"{at - 2.0:.4f}n 0 {at - 1.9:.4f}n 1 {at + 0.6:.4f}n 1 {at + 0.7:.4f}n 0")
     stop = instants_ns()[-1] + READS_NS[-1] + 1.0
     reads = [f"meas tran {side}{n}_{index} find v(top_{side}) at={at + read:.4f}n"
              for n, at in enumerate(instants_ns()) for index, read in enumerate(READS_NS) for side in "pn"]
@@ -80,7 +80,7 @@ def sine_deck():
         "cdense dense_load 0 1p",
         ".control",
         "save v(top_p) v(top_n) v(inp_ideal) v(inn_ideal)",
-        f"tran 0.5n {stop:.4f}n",
+        f"tran 1n {stop:.4f}n",
         *[f"let {name} = 1e30" for name in names],
         *reads,
         *[f"echo \"{name}_v = $&{name}\"" for name in names],
@@ -117,7 +117,7 @@ def main():
               "input": {"amplitude_v": AMPLITUDE, "frequency_hz": FREQUENCY, "phase": PHASE, "frames": INSTANTS}}
     (folder / "sampling_parameters.json").write_text(json.dumps(params, indent=1))
     variants = {"": sampler,
-                "_no_instant": dict(sampler, instant_ps=[0.0] * len(sampler["instant_ps"])),
+                "_flat_instant": dict(sampler, instant_ps=[float(np.mean(sampler["instant_ps"]))] * len(sampler["instant_ps"])),
                 "_no_feedthrough": dict(sampler, feedthrough=0.0)}
     errors = {}
     for suffix, tables in variants.items():

@@ -26,8 +26,23 @@ While ``sample`` is high the top plate follows its input through the switch,
     dv/dt = (vin(t) - v) / tau(vin),
 
 where tau is interpolated linearly in a table of single-ended levels (V) and time constants
-(ns), and held at the end values beyond it. At the falling edge of ``sample`` the top plate
-holds, and ``held`` takes its value. The P side sees vcm + vd/2 and the N side vcm - vd/2.
+(ns), and held at the end values beyond it. The top plate holds at the falling edge of
+``sample`` plus the sample instant D(vin), and ``held`` takes its value. The P side sees
+vcm + vd/2 and the N side vcm - vd/2, and each side looks up tau and D at its own level.
+
+The switch opens when its gate has fallen to about vin plus a threshold, and the gate falls
+from vin + 0.88 vdd at a rate that depends on the input, so the instant moves with the level.
+A late instant of D at the ends of the swing and none in the middle gives a third harmonic of
+about D w / 4 (w the tone's angular frequency), which is -68 dBc for 50 ps at 4.9 MHz. D is a
+second table against the single-ended level (ps), interpolated like tau. It also holds the
+constant part of the delay (the buffer and the gate's fall, about 280 ps at typical), which
+only shifts the phase of the converted tone.
+
+In hold the input still reaches the top plate through the switch's own capacitance (1.69 fF
+from vin to vout in the extraction, against about 3.7 pF). The sampler adds f x (vin(t) -
+vin(instant)) to ``held`` at every rising clock edge of the hold, 50 ps before the edge so that
+the comparator reads the new value, with f the feedthrough share (about 4.8e-4). A DC level
+does not move in hold, so only the sine path carries it.
 
 The input is computed from the frame index n and the time inside the tracking window,
 never from ``$realtime``: sample instant n lies exactly n x 12 clock periods after instant 0.
@@ -113,6 +128,9 @@ Line                           Meaning
 ``clock_period_ns``            clock period, 12 make a frame
 ``sampler_step_ns``            integration sub-step
 ``sampler_tau L T``            one table point: level L (V), tau T (ns), levels rising
+``sampler_instant L D``        one table point: level L (V), instant D (ps) after the
+                               falling edge of ``sample``, levels rising
+``sampler_feedthrough F``      share of an input move in hold that reaches the top plate
 ``dac S E N v1 .. vN``         side S (p or n), element E (8a .. 1b, lsb, term), N units (fF)
 ``dac S parasitic_ff C``       top-plate parasitic of side S
 ``settling K R``               residual fraction R of pair K (6, 7, 8)
@@ -147,10 +165,17 @@ and any line it cannot read.
    result = model.run(params, Path("build/work/model/example"))
    result["codes"], result["held_code"], result["cal_done_cycle"], result["cal_error"]
 
-``params`` has the keys vdd, vrefp, vrefn, vcm, clock_period_ns, sampler (levels_v, tau_ns
-and an optional step_ns), dac (p and n, each with units_ff by element and parasitic_ff),
+``params`` has the keys vdd, vrefp, vrefn, vcm, clock_period_ns, sampler (levels_v, tau_ns,
+instant_levels_v, instant_ps, feedthrough and an optional step_ns), dac (p and n, each with units_ff by element and parasitic_ff),
 settling (``"8"``, ``"7"``, ``"6"``), comparator (codes, offset_mv, noise_mv_rms, seed) and
 input. The unit counts follow from the lengths of the unit lists.
+
+``model.code_gain(params)`` gives the converter's code gain from the DAC parameters, the mean
+over both sides of (C_total + C_parasitic) / C_total. ``model.run_sampler(params, folder)``
+runs both samplers alone in model/sampler_tb.sv on a sine (amplitude_v, frequency_hz, phase and
+a number of frames, one each ``frame_period_ns``) and returns the differential held value at
+the first and at the last decision of each frame (0.5 and 9.5 clock periods after the falling
+edge).
 
 Verification
 ------------
@@ -164,6 +189,31 @@ response at instants exactly 100 ns apart, the noise seed, and files that are mi
 truncated or garbled. Planted into scratch copies of the model, a settling residue of the
 wrong sign, a time base of 12 x 8.333 ns, a parasitic left out of the total, a steady state
 with the wrong phase and an lsb unit moving the wrong way each failed at least one test.
+
+tests/test_sampler.py runs both samplers alone (model/sampler_tb.sv, 1024 frames of a -1 dBFS
+sine at 501/1024 x 10 MHz) against the lag of a first-order tracker, e = -tau(vin) dvin/dt.
+With A the single-ended amplitude and w the tone's angular frequency:
+
+==============================================  ==============================================
+Table                                           Known answer
+==============================================  ==============================================
+tau = 0.8 ns + 0.4 ns/V x (vin - vcm)           each side has a second harmonic, the same on
+                                                both, so HD2 of the difference is below -90 dBc
+tau = 0.8 ns + k (vin - vcm)^2, k = 1 ns/V^2    HD3 = k w A^2 / 4 (-60.2 dBc) within 1 dB, from
+                                                sin^2 cos = (cos - cos 3) / 4
+D = 250 ps + d (vin - vcm)^2, d = 400 ps/V^2    HD3 = d w A^2 / 4 (-68.2 dBc) within 1 dB
+feedthrough 4.8e-4, tau 1 ps                    held value at the first and last decision
+                                                within 2 uV of the input at the edge plus
+                                                4.8e-4 of its move since
+==============================================  ==============================================
+
+tests/faults/sampler_mirrored_level.patch is a deliberate test bug. It lays out the sampler's
+grid of tracking coefficients with the side's sign, so the N side reads the time constant of
+the mirrored level. Every test of tests/test_model.py still passes with it, and in the model
+bench at tt_1v20_27c it took the SFDR from 80.5 to 61.5 dBc. The last test of
+tests/test_sampler.py applies it to a copy of model/sampler.sv and shows that the linear test
+then fails (HD2 = c w A / 2, -53 dBc). This costs one Icarus run of a second, where a
+``[[fault]]`` on the sfdr row would rerun the model bench (about 2.5 CPU-minutes a run).
 
 The figures below are from scratch runs of 8192 conversions of a -1 dBFS sine at 4013/8192 x
 10 MHz (4.8987 MHz), phase 0.3 rad, with SNDR from a plain numpy FFT (all bins but DC and the
@@ -226,6 +276,10 @@ settling of pairs 8, 7, 6           the unsettled fraction at the next rising ed
 tracking time constant              benches/tracking.sp (both switches into their DACs and the
                                     comparator), 10% to 1% of each side's step in three tracking
                                     windows, which end at 0.2, 0.4, 0.6, 0.8 and 1.0 V
+sample instant                      the same deck, three more windows at the same levels on
+                                    ramps of 11 mV/ns (below)
+feedthrough                         the same deck, the held value's move over the first hold
+                                    against the differential input's move (-1.2 V)
 offset against trim code            bisection at codes 0, 127 and 254 on one draw (0.05 mV)
 noise                               .noise estimate below
 ==================================  ==========================================================
@@ -239,19 +293,66 @@ the clock high, and both outputs at 0, which turns the latch NMOS off. The outpu
 difference of the two holding sources' currents, and ngspice refers it to the input. The
 input-referred density is integrated with the sinc^2 of the integration time
 (sarbench/noise.py), and the deck fails if ngspice fell back to a transient operating point.
-The model then converts 8192 samples of a 4013/8192 x 10 MHz sine at -1 dBFS, and
-sarbench/spectrum.py gives SNDR and SFDR. The two block decks are the very decks of the block
+The model then converts 8192 samples of a 4013/8192 x 10 MHz sine, and sarbench/spectrum.py
+gives SNDR and SFDR. The input amplitude is -1 dBFS of the nominal full scale divided by the
+code gain of the run's DAC parameters (``model.code_gain``, about 1.035), so that the tone is
+-1 dBFS of the codes. At the nominal amplitude the SNDR read 0.25 to 0.30 dB high. A second
+Icarus run with the same parameters and twice the comparator's noise estimate gives
+sndr_2x_noise_db, the margin that the stretch row sndr_2x_noise shows.
+
+The instant is found from ramps. On a ramp of slope s the held value lies s (D - tau) from the
+level that the input passes at the nominal instant, plus the pedestal. The deck's last three
+windows repeat the levels of the first three on ramps of 11 mV/ns (the steepest slope of the
+-1 dBFS tone), rising on the P side and falling on the N side, and the steady window at the
+same level gives the pedestal, which drops out of the difference. With the window's own tau
+added back, D is the delay that makes the model's sampler hold the same value on that ramp.
+The deck prints instant_level0_ps to instant_level4_ps at the levels of the tau table,
+instant_spread_ps and feedthrough, and the model bench prints them again.
+
+To keep the deck's cost the step is short only where the figures are taken: a 1 GHz sine on a
+spare RC, switched on from the opening of each measured window until its step has settled and
+around its end, holds the step near 30 ps through its truncation error, and the holds run on
+up to 0.5 ns. Against the former fixed 50 ps step the time constants at typical moved by under
+0.1 %, and pedestal_lsb and droop_lsb not at all, in a deck twice as long. The two block decks are the very decks of the block
 rows, so their stimuli are written once, and the model bench prints their own figures too
 (settle_lsb, track_tau_ns and the rest), which the rows dac_settling and tracking_tau of
 signoff/adc.toml judge. Most of a sample's time goes into those two decks (CPU time note).
 
 The adc bench runs the same block simulations, without the noise deck and the tracking deck,
 and the model on its eight DC levels, and prints the largest code difference as
-model_error_lsb. Each DC level holds for a whole frame and tracks for 16.7 ns, so there the
+model_error_lsb. In a run without mismatch it runs them before the transistor deck and places
+each level at the centre of the model's own code nearest the nominal level (-0.7 to 0.7 V in
+0.2 V steps): the model converts a sweep of 1/16 LSB steps over +-2.5 LSB around each nominal
+level, and the level goes half-way between the two edges of that code. A code of difference
+then means that the transistor transfer differs by half an LSB or more. The centres are found
+again at every corner, because the code gain moves by about 0.007 between corners. The bench
+prints each level as level_m700mv_v and so on, and keeps the figure names of the nominal
+levels. Each DC level holds for a whole frame and tracks for 16.7 ns, so there the
 sampler takes the tracking budget's 1.2 ns at every level, which cannot move a code (the codes
 came out the same with the tracking table at typical). It does so only in
 runs without mismatch, because the block simulations and the model draw their mismatch apart
 from the converter deck.
+
+Sampling agreement
+~~~~~~~~~~~~~~~~~~
+
+The DC levels never run the sine path, which makes the harmonics. benches/sampling.py (row
+sample_agreement) compares the model's held value with the transistor switches' on the tone
+itself, at every corner without mismatch. It runs the tracking deck for the sampler's tables,
+then a deck of the same loads (both extracted switches into the extracted DACs, the comparator
+core on the top plates, 100 ohm sources, the sample drive through a kit buffer) with a
+-1 dBFS, 4.9 MHz differential sine, and reads the top plates at the first and the last
+decision of 16 frames (0.5 and 9.5 clock periods after the nominal instant). The model's
+samplers run on the same frames in model/sampler_tb.sv. After a common gain and offset (least
+squares, one pair for each read) the largest difference must be at most 0.25 LSB (1.6 V /
+1024), which is -65 dBc at this amplitude.
+
+The held value depends only on the two tracking cycles before the instant, so the frames need
+not be 100 ns apart. 16 frames of 100 ns step the tone's phase by 0.49 cycles and would cover
+only part of it. The frames are 9/16 of the tone's period apart (114.8 ns), which leaves room
+for the read at the last decision, and since 9 and 16 have no common factor the 16 instants
+fall once on every sixteenth of the cycle. The bench also prints the error with the instant
+table replaced by its mean (level dependence left out) and with no feedthrough.
 
 Bench failures met:
 
