@@ -41,7 +41,7 @@ def instants_ns():
 def sine_deck():
     vcm = float(os.environ["SIGNOFF_VCM"])
     # the sine's phase at time t is 2 pi f (t - first instant) + PHASE, as in the model
-    phase_deg = math.degrees(PHASE - 2 * math.pi * FREQUENCY * FIRST_NS * 1e-9) % 360
+    phase = (PHASE - 2 * math.pi * FREQUENCY * FIRST_NS * 1e-9) % (2 * math.pi)
     pulses, windows = ["0 0"], ["0 0"]
     for at in [FIRST_NS - 100.0] + instants_ns():
         rise = at - 0.05 - TRACK_NS
@@ -63,8 +63,11 @@ def sine_deck():
         "vsample_source sample_source 0 pwl(" + "\n+ ".join(pulses) + ")",
         "rsample sample_source sample_in 100",
         "xbuffer_sample sample sample_in vdd_bench 0 sg13g2_buf_1",
-        f"vinp_source inp_ideal 0 sin({vcm} {AMPLITUDE / 2:.9g} {FREQUENCY:.9g} 0 0 {phase_deg:.9g})",
-        f"vinn_source inn_ideal 0 sin({vcm} {-AMPLITUDE / 2:.9g} {FREQUENCY:.9g} 0 0 {phase_deg:.9g})",
+        # Inputs rise with the supplies from zero: with vcm in at t = 0 the operating point
+        # failed at ss_1v08_m40c on the switch's isolation-well diode.
+        "vinput_ramp input_ramp 0 pwl(0 0 20n 1)",
+        *[f"bin{side} in{side}_ideal 0 v = v(input_ramp) * ({vcm} {sign} {AMPLITUDE / 2:.9g}"
+          f" * sin({2 * math.pi * FREQUENCY:.12g} * time + {phase:.12g}))" for side, sign in (("p", "+"), ("n", "-"))],
         "rinp inp_ideal inp 100",
         "rinn inn_ideal inn 100",
         "xswitch_p inp top_p sample vdd_bench 0 bootstrap_switch",

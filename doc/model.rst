@@ -209,8 +209,9 @@ feedthrough 4.8e-4, tau 1 ps                    held value at the first and last
 
 tests/faults/sampler_mirrored_level.patch is a deliberate test bug. It lays out the sampler's
 grid of tracking coefficients with the side's sign, so the N side reads the time constant of
-the mirrored level. Every test of tests/test_model.py still passes with it, and in the model
-bench at tt_1v20_27c it took the SFDR from 80.5 to 61.5 dBc. The last test of
+the mirrored level. Every test of tests/test_model.py still passes with it. On the parameter
+file of the model bench's run at tt_1v20_27c below (extracted cells), the model with the
+patched sampler gave an SFDR of 69.9 dBc (second harmonic) against 84.6 dBc. The last test of
 tests/test_sampler.py applies it to a copy of model/sampler.sv and shows that the linear test
 then fails (HD2 = c w A / 2, -53 dBc). This costs one Icarus run of a second, where a
 ``[[fault]]`` on the sfdr row would rerun the model bench (about 2.5 CPU-minutes a run).
@@ -354,6 +355,29 @@ for the read at the last decision, and since 9 and 16 have no common factor the 
 fall once on every sixteenth of the cycle. The bench also prints the error with the instant
 table replaced by its mean (level dependence left out) and with no feedthrough.
 
+The figures below are from ``signoff sim signoff/adc.toml model --corner tt_1v20_27c
+--samples 0`` and ``signoff sim signoff/adc.toml sampling --corner tt_1v20_27c --samples 0``,
+both on the extracted cells (model, and extracted transistors for the decks).
+
+==============================  ===================================================
+Figure                          tt_1v20_27c
+==============================  ===================================================
+instant_level0_ps to 4 (0.2 V   284.3, 295.0, 282.6, 267.6, 281.9
+to 1.0 V)
+instant_spread_ps               27.3
+feedthrough                     4.80e-4
+code_gain, amplitude_v          1.0348, 0.6890 V (signal_dbfs -1.008)
+sndr_db, sfdr_dbc               60.22, 84.57 (60.59 and 85.63 before this change)
+sndr_2x_noise_db                58.74 (noise estimate 0.173 mV rms doubled)
+sample_error_lsb                0.013 (first decision 0.0128, last 0.0130)
+the same, instant table flat    0.021
+the same, no feedthrough        0.024 at the first decision, 0.127 at the last
+==============================  ===================================================
+
+At typical the instant moves by only 27 ps over the swing and not monotonically, so its
+table changes the agreement little, while the feedthrough is what the model missed at the
+last decision. SFDR without the feedthrough on the same parameter file was 84.90 dBc.
+
 Bench failures met:
 
 - The planted pair-7 fault first stopped the model bench instead of failing the sndr row. The
@@ -376,6 +400,11 @@ the same, 0.1 ns steps                                           11.7
 model, tau 1 ps (one sub-step a frame), no noise                 4.7
 model, tau 1 ps, 0.3 mV rms                                      5.3
 tests/test_model.py (19 tests)                                   6.0
+tests/test_sampler.py (5 tests)                                  4.0
+model bench at tt_1v20_27c, before the instant, feedthrough      150
+and 2x-noise run (whole signoff sim)
+the same with them                                               178
+sampling bench at tt_1v20_27c (whole signoff sim)                138
 make -s logic-bench                                              0.4 to 0.5
 ===============================================================  ============
 
