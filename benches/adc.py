@@ -236,8 +236,8 @@ def main():
     power = sum(abs(measured[f"power_{name}"]) for name in SUPPLIES)
 
     for nominal, level, code in zip(NOMINAL_LEVELS, LEVELS, codes):
-        print(f"code_{name(nominal)} = {code}")
-        print(f"level_{name(nominal)}_v = {level:.6f}")
+        print(f"code_{level_name(nominal)} = {code}")
+        print(f"level_{level_name(nominal)}_v = {level:.6f}")
     print(f"held_code = {trimp + 127 - trimn}")
     print(f"first_frame_edge = {first_edge}")
     print(f"cal_done = {int(measured['end_cal_done'] > vdd / 2)}")
@@ -255,7 +255,7 @@ def main():
         agreement(codes, values, summary)
 
 
-def name(level):
+def level_name(level):
     return f"{'m' if level < 0 else 'p'}{abs(level) * 1000:03.0f}mv"
 
 
@@ -271,7 +271,7 @@ def agreement(codes, values, summary):
     if len(result["codes"]) != len(codes):
         raise model.ModelError(f"the model gave {len(result['codes'])} codes for {len(codes)} levels")
     for nominal, code in zip(NOMINAL_LEVELS, result["codes"]):
-        print(f"model_code_{name(nominal)} = {code}")
+        print(f"model_code_{level_name(nominal)} = {code}")
     print(f"model_held_code = {result['held_code']}")
     print(f"model_top_gain = {summary['top_gain']:.5f}")
     print(f"model_error_lsb = {max(abs(mine - theirs) for mine, theirs in zip(result['codes'], codes))}")

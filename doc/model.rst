@@ -391,6 +391,22 @@ no feedthrough (last decision)  0.135                                0.146
 The instant moves by 17 to 62 ps over the swing, not monotonically, and its table halves the
 remaining error. The feedthrough is what the model missed at the last decision. SFDR without the feedthrough on the same parameter file was 84.90 dBc.
 
+With the levels at the model's code centres, ``signoff sim signoff/adc.toml adc --corner
+tt_1v20_27c --samples 0`` (extracted) ran the transistor deck to the end and then stopped on a
+name clash in the bench's printing, since fixed. Its saved ngspice logs were read again by the
+fixed bench: levels -0.699707 to 0.700049 V, transistor codes 49, 181, 313, 445, 578, 710, 843,
+974 against the model's 48, 180, 313, 445, 578, 710, 843, 975, so model_error_lsb is 1 and the
+difference is now real, half an LSB or more at -0.7, -0.5 and +0.7 V.
+
+**The model's gain is 0.17 % high.** The transistor converter's gain was 1.0330 and the model's
+code gain 1.0348. The sampling bench finds the same in the held values, a gain of 0.9985 to
+0.9986 between the transistor and the model's held value at all three corners, and the
+tracking deck's steady windows show its cause: the pedestal grows from -3.7 mV at 0.2 V to
+-4.8 mV at 1.0 V (tt), about -1.4 mV/V on each side. The model has no pedestal. The fix is a
+pedestal table against the level from the same steady windows (the deck reads the plates 2 ns
+after each instant already), added to ``held`` at the instant. It is not made yet, so the
+model_agreement row still sits at its limit of 1 LSB at typical.
+
 Bench failures met:
 
 - The planted pair-7 fault first stopped the model bench instead of failing the sndr row. The
