@@ -120,7 +120,9 @@ def body(vdd):
         deck.clock("clk", CLOCK_START, last, PERIOD),
         deck.logic_input("reset", "rst_n", [(rising(0.25), 1)]),
         input_sources(),
-        "xadc vinp vinn clk rst_n vrefp vrefn vcm " + " ".join(DATA) + " valid cal_done cal_error vdd 0 sar_adc",
+        deck.tied_low(deck.RETRIM_INPUTS),
+        "xadc vinp vinn clk rst_n " + " ".join(deck.RETRIM_INPUTS) + " vrefp vrefn vcm " + " ".join(DATA)
+        + " valid cal_done cal_error " + " ".join(deck.TRIM_CODE) + " vdd 0 sar_adc",
     ]
     # Trapezoidal integration in this deck, over gear from the configuration: at ff_1v32_85c and
     # ss_1v08_m40c it gave the same codes, held code, first frame and INL in 63 and 73% of the

@@ -45,6 +45,8 @@ PAIRS = " ".join(deck.PAIRS)
 TRIM = " ".join(deck.TRIM)
 PLATES = " ".join(deck.PLATES)
 DATA = " ".join(deck.DATA)
+RETRIM_INPUTS = " ".join(deck.RETRIM_INPUTS)
+TRIM_CODE = " ".join(deck.TRIM_CODE)
 FINAL = ["cal_done", "cal_error"] + deck.TRIM
 
 
@@ -74,7 +76,9 @@ def calibration_deck(held, temperature=None):
         "* comparator clock as in the converter",
         "xgate clk_gated clk comp_en vdd 0 sg13g2_and2_1",
         "xcmpbuf clk_cmp clk_gated vdd 0 sg13g2_buf_4",
-        f"xlogic clk rst_n decision sample cm_short comp_en {PAIRS} lsb_p lsb_n {TRIM} {DATA} valid cal_done cal_error vdd 0 sar_logic_a",
+        deck.tied_low(deck.RETRIM_INPUTS),
+        f"xlogic clk rst_n decision {RETRIM_INPUTS} sample cm_short comp_en {PAIRS} lsb_p lsb_n {TRIM} {DATA} valid cal_done cal_error"
+        f" {TRIM_CODE} vdd 0 sar_logic_a",
         inputs(held),
         "",
         "* cal_done seen about 2 ns late, to stop the run",

@@ -20,25 +20,57 @@ xclear clear_n clear_r vdd vss sg13g2_buf_1
 xlatch vdd clear_n q qb vdd vss sr_latch
 xdecision decision q vdd vss sg13g2_buf_1
 
+* The other inputs each repeat their own pattern of four cycles (recal high in the first,
+* trim_in2 in the last and the first, and so on), which walking_one_cosim expects, so a swap
+* of any two inputs stops the walk. Each changes on a rising edge, counted from the release,
+* through 100 ohm. Kit buffers here made the run 40% longer.
+vrecal recal_source 0 pulse(0 {vdd} 66.6668n 100p 100p 8.2333n 33.3332n)
+rrecal recal_source recal 100
+vtrim_load trim_load_source 0 pulse(0 {vdd} 75.0001n 100p 100p 8.2333n 33.3332n)
+rtrim_load trim_load_source trim_load 100
+vtrim_in7 trim_in7_source 0 pulse(0 {vdd} 83.3334n 100p 100p 8.2333n 33.3332n)
+rtrim_in7 trim_in7_source trim_in7 100
+vtrim_in6 trim_in6_source 0 pulse(0 {vdd} 91.6667n 100p 100p 8.2333n 33.3332n)
+rtrim_in6 trim_in6_source trim_in6 100
+vtrim_in5 trim_in5_source 0 pulse(0 {vdd} 66.6668n 100p 100p 16.5666n 33.3332n)
+rtrim_in5 trim_in5_source trim_in5 100
+vtrim_in4 trim_in4_source 0 pulse(0 {vdd} 75.0001n 100p 100p 16.5666n 33.3332n)
+rtrim_in4 trim_in4_source trim_in4 100
+vtrim_in3 trim_in3_source 0 pulse(0 {vdd} 83.3334n 100p 100p 16.5666n 33.3332n)
+rtrim_in3 trim_in3_source trim_in3 100
+vtrim_in2 trim_in2_source 0 pulse(0 {vdd} 91.6667n 100p 100p 16.5666n 33.3332n)
+rtrim_in2 trim_in2_source trim_in2 100
+vtrim_in1 trim_in1_source 0 pulse(0 {vdd} 66.6668n 100p 100p 24.8999n 33.3332n)
+rtrim_in1 trim_in1_source trim_in1 100
+vtrim_in0 trim_in0_source 0 pulse(0 {vdd} 75.0001n 100p 100p 24.8999n 33.3332n)
+rtrim_in0 trim_in0_source trim_in0 100
+
 * product bridges around the walking-one library
-xbridges clk rst_n decision sample cm_short comp_en down_p8 down_p7 down_p6 down_p5 down_p4
-+ down_p3 down_p2 down_p1 up_p8 up_p7 up_p6 up_p5 up_p4 up_p3 up_p2 up_p1 down_n8 down_n7
-+ down_n6 down_n5 down_n4 down_n3 down_n2 down_n1 up_n8 up_n7 up_n6 up_n5 up_n4 up_n3 up_n2
-+ up_n1 lsb_p lsb_n trimp6 trimp5 trimp4 trimp3 trimp2 trimp1 trimp0 trimn6 trimn5 trimn4
-+ trimn3 trimn2 trimn1 trimn0 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid
-+ cal_done cal_error vdd vss clk_d rst_n_d decision_d status31 status30 status29 status28
-+ status27 status26 status25 status24 status23 status22 status21 status20 status19 status18
-+ status17 status16 status15 status14 status13 status12 status11 status10 status9 status8
-+ status7 status6 status5 status4 status3 status2 status1 status0 dac31 dac30 dac29 dac28 dac27
-+ dac26 dac25 dac24 dac23 dac22 dac21 dac20 dac19 dac18 dac17 dac16 dac15 dac14 dac13 dac12
-+ dac11 dac10 dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 sar_logic_bridges
-awalk [clk_d rst_n_d decision_d] [
-+ status31 status30 status29 status28 status27 status26 status25 status24 status23 status22
-+ status21 status20 status19 status18 status17 status16 status15 status14 status13 status12
-+ status11 status10 status9 status8 status7 status6 status5 status4 status3 status2 status1
-+ status0 dac31 dac30 dac29 dac28 dac27 dac26 dac25 dac24 dac23 dac22 dac21 dac20 dac19 dac18
-+ dac17 dac16 dac15 dac14 dac13 dac12 dac11 dac10 dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1
-+ dac0
+xbridges clk rst_n decision recal trim_load trim_in7 trim_in6 trim_in5 trim_in4 trim_in3 trim_in2
++ trim_in1 trim_in0 sample cm_short comp_en down_p8 down_p7 down_p6 down_p5 down_p4 down_p3
++ down_p2 down_p1 up_p8 up_p7 up_p6 up_p5 up_p4 up_p3 up_p2 up_p1 down_n8 down_n7 down_n6 down_n5
++ down_n4 down_n3 down_n2 down_n1 up_n8 up_n7 up_n6 up_n5 up_n4 up_n3 up_n2 up_n1 lsb_p lsb_n
++ trimp6 trimp5 trimp4 trimp3 trimp2 trimp1 trimp0 trimn6 trimn5 trimn4 trimn3 trimn2 trimn1
++ trimn0 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid cal_done cal_error
++ trim_code7 trim_code6 trim_code5 trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 vdd vss
++ clk_d rst_n_d decision_d recal_d trim_load_d trim_in7_d trim_in6_d trim_in5_d trim_in4_d
++ trim_in3_d trim_in2_d trim_in1_d trim_in0_d status31 status30 status29 status28 status27
++ status26 status25 status24 status23 status22 status21 status20 status19 status18 status17
++ status16 status15 status14 status13 status12 status11 status10 status9 status8 status7 status6
++ status5 status4 status3 status2 status1 status0 dac31 dac30 dac29 dac28 dac27 dac26 dac25 dac24
++ dac23 dac22 dac21 dac20 dac19 dac18 dac17 dac16 dac15 dac14 dac13 dac12 dac11 dac10 dac9 dac8
++ dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 readout7 readout6 readout5 readout4 readout3 readout2
++ readout1 readout0 sar_logic_bridges
+awalk [
++ clk_d rst_n_d decision_d recal_d trim_load_d trim_in7_d trim_in6_d trim_in5_d trim_in4_d
++ trim_in3_d trim_in2_d trim_in1_d trim_in0_d
++ ] [
++ readout7 readout6 readout5 readout4 readout3 readout2 readout1 readout0 status31 status30
++ status29 status28 status27 status26 status25 status24 status23 status22 status21 status20
++ status19 status18 status17 status16 status15 status14 status13 status12 status11 status10
++ status9 status8 status7 status6 status5 status4 status3 status2 status1 status0 dac31 dac30
++ dac29 dac28 dac27 dac26 dac25 dac24 dac23 dac22 dac21 dac20 dac19 dac18 dac17 dac16 dac15 dac14
++ dac13 dac12 dac11 dac10 dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
 + ] null walking_one_library
 .model walking_one_library d_cosim simulation="$ROOT/build/walking_one_cosim.so" delay=0.6n
 
@@ -107,20 +139,29 @@ xload_data0 load_data0 data0 vdd vss sg13g2_inv_1
 xload_valid load_valid valid vdd vss sg13g2_inv_1
 xload_cal_done load_cal_done cal_done vdd vss sg13g2_inv_1
 xload_cal_error load_cal_error cal_error vdd vss sg13g2_inv_1
+xload_trim_code7 load_trim_code7 trim_code7 vdd vss sg13g2_inv_1
+xload_trim_code6 load_trim_code6 trim_code6 vdd vss sg13g2_inv_1
+xload_trim_code5 load_trim_code5 trim_code5 vdd vss sg13g2_inv_1
+xload_trim_code4 load_trim_code4 trim_code4 vdd vss sg13g2_inv_1
+xload_trim_code3 load_trim_code3 trim_code3 vdd vss sg13g2_inv_1
+xload_trim_code2 load_trim_code2 trim_code2 vdd vss sg13g2_inv_1
+xload_trim_code1 load_trim_code1 trim_code1 vdd vss sg13g2_inv_1
+xload_trim_code0 load_trim_code0 trim_code0 vdd vss sg13g2_inv_1
 
 .control
 save vdd
-save sample cm_short comp_en lsb_p lsb_n trimp6 trimp5 trimp4 trimp3 trimp2 trimp1 trimp0
-+ trimn6 trimn5 trimn4 trimn3 trimn2 trimn1 trimn0 data9 data8 data7 data6 data5 data4 data3
-+ data2 data1 data0 valid cal_done cal_error down_p8 down_p7 down_p6 down_p5 down_p4 down_p3
-+ down_p2 down_p1 up_p8 up_p7 up_p6 up_p5 up_p4 up_p3 up_p2 up_p1 down_n8 down_n7 down_n6
-+ down_n5 down_n4 down_n3 down_n2 down_n1 up_n8 up_n7 up_n6 up_n5 up_n4 up_n3 up_n2 up_n1
-tran 50p 660n 0 500p
+save sample cm_short comp_en lsb_p lsb_n trimp6 trimp5 trimp4 trimp3 trimp2 trimp1 trimp0 trimn6
++ trimn5 trimn4 trimn3 trimn2 trimn1 trimn0 data9 data8 data7 data6 data5 data4 data3 data2 data1
++ data0 valid cal_done cal_error down_p8 down_p7 down_p6 down_p5 down_p4 down_p3 down_p2 down_p1
++ up_p8 up_p7 up_p6 up_p5 up_p4 up_p3 up_p2 up_p1 down_n8 down_n7 down_n6 down_n5 down_n4 down_n3
++ down_n2 down_n1 up_n8 up_n7 up_n6 up_n5 up_n4 up_n3 up_n2 up_n1 trim_code7 trim_code6
++ trim_code5 trim_code4 trim_code3 trim_code2 trim_code1 trim_code0
+tran 50p 720n 0 500p
 linearize
 
 * Step k of the walk holds bit k high from the falling edge of cycle k to the next one.
 * Each step is looked at 1.2 ns and 8.0 ns after its falling edge, with step -1 before
-* the walk and step 64 after it, when every output must be low.
+* the walk and step 72 after it, when every output must be low.
 let period = 8.3333e-9
 let grid = 50e-12
 let errors = 0
@@ -128,7 +169,7 @@ let checked = 0
 let missed = 0
 let step = -1
 let last = length(time) - 1
-while step < 65
+while step < 73
   foreach delay 1.2e-9 8.0e-9
     let index = floor((100e-9 + (step + 0.5) * period + $delay) / grid + 0.5)
     let supply = -1
@@ -137,9 +178,9 @@ while step < 65
     foreach node sample cm_short comp_en lsb_p lsb_n trimp6 trimp5 trimp4 trimp3 trimp2 trimp1
 + trimp0 trimn6 trimn5 trimn4 trimn3 trimn2 trimn1 trimn0 data9 data8 data7 data6 data5 data4
 + data3 data2 data1 data0 valid cal_done cal_error down_p8 down_p7 down_p6 down_p5 down_p4
-+ down_p3 down_p2 down_p1 up_p8 up_p7 up_p6 up_p5 up_p4 up_p3 up_p2 up_p1 down_n8 down_n7
-+ down_n6 down_n5 down_n4 down_n3 down_n2 down_n1 up_n8 up_n7 up_n6 up_n5 up_n4 up_n3 up_n2
-+ up_n1
++ down_p3 down_p2 down_p1 up_p8 up_p7 up_p6 up_p5 up_p4 up_p3 up_p2 up_p1 down_n8 down_n7 down_n6
++ down_n5 down_n4 down_n3 down_n2 down_n1 up_n8 up_n7 up_n6 up_n5 up_n4 up_n3 up_n2 up_n1
++ trim_code7 trim_code6 trim_code5 trim_code4 trim_code3 trim_code2 trim_code1 trim_code0
       let level = -1
       let level = v($node)[index]
       if level < -0.5 | supply < 0.9 | index > last
@@ -165,7 +206,7 @@ while step < 65
 end
 
 * a check that could not be made fails the run
-if missed > 0 | checked <> 8448
+if missed > 0 | checked <> 10656
   echo error: $&missed walking-one checks could not be made
   quit 1
 end

@@ -22,7 +22,7 @@ module activity_tb;
     logic [9:0] data;
     logic       valid, cal_done, cal_error;
 
-    sar_logic dut (.*);
+    sar_logic dut (.*, .recal(1'b0), .trim_load(1'b0), .trim_in(8'd0), .trim_code());
 
     always #HALF_PERIOD clk = !clk;
 

@@ -19,7 +19,7 @@ module sar_adc_model;
     real level = 0.0;
     real held_p, held_n, top_p, top_n;
 
-    sar_logic logic_block (.*);
+    sar_logic logic_block (.*, .recal(1'b0), .trim_load(1'b0), .trim_in(8'd0), .trim_code());
 
     sampler #(.SIGN(1.0)) sampler_p (.sample, .cm_short, .level, .held(held_p));
     sampler #(.SIGN(-1.0)) sampler_n (.sample, .cm_short, .level, .held(held_n));

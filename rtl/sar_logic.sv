@@ -1,11 +1,12 @@
-// This block sequences the SAR conversion and trims the comparator offset at power-up.
+// This block sequences the SAR conversion and trims the comparator offset.
 // After reset we short the DAC top plates to VCM, wait 16 cycles, then fire the comparator every
 // cycle and step an 8-bit trim code up on a 1 and down on a 0 (by 8 until the first reversal, then
-// by 1) until it has reversed eight more times, or until cycle 127, and hold it.
-// Conversions then run in 12-cycle frames of two tracking cycles and ten decisions, each decision
-// registered on a falling edge, which also switches the next DAC element. Frames may start only
-// at cycles 128 - 12k, so the frame grid is fixed by reset release, and the first frame is the
-// first of the grid after calibration has held its code.
+// by 1) until it has reversed eight more times, or until cycle 127, and hold it. A retrim on
+// request runs the same sequence from the held code with single steps only.
+// Conversions run in 12-cycle frames of two tracking cycles and ten decisions, each decision
+// registered on a falling edge, which also switches the next DAC element. A frame counter runs
+// freely from reset release, so frames keep to one grid (first frame at cycle 128 - 12k) through
+// calibration and every retrim.
 // The decision arrives late in the clock's high phase, so a kept submodule works out the next
 // state for either decision and the decision only selects between the two.
 package sar_logic_types;
@@ -17,8 +18,8 @@ package sar_logic_types;
     localparam logic [7:0] COARSE_STEP = 8'd8;
     localparam logic [3:0] FINE_REVERSALS = 4'd8;
     localparam logic [3:0] LAST_FRAME_CYCLE = 4'd11;
-    // grid phase at reset release, so that the phase is 0 at cycle 128
-    localparam logic [3:0] GRID_START = 4'd4;
+    // frame cycle at reset release, so that a frame starts at cycle 128
+    localparam logic [3:0] CYCLE_AT_RELEASE = 4'd3;
 
     typedef enum logic [1:0] {
         SETTLE,
@@ -28,15 +29,12 @@ package sar_logic_types;
     } mode_t;
 
     typedef struct packed {
+        // sequence and frame grid
         mode_t      mode;
-        logic [7:0] age;
         logic [3:0] cycle;
-        logic [3:0] grid;
+
+        // conversion, changing every cycle of a frame
         logic [9:1] result;
-        logic       stepped;
-        logic       last_up;
-        logic       fine;
-        logic [3:0] reversals;
         logic       sample;
         logic       cm_short;
         logic       comp_en;
@@ -44,12 +42,25 @@ package sar_logic_types;
         logic [8:1] up_p;
         logic       lsb_p;
         logic       lsb_n;
+        logic       valid;
+
+        // retrim request
+        logic       recal_seen;
+        logic       retrim_due;
+
+        // calibration, static while the code is held
+        logic [7:0] age;
+        logic       stepped;
+        logic       last_up;
+        logic       fine;
+        logic [3:0] reversals;
         logic [6:0] trimp;
         logic [6:0] trimn;
-        logic [9:0] data;
-        logic       valid;
         logic       cal_done;
         logic       cal_error;
+
+        // result, loaded once a frame
+        logic [9:0] data;
     } state_t;
 
 endpackage
@@ -60,6 +71,9 @@ module sar_logic
     input  logic       clk,
     input  logic       rst_n,
     input  logic       decision,
+    input  logic       recal,
+    input  logic       trim_load,
+    input  logic [7:0] trim_in,
     output logic       sample,
     output logic       cm_short,
     output logic       comp_en,
@@ -74,7 +88,8 @@ module sar_logic
     output logic [9:0] data,
     output logic       valid,
     output logic       cal_done,
-    output logic       cal_error
+    output logic       cal_error,
+    output logic [7:0] trim_code
 );
 
     state_t state;
@@ -83,6 +98,9 @@ module sar_logic
 
     sar_logic_next next (
         .state     (state),
+        .recal     (recal),
+        .trim_load (trim_load),
+        .trim_in   (trim_in),
         .next_one  (next_one),
         .next_zero (next_zero)
     );
@@ -115,7 +133,7 @@ module sar_logic
         if (!rst_n) begin
             state <= '0;
             state.mode <= SETTLE;
-            state.grid <= GRID_START;
+            state.cycle <= CYCLE_AT_RELEASE;
             state.cm_short <= 1'b1;
             // code 127, the arrays balanced
             state.trimp <= 7'd64;
@@ -141,6 +159,9 @@ module sar_logic
     assign cal_done = state.cal_done;
     assign cal_error = state.cal_error;
 
+    // trimp + 127 - trimn: trimp is code >> 1 or one more, so the sum needs no adder
+    assign trim_code = {~state.trimn, state.trimp[0] ~^ state.trimn[0]};
+
 endmodule
 
 // both next states, a netlist of their own, so synthesis cannot pull the decision back into them
@@ -148,12 +169,23 @@ endmodule
 module sar_logic_next
     import sar_logic_types::*;
 (
-    input  state_t state,
-    output state_t next_one,
-    output state_t next_zero
+    input  state_t     state,
+    input  logic       recal,
+    input  logic       trim_load,
+    input  logic [7:0] trim_in,
+    output state_t     next_one,
+    output state_t     next_zero
 );
 
-    function automatic state_t advance(state_t now, logic decision);
+    // trim words of a code, one unit on one side a code step
+    function automatic logic [13:0] trim_words(logic [7:0] code);
+        return {7'(({1'b0, code} + 9'd1) >> 1), 7'd127 - code[7:1]};
+    endfunction
+
+    // The inputs are arguments, not names from the module, because a simulator may leave a
+    // continuous assignment out of date when only a name read inside the function changes.
+    function automatic state_t advance(state_t now, logic decision, logic recal_now, logic load_now,
+                                       logic [7:0] code_in);
         state_t next;
         logic [7:0] code;
         logic       reversal;
@@ -162,6 +194,10 @@ module sar_logic_next
         logic [7:0] next_code;
         logic       hold;
         logic [8:1] pair;
+        logic       held;
+        logic       request;
+        logic       retrim;
+        logic [7:0] loaded;
 
         // trim accumulator step, on the code that the two trim words hold
         code = {1'b0, now.trimp} + 8'd127 - {1'b0, now.trimn};
@@ -177,13 +213,23 @@ module sar_logic_next
         // pair switched at this falling edge, one-hot, pair 8 first
         pair = 8'b1000_0000 >> (now.cycle - 4'd2);
 
+        // A retrim is asked for by a rise of recal while the code is held. It starts at the end
+        // of the frame, or at once while we wait for the grid.
+        held = now.mode == START || now.mode == CONVERT;
+        request = held && recal_now && !now.recal_seen;
+        retrim = held && (now.retrim_due || request) && (now.mode == START || now.cycle == LAST_FRAME_CYCLE);
+        loaded = (code_in > CODE_MAX) ? CODE_MAX : code_in;
+
         next = now;
+        next.recal_seen = recal_now;
         if (now.age != FIRST_FRAME_CYCLE)
             next.age = now.age + 8'd1;
-        next.grid = (now.grid == LAST_FRAME_CYCLE) ? 4'd0 : now.grid + 4'd1;
+        next.cycle = (now.cycle == LAST_FRAME_CYCLE) ? 4'd0 : now.cycle + 4'd1;
 
         case (now.mode)
+            // valid of the frame that a retrim ended falls here
             SETTLE: begin
+                next.valid = 1'b0;
                 if (now.age == SETTLE_CYCLES - 8'd1) begin
                     next.comp_en = 1'b1;
                     next.mode = CALIBRATE;
@@ -192,8 +238,7 @@ module sar_logic_next
 
             // comp_en is high in this mode, so every falling edge follows a decision
             CALIBRATE: begin
-                next.trimp = 7'(({1'b0, next_code} + 9'd1) >> 1);
-                next.trimn = 7'd127 - next_code[7:1];
+                {next.trimp, next.trimn} = trim_words(next_code);
                 next.stepped = 1'b1;
                 next.last_up = decision;
                 if (reversal) begin
@@ -213,15 +258,13 @@ module sar_logic_next
             // idle until the next frame of the grid, at least one cycle, so cm_short opens
             // before the first tracking phase
             START: begin
-                if (now.grid == 4'd0) begin
+                if (now.cycle == LAST_FRAME_CYCLE) begin
                     next.sample = 1'b1;
-                    next.cycle = '0;
                     next.mode = CONVERT;
                 end
             end
 
             CONVERT: begin
-                next.cycle = (now.cycle == LAST_FRAME_CYCLE) ? 4'd0 : now.cycle + 4'd1;
                 case (now.cycle)
                     4'd0: next.valid = 1'b0;
                     4'd1: begin
@@ -255,10 +298,30 @@ module sar_logic_next
 
             default: next.mode = SETTLE;
         endcase
+
+        // test load of the held code
+        if (held && load_now)
+            {next.trimp, next.trimn} = trim_words(loaded);
+
+        // Retrim: top plates back to VCM and the age timer restarted, as after reset. The frame
+        // that just ended still delivers its data with valid. The fine flag is set, because the
+        // held code is already close to the offset.
+        next.retrim_due = (now.retrim_due || request) && !retrim;
+        if (retrim) begin
+            next.mode = SETTLE;
+            next.age = '0;
+            next.sample = 1'b0;
+            next.cm_short = 1'b1;
+            next.cal_done = 1'b0;
+            next.cal_error = 1'b0;
+            next.stepped = 1'b0;
+            next.fine = 1'b1;
+            next.reversals = '0;
+        end
         return next;
     endfunction
 
-    assign next_one = advance(state, 1'b1);
-    assign next_zero = advance(state, 1'b0);
+    assign next_one = advance(state, 1'b1, recal, trim_load, trim_in);
+    assign next_zero = advance(state, 1'b0, recal, trim_load, trim_in);
 
 endmodule

@@ -13,6 +13,11 @@ PAIRS = [f"{kind}_{side}{bit}" for side in "pn" for kind in ("down", "up") for b
 TRIM = [f"trimp{bit}" for bit in range(6, -1, -1)] + [f"trimn{bit}" for bit in range(6, -1, -1)]
 PLATES = [name.replace("trim", "plate") for name in TRIM]
 DATA = [f"data{bit}" for bit in range(9, -1, -1)]
+TRIM_IN = [f"trim_in{bit}" for bit in range(7, -1, -1)]
+TRIM_CODE = [f"trim_code{bit}" for bit in range(7, -1, -1)]
+
+# retrim and test-load inputs of sar_logic_a and sar_adc, in port order
+RETRIM_INPUTS = ["recal", "trim_load"] + TRIM_IN
 
 
 def project_file(name):
@@ -76,6 +81,11 @@ def logic_input(name, node, changes):
     return (f"v{name} {name}_source 0 pwl({' '.join(points)})\n"
             f"r{name} {name}_source {name}_drive 100\n"
             f"x{name}buf {node} {name}_drive vdd_bench 0 sg13g2_buf_1")
+
+
+def tied_low(names):
+    """A plain 0 V source on each named logic input, for benches that do not use it."""
+    return "\n".join(f"v{name} {name} 0 0" for name in names)
 
 
 def clock(node, start, stop, period):
