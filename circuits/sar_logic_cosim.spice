@@ -76,7 +76,7 @@ xbridges clk rst_n decision recal trim_load
 + sar_logic_bridges
 
 * The 1.0 ns output delay stands for the routed logic's clock-to-output delay at the slow
-* corner (0.93 ns from the clk port in the stock flow, its clock tree included), which leaves
+* corner (0.965 ns from the clk port in the stock flow, its clock tree included), which leaves
 * the DAC 3.07 ns of the 4.17 ns low phase.
 * Verilator's headers put the 8-bit readout ahead of the two 32-bit vectors, and d_cosim
 * takes the ports in that order.

@@ -3,8 +3,9 @@ SAR logic
 
 ``sar_logic`` (rtl/sar_logic.sv) is the only digital block of the converter. It sequences
 the 12-cycle conversion frame and, at every power-up, runs the up/down accumulator that trims
-the comparator offset. It runs from the 120 MHz clock, and every flip-flop, the decision
-register included, is clocked on the falling edge. Every output is a flip-flop output, so
+the comparator offset. On request it trims again from the held code (a retrim), and it reads
+out the held code and can load a new one for test. It runs from the 120 MHz clock, and every
+flip-flop, the decision register included, is clocked on the falling edge. Every output is a flip-flop output, so
 outputs only move just after a falling edge. The comparator clock is made as clk AND
 comp_en with kit cells, so comp_en changes while clk is low and can never clip a comparator
 clock pulse.
@@ -21,6 +22,9 @@ Port                                   Direction  Width  Meaning
 clk                                    in         1      120 MHz clock
 rst_n                                  in         1      asserted asynchronously, released on a rising edge
 decision                               in         1      sr_latch q, 1 when inp was judged above inn
+recal                                  in         1      retrim request, synchronous to clk, taken on a rise
+trim_load                              in         1      test load of trim_in into the held code
+trim_in                                in         8      code to load, 255 is taken as 254
 sample                                 out        1      tracking
 cm_short                               out        1      top plates to VCM
 comp_en                                out        1      comparator clock enable
@@ -30,10 +34,14 @@ trimp, trimn                           out        7      trim arrays, from the 8
 data                                   out        10     result, offset binary (D9 is bit 9)
 valid                                  out        1      high for one cycle when data is new
 cal_done, cal_error                    out        1      code held, held code at a rail
+trim_code                              out        8      the held code, trimp + 127 - trimn
 =====================================  =========  =====  ==================================================
 
 rst_n must be released on a rising edge, so that the falling-edge flip-flops see it
-settled half a cycle before their first active edge. Cycle 0 starts at the rising edge that releases rst_n.
+settled half a cycle before their first active edge. Cycle 0 starts at the rising edge that
+releases rst_n. recal, trim_load and trim_in are sampled on the falling edge like decision, so
+whatever drives them must change them away from it (the testbenches change them just after a
+rising edge). They may be unknown while rst_n is low.
 
 Conversion frame
 ----------------
@@ -82,11 +90,12 @@ reversal itself and every later step are single codes. The code is held after ei
 further reversals, or at the falling edge of cycle 127 at the latest, so cal_done is
 always high by the rising edge of cycle 128. The code clamps at 0 and 254 and keeps
 stepping there. cal_error is set with cal_done when the held code is 0 or 254, and both
-stay until the next reset. Frames start only on a grid fixed by reset release: sample rises
+stay until the next reset or retrim. Frames start only on a grid fixed by reset release: sample rises
 at the falling edges of cycles 8 + 12k, 128 being the latest first frame. The first frame is
 the first grid slot after the hold, so two converters released by the same reset sample at
 the same instants, and conversions start as soon as calibration allows (cycle 44 for a hold in
-cycle 33). A small counter (``grid``) runs from reset release for this. At least one idle
+cycle 33). The frame counter (``cycle``) runs freely from reset release for this, through
+calibration and every retrim, and in a frame it is the frame cycle. At least one idle
 cycle lies between cm_short opening and sample closing, so the bootstrapped switches and the
 VCM gate are never on together.
 
@@ -103,6 +112,75 @@ code   trimp  trimn
 254    127    0
 =====  =====  =====
 
+Retrim
+------
+
+A retrim trims the offset again without a reset, for example after the die has warmed up.
+It runs the calibration sequence from the held code, with single steps from the start because
+that code is already close. Conversions stop for about five frames and then resume on the same
+frame grid.
+
+The logic takes a request when it sees recal high at a falling edge after seeing it low at the
+one before, while the code is held (waiting for the grid or converting). It keeps the request
+until the retrim starts, so a pulse of one cycle is enough. The retrim starts at the falling
+edge that ends the frame under way, or at once if the logic is waiting for the grid.
+
+=============================  ============================================================
+Time                           Action
+=============================  ============================================================
+start (end of frame cycle 11)  data and valid of the last frame as usual, cm_short rises,
+                               cal_done and cal_error fall, sample stays low, age timer
+                               restarts
+next falling edge              valid falls
+16th falling edge after start  comp_en rises, the comparator fires every cycle from here
+each later falling edge        code steps by one, up after a 1 and down after a 0
+hold                           after eight reversals, or at the 128th falling edge after the
+                               start at the latest, as at power-up
+next grid edge (8 + 12k)       sample rises, at least one cycle after the hold
+=============================  ============================================================
+
+For example, with the first frame in cycles 33 to 44 and recal seen at the falling edge of
+cycle 38, the frame finishes and the retrim starts at the falling edge of cycle 44. comp_en
+rises at the falling edge of cycle 60, and the first decision is made in cycle 61. A code that
+is already right reverses at every step and is held at the falling edge of cycle 69. Sample
+then rises at the falling edge of cycle 80, and the next frame runs in cycles 81 to 92. The
+latest hold is at the falling edge of cycle 172.
+
+cal_done is low from the start to the hold, and valid does not strobe after the last frame's
+strobe. cal_error is worked out again at the hold. The accumulator's code clamps at 0 and 254,
+as at power-up.
+
+Requests at other times:
+
+- A rise of recal during the power-up calibration or during a retrim is ignored.
+- A level that rose during calibration or a retrim and is still high when the code is held
+  starts nothing. A level that stays high after the retrim has started gives that one retrim,
+  and conversions then go on. recal must be seen low at a falling edge before the next request
+  is taken.
+- rst_n during a retrim restarts everything as at power-up, coarse steps from code 127
+  included.
+
+Trim readout and test load
+--------------------------
+
+trim_code is the held code, trimp + 127 - trimn. The two trim words differ by at most one
+unit (trimp is code >> 1 or one more), so it is decoded with seven inverters and one XNOR
+rather than an adder. It reads 127 in reset and follows the code through every step.
+
+While the code is held, trim_load high at a falling edge replaces the code with trim_in, and
+trimp, trimn and trim_code show it from that edge on. trim_in is clamped to 254. A load during
+the power-up calibration or a retrim is ignored. A load does not change cal_done or cal_error,
+which report the last calibration. A load while the comparator is deciding changes the offset
+in the middle of that frame, whose code is then not meaningful.
+
+When recal rises and trim_load is high at the same falling edge, both act. The code is loaded
+at that edge and the retrim then starts from the loaded code. The same holds for a load at any
+edge between the request and the start of the retrim (recal taken in frame cycle 4, load in
+frame cycle 5), and for a load followed by a request. A load at the edge just after the retrim
+has started is ignored, so recal in the last frame cycle followed by trim_load one cycle later
+retrims from the old code. This order is what a drift test needs: load the code found cold,
+convert a frame, then request a retrim from it.
+
 Structure for timing
 --------------------
 
@@ -116,7 +194,26 @@ selects, and only in the fields that follow it (the trim words, the loop's flags
 the pair and lsb controls, and the newest result and data bit), about 45 flip-flops. The code
 has no register of its own, because it is trimp + 127 - trimn. The N side's pair controls are
 the P side's registers (down_n is up_p and up_n is down_p), because the N side always
-switches opposite to the P side.
+switches opposite to the P side. recal, trim_load and trim_in enter the next-state netlist
+beside the state, ahead of the decision's selection, so they add nothing to the decision's
+path or fanout.
+
+The 80 flip-flops fall into groups that change at different times.
+
+===========  ==============================================================  ====  =========================================
+Group        Fields                                                          Bits  Written
+===========  ==============================================================  ====  =========================================
+sequence     mode, cycle                                                     6     every cycle
+conversion   result, sample, cm_short, comp_en, down_p, up_p, lsb_p, lsb_n,  31    every cycle of a frame
+             valid
+request      recal_seen, retrim_due                                          2     every cycle
+calibration  age, stepped, last_up, fine, reversals, trimp, trimn, cal_done,  31    in calibration and retrim, at the edge
+             cal_error                                                             that starts a retrim, and at a load
+data         data                                                            10    at the end of a frame
+===========  ==============================================================  ====  =========================================
+
+The frame counter and the grid counter of the first RTL ran in lockstep while converting, so
+they are now one register (four flip-flops fewer). The request adds two.
 
 Co-simulation
 -------------
@@ -129,9 +226,11 @@ wrappers are plain Verilog and the SystemVerilog core follows them on the comman
 Each build takes about 9 s of Verilator and g++.
 
 The Verilator shim tests output bits with ``1 << i`` on an int, so no port may be wider
-than 32 bits. rtl/sar_logic_cosim.v packs the 64 output bits into two 32-bit ports. The
-generated headers list the ports as clk, rst_n, decision, then status, then dac, and the
-d_cosim node lists follow that order with the most significant bit first.
+than 32 bits. rtl/sar_logic_cosim.v packs the 72 output bits into two 32-bit ports and the
+8-bit readout. The generated headers list the inputs as clk, rst_n, decision, recal,
+trim_load, trim_in and the outputs as readout, status, dac, because Verilator puts the 8-bit
+vector ahead of the 32-bit ones whatever the order in the wrapper. The d_cosim node lists
+follow the headers with the most significant bit first.
 
 =========  ===========  ========
 Vector     Bits         Signal
@@ -151,16 +250,19 @@ dac        31 to 24     down_p[8:1]
 dac        23 to 16     up_p[8:1]
 dac        15 to 8      down_n[8:1]
 dac        7 to 0       up_n[8:1]
+readout    7 to 0       trim_code[7:0]
 =========  ===========  ========
 
 circuits/sar_logic_cosim.spice holds two subcircuits. ``sar_logic_bridges`` contains the
 bridges and brings the digital side out as ports, so that any library with the ports of
 sar_logic_cosim can sit behind exactly the same bridges. ``sar_logic_a`` is the product:
 those bridges and a d_cosim instance of build/sar_logic_cosim.so. Its ports are clk,
-rst_n, decision, then one analog node per output bit in the order sample, cm_short,
-comp_en, down_p8..down_p1, up_p8..up_p1, down_n8..down_n1, up_n8..up_n1, lsb_p, lsb_n,
-trimp6..trimp0, trimn6..trimn0, data9..data0, valid, cal_done, cal_error, and last vdd
-and vss.
+rst_n, decision, recal, trim_load, trim_in7..trim_in0, then one analog node per output bit
+in the order sample, cm_short, comp_en, down_p8..down_p1, up_p8..up_p1, down_n8..down_n1,
+up_n8..up_n1, lsb_p, lsb_n, trimp6..trimp0, trimn6..trimn0, data9..data0, valid, cal_done,
+cal_error, trim_code7..trim_code0, and last vdd and vss. sar_adc brings recal, trim_load and
+trim_in out after rst_n and trim_code after cal_error, unbuffered. Benches that do not use
+them tie the inputs to 0 V sources (``deck.tied_low``).
 
 ==================  ============================================================
 Element             Setting
@@ -171,7 +273,7 @@ dac_bridge          0 V to {vdd}, 100 ps rise and fall, vdd/2 for an unknown bit
 ==================  ============================================================
 
 The 1.0 ns delay stands for the routed logic's clock-to-output delay at the slow corner,
-0.905 ns from the clk port in the stock flow with its clock tree (Logic flow note), which the
+0.965 ns from the clk port in the stock flow with its clock tree (Flow run, below), which the
 row flow_control_delay holds at or below 1.0 ns. It leaves the DAC 3.07 ns of the 4.17 ns low
 phase. The DAC drivers were sized for 3.47 ns with the first 0.6 ns figure, and dac_settling
 still gives 0.00058 LSB at worst with 1.0 ns. The input bridges are given the minimum delay
@@ -200,17 +302,21 @@ RTL testbench
 tb/sar_logic_tb.sv drives sar_logic with the real-number model's blocks (Real-number model
 note): a sampler and a DAC a side and the comparator, set up ideal (equal units, no
 parasitic, no noise) with an offset table that gives a trim step of 0.25 mV, so that every
-expected code is known. A reference model of the accumulator runs beside the RTL and the
-testbench checks, every cycle, the trim code and both trim words, the calibration timing
-(comp_en from cycle 16, cal_done by cycle 128, idle cycles, then the first frame on the first
-grid slot after the hold), every output against the frame table, the pair pattern and the
-pairing of down_p with up_n, and that no output moves away from a falling edge. Each run
-converts inputs placed in the middle of a code, chosen for the residue left by the
-calibration, above and below zero by unequal amounts, plus inputs beyond both ends of the
-range, and the offsets have both signs. An asynchronous reset in the middle of a clock phase
-must clear every output at once. ``make logic`` runs it and then the reset test. The last run
-(working tree of the change that moved the first frame onto the grid, 2026-12-20) gave
-``failures = 0`` over 11986 checks.
+expected code is known. A reference model of the sequence runs beside the RTL, stepped on the
+same falling edges: settling, the accumulator, the wait for the grid, the frames, the requests
+and loads. Every cycle the testbench checks the trim code, both trim words and trim_code
+against it, the calibration timing (comp_en after 16 cycles, the hold by the timer's cycle
+127, idle cycles, then the first frame on the first grid slot after the hold), every output
+against the frame table, the pair pattern and the pairing of down_p with up_n, valid and data
+against the reference, and that no output moves away from a falling edge. Every check is
+four-state and fails on an X or Z bit in the value seen, whatever was expected.
+
+Each power-up run converts inputs placed in the middle of a code, chosen for the residue left
+by the calibration, above and below zero by unequal amounts, plus inputs beyond both ends of
+the range, and the offsets have both signs. An asynchronous reset in the middle of a clock
+phase must clear every output at once. ``make logic`` runs the testbench and then the reset
+test. On the working tree of this change it gave ``failures = 0`` over 61104 checks, with 21
+retrims and 9 loads, in 0.9 s.
 
 ===========  =========  ======================  ============  =========
 Offset (mV)  Held code  cal_done seen in cycle  Residue (mV)  cal_error
@@ -229,8 +335,48 @@ Offset (mV)  Held code  cal_done seen in cycle  Residue (mV)  cal_error
 Every residue in range is within one 0.25 mV trim step. The two offsets beyond the range
 walk the code to its rail, are held by the cycle-127 limit, and raise cal_error.
 
-To see that the testbench catches real slips, we planted each of the following in a
-scratch copy of the RTL and ran the testbench on it. Every one gave failures.
+The retrims follow a drift of the model comparator's offset and are asked for at different
+times. After each one the testbench checks that cm_short rose and cal_done fell at the
+expected edge, that valid did not strobe after the last frame's strobe, the residue, cal_error,
+the hold against the timer, and that the next frame is on the grid. The hold is counted in
+falling edges after the start.
+
+====================================  ===========  ==========  ====  ============
+Case                                  Offset (mV)  Code        Hold  Residue (mV)
+====================================  ===========  ==========  ====  ============
+recal in frame cycle 0                4.10         134 to 144  34    -0.150
+recal in frame cycle 5                -3.30        144 to 113  55    0.200
+recal in frame cycle 11               -0.60        113 to 125  36    -0.100
+long drift                            22.40        125 to 217  116   -0.100
+drift to the top rail                 45.00        217 to 254  128   13.250
+back from the rail                    14.00        254 to 182  96    0.250
+drift beyond the timer                -20.00       182 to 70   128   -5.750
+recal in the idle wait                -2.10        114 to 119  29    -0.100
+recal in the idle wait after a retrim 4.40         147 to 144  27    0.150
+recal after a level that rose early   24.00        227 to 222  29    0.250
+recal after a long level              12.50        178 to 176  26    0.250
+retrim after loads                    -9.20        87 to 91    28    -0.200
+====================================  ===========  ==========  ====  ============
+
+The rail case raises cal_error and the next one clears it. The testbench also runs these
+cases, each with its own checks:
+
+- recal pulses in the settling and the steps of the power-up calibration, and a level that
+  rises there and stays high past the hold (no retrim, and none until recal has been low)
+- recal pulses in the settling and the steps of a retrim (ignored)
+- recal held high for 200 cycles past a retrim (one retrim, then conversions)
+- loads while converting (codes 180, 255 clamped to 254, and 0) and while waiting for the
+  grid, each seen in trimp, trimn and trim_code at the next falling edge
+- trim_load held high in the power-up calibration and in a retrim (ignored)
+- recal and trim_load at the same edge, recal a cycle before trim_load, trim_load a cycle
+  before recal (each retrims from the loaded code), and recal in the last frame cycle with
+  trim_load a cycle later (the load is ignored)
+- rst_n asserted in the middle of a retrim, followed by a whole power-up calibration
+
+To see that the testbench catches real slips, each of the following was planted in a scratch
+copy of the RTL and the testbench run on it. Every one gave failures. The first table was made
+with the testbench and RTL before the retrim, the second with those of this change. A
+time-out ends the run with status 1 and no ``failures`` line, which fails the row.
 
 =================================================  ========
 Slip                                               Failures
@@ -249,14 +395,42 @@ lsb unit on the wrong side                         82
 data bits in the wrong order                       53
 =================================================  ========
 
+=================================================  ========
+Slip                                               Failures
+=================================================  ========
+valid unknown in 11 of 12 cycles                   4336
+accumulator steps in the wrong direction           13889
+retrim with coarse steps                           4347
+recal taken as a level, not on a rise              time-out
+trim_in not clamped                                16
+retrim started at once in the middle of a frame    6352
+cal_error kept through a retrim                    96
+valid left high after a retrim starts              2471
+age timer not restarted by a retrim                time-out
+trim_code bit 0 inverted                           4740
+load and recal taken during calibration            3072
+stepped flag not cleared by a retrim               2823
+request kept after the retrim starts               time-out
+sample raised at a retrim start                    1249
+frame grid one cycle early                         9189
+loaded code into the swapped trim words            1466
+=================================================  ========
+
+The first two are the planted faults of the sign-off configuration (tests/faults). The
+testbench before this change read the outputs as two-state integers, so an X read as 0, and
+with valid unknown in 11 of 12 cycles it gave ``failures = 0`` over 11986 checks.
+
 Reset test
 ~~~~~~~~~~
 
-tb/sar_logic_reset_tb.sv starts the logic with unknown flip-flops, asserts rst_n with the
-clock stopped, clocks it in reset, then releases it and runs 400 cycles with random
-decisions. It looks at all 64 output bits 809 times and prints the number of bits that
-were ever X or Z: ``unknowns = 0``. With the reset of data removed from a scratch copy it
-gives ``unknowns = 10``.
+tb/sar_logic_reset_tb.sv starts the logic with unknown flip-flops and unknown recal,
+trim_load and trim_in, asserts rst_n with the clock stopped, and clocks it in reset with the
+inputs still unknown. It then releases rst_n with the inputs known and runs 400 cycles with
+random decisions, a request about every 40 cycles and a load of a random code about every 50
+(4 retrims and 9 loads in the run). It looks at all 72 output bits 809 times and prints the
+number of bits that were ever X or Z, ``unknowns = 0``. It also checks that trim_code reads 127
+at every look in reset, prints the number that did not, and ends with status 1 if any did.
+With the reset of data removed from a scratch copy the earlier version gave ``unknowns = 10``.
 
 Co-simulation run
 ~~~~~~~~~~~~~~~~~
@@ -272,25 +446,57 @@ Walking one
 ~~~~~~~~~~~
 
 rtl/walking_one_cosim.v has the ports of sar_logic_cosim and walks a single one from
-status[31] down to dac[0], one bit per falling edge. It advances only while rst_n is high
-and decision is low, and benches/walking_one.sp holds decision low with an sr_latch, so a
-swap of any two inputs stops the walk. The deck runs it through ``sar_logic_bridges``, the
-same netlist as the product, loads every output node with sg13g2_inv_1, and looks at all
-64 nodes 1.2 ns and 8.0 ns after each falling edge, from one step before the walk to one
-step after it (8448 checks). It prints ``walk_errors`` and quits with status 1 when any
-check could not be made.
+status[31] down to dac[0] and on through readout[7:0], one bit per falling edge. It advances
+only while rst_n is high, decision is low and recal, trim_load and trim_in[7:0] each match
+their own pattern over four cycles (recal high in the first cycle only, trim_in2 in the last
+and the first, and so on). No pattern is all low like decision or all high like rst_n, so a
+swap of any two inputs stops the walk. benches/walking_one.sp holds decision low with an
+sr_latch and drives the patterns from pulse sources through 100 ohm. The deck runs the library
+through ``sar_logic_bridges``, the same netlist as the product, loads every output node with
+sg13g2_inv_1, and looks at all 72 nodes 1.2 ns and 8.0 ns after each falling edge, from one
+step before the walk to one step after it (10656 checks). It prints ``walk_errors`` and quits
+with status 1 when any check could not be made.
 
-==============  ===========  ============
-Corner          walk_errors  Time (s)
-==============  ===========  ============
-tt_1v20_27c     0            36
-ss_1v08_m40c    0            38
-ff_1v32_85c     0            38
-==============  ===========  ============
+==============  ===========  ================
+Corner          walk_errors  CPU time (s)
+==============  ===========  ================
+tt_1v20_27c     0            69
+==============  ===========  ================
 
-In scratch copies, swapping data3 and data2 in the bridge list gave ``walk_errors = 8``,
-swapping rst_n and decision at the d_cosim input gave ``walk_errors = 128``, and a
-transient cut short at 300 ns failed the run with 5312 checks that could not be made.
+That run was ``signoff sim signoff/adc.toml walking_one --corner tt_1v20_27c --samples 0`` on
+this change. The deck before it took 52 CPU-seconds run just before on the same busy machine
+(36 s when it was quiet), so the new inputs and outputs cost about 30%, most of it in the
+longer transient and the larger check loop. The slow and fast corners were not rerun. In scratch copies, swapping trim_in3 and trim_in2 at the
+bridges gave ``walk_errors = 288``, swapping trim_code1 and trim_code0 in the output bridge
+list gave ``walk_errors = 8``, and swapping recal and trim_load at the d_cosim input gave
+``walk_errors = 286``. The earlier deck gave ``walk_errors = 8`` for data3 and data2 swapped,
+``walk_errors = 128`` for rst_n and decision swapped at the d_cosim input, and failed a
+transient cut short at 300 ns with 5312 checks that could not be made.
+
+Flow run
+~~~~~~~~
+
+``python3 flow/run.py`` (Logic flow note) ran on this change and, for comparison, on the RTL
+before it, one after the other on the same machine. Slack, delay and power are figures of the
+routed block.
+
+==================  ==============  ===========
+Figure              This change     Before
+==================  ==============  ===========
+violations          0               0
+setup_slack_ns      0.035           0.041
+hold_slack_ns       0.184           0.178
+control_delay_ns    0.965           0.905
+power_uw            1283            1135
+flip-flops          80              82
+==================  ==============  ===========
+
+The power rose although two flip-flops went. The clock network took 574 uW against 411 uW,
+and the flip-flops 599 uW against 626 uW. The timing repair after the clock tree sized up
+more of the tree's buffers (23 sg13g2_buf_16 against 7), which also added to the clock's
+latency and so to the control delay. The new inputs have no input delay in the constraints
+and trim_code has no output delay, so none of their paths is timed yet. The run took 348
+CPU-seconds (329 user, 19 system) and 4 min 16 s of wall time.
 
 Failures met
 ------------
@@ -308,3 +514,11 @@ Failures met
 - In the scratch co-simulation deck, ``{vdd}`` inside ``.control`` was not expanded and the
   expressions failed. Parameters are not available there, so the walking-one deck reads
   the supply from the vdd node instead.
+- The first RTL of the retrim read recal, trim_load and trim_in inside the next-state function
+  by name. Icarus re-evaluates a continuous assignment of a function call only when an
+  argument changes, so a request in frame cycle 11, which changed no state before the edge,
+  was missed while the testbench's reference took it. The inputs are now arguments of the
+  function.
+- Kit buffers on the walking-one deck's ten pattern inputs made the run about 40% longer
+  (109 s against 77 s under the same load). The patterns now reach the bridges through
+  100 ohm only.
