@@ -200,17 +200,17 @@ path or fanout.
 
 The 80 flip-flops fall into groups that change at different times.
 
-===========  ==============================================================  ====  =========================================
-Group        Fields                                                          Bits  Written
-===========  ==============================================================  ====  =========================================
-sequence     mode, cycle                                                     6     every cycle
-conversion   result, sample, cm_short, comp_en, down_p, up_p, lsb_p, lsb_n,  31    every cycle of a frame
-             valid
-request      recal_seen, retrim_due                                          2     every cycle
-calibration  age, stepped, last_up, fine, reversals, trimp, trimn, cal_done,  31    in calibration and retrim, at the edge
-             cal_error                                                             that starts a retrim, and at a load
-data         data                                                            10    at the end of a frame
-===========  ==============================================================  ====  =========================================
+===========  =========================================  ====  ==========================================
+Group        Fields                                     Bits  Written
+===========  =========================================  ====  ==========================================
+sequence     mode, cycle                                6     every cycle
+conversion   result, sample, cm_short, comp_en,         31    every cycle of a frame
+             down_p, up_p, lsb_p, lsb_n, valid
+request      recal_seen, retrim_due                     2     every cycle
+calibration  age, stepped, last_up, fine, reversals,    31    in calibration and retrim, at the edge
+             trimp, trimn, cal_done, cal_error                that starts a retrim, and at a load
+data         data                                       10    at the end of a frame
+===========  =========================================  ====  ==========================================
 
 The frame counter and the grid counter of the first RTL ran in lockstep while converting, so
 they are now one register (four flip-flops fewer). The request adds two.
@@ -341,22 +341,22 @@ expected edge, that valid did not strobe after the last frame's strobe, the resi
 the hold against the timer, and that the next frame is on the grid. The hold is counted in
 falling edges after the start.
 
-====================================  ===========  ==========  ====  ============
-Case                                  Offset (mV)  Code        Hold  Residue (mV)
-====================================  ===========  ==========  ====  ============
-recal in frame cycle 0                4.10         134 to 144  34    -0.150
-recal in frame cycle 5                -3.30        144 to 113  55    0.200
-recal in frame cycle 11               -0.60        113 to 125  36    -0.100
-long drift                            22.40        125 to 217  116   -0.100
-drift to the top rail                 45.00        217 to 254  128   13.250
-back from the rail                    14.00        254 to 182  96    0.250
-drift beyond the timer                -20.00       182 to 70   128   -5.750
-recal in the idle wait                -2.10        114 to 119  29    -0.100
-recal in the idle wait after a retrim 4.40         147 to 144  27    0.150
-recal after a level that rose early   24.00        227 to 222  29    0.250
-recal after a long level              12.50        178 to 176  26    0.250
-retrim after loads                    -9.20        87 to 91    28    -0.200
-====================================  ===========  ==========  ====  ============
+=====================================  ===========  ==========  ====  ============
+Case                                   Offset (mV)  Code        Hold  Residue (mV)
+=====================================  ===========  ==========  ====  ============
+recal in frame cycle 0                 4.10         134 to 144  34    -0.150
+recal in frame cycle 5                 -3.30        144 to 113  55    0.200
+recal in frame cycle 11                -0.60        113 to 125  36    -0.100
+long drift                             22.40        125 to 217  116   -0.100
+drift to the top rail                  45.00        217 to 254  128   13.250
+back from the rail                     14.00        254 to 182  96    0.250
+drift beyond the timer                 -20.00       182 to 70   128   -5.750
+recal in the idle wait                 -2.10        114 to 119  29    -0.100
+recal in the idle wait after a retrim  4.40         147 to 144  27    0.150
+recal after a level that rose early    24.00        227 to 222  29    0.250
+recal after a long level               12.50        178 to 176  26    0.250
+retrim after loads                     -9.20        87 to 91    28    -0.200
+=====================================  ===========  ==========  ====  ============
 
 The rail case raises cal_error and the next one clears it. The testbench also runs these
 cases, each with its own checks:
