@@ -473,6 +473,17 @@ list gave ``walk_errors = 8``, and swapping recal and trim_load at the d_cosim i
 ``walk_errors = 128`` for rst_n and decision swapped at the d_cosim input, and failed a
 transient cut short at 300 ns with 5312 checks that could not be made.
 
+Converter benches
+~~~~~~~~~~~~~~~~~
+
+With recal, trim_load and trim_in tied low, the trim and adc benches were run once each at
+tt_1v20_27c without mismatch on this change (``signoff sim signoff/adc.toml trim`` and
+``adc``, schematic logic with the extracted blocks). The trim bench held code 127 with an
+offset of 0.1807 mV before and after trim, as before the change (39.6 CPU-seconds). The adc
+bench gave the codes 48, 181, 313, 445, 578, 710, 842 and 974, held code 127 and its first
+frame on the 45th falling edge, the same as the clean-clone run of the converter note, with
+INL 0.488 LSB and 99.2 uW (13 CPU-minutes).
+
 Flow run
 ~~~~~~~~
 
