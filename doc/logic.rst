@@ -478,7 +478,7 @@ Converter benches
 
 With recal, trim_load and trim_in tied low, the trim and adc benches were run once each at
 tt_1v20_27c without mismatch on this change (``signoff sim signoff/adc.toml trim`` and
-``adc``, schematic logic with the extracted blocks). The trim bench held code 127 with an
+``adc``, drawn blocks extracted, the logic co-simulated). The trim bench held code 127 with an
 offset of 0.1807 mV before and after trim, as before the change (39.6 CPU-seconds). The adc
 bench gave the codes 48, 181, 313, 445, 578, 710, 842 and 974, held code 127 and its first
 frame on the 45th falling edge, the same as the clean-clone run of the converter note, with
