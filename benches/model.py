@@ -40,7 +40,7 @@ def main():
         # the same run with twice the comparator's noise estimate, for the margin
         noisy = copy.deepcopy(values)
         noisy["comparator"]["noise_mv_rms"] *= 2
-        noisy_result = model.run(noisy, folder / "model_2x_noise")
+        noisy_result = model.run(noisy, folder / "model_2x_noise", image=result["image"])
         noisy_analysis = spectrum.analyse(noisy_result["codes"], signal_bin=CYCLES)
     except (ngspice.SimulationError, ValueError, RuntimeError, OSError) as failure:
         print(f"model failed: {failure}", file=sys.stderr)

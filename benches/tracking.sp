@@ -69,24 +69,22 @@ vplaten2 platen2 0 {vdd}
 vplaten1 platen1 0 {vdd}
 vplaten0 platen0 0 {vdd}
 
-* Short steps where the figures are taken: from the opening of each measured tracking window
-* until the step has settled, and around its end. A 1 GHz sine on a spare RC, switched on there,
-* holds the step to about 30 ps through its truncation error, and the rest runs on steps of up
-* to 0.5 ns. Against a fixed 50 ps step the time constants moved by under 0.1 %.
+* Short steps where the time constants are taken, from the opening of each step window until
+* the step has settled: a 1 GHz sine on a spare RC, switched on there, holds the step to about
+* 30 ps through its truncation error. The rest runs on steps of up to 2 ns. Against 0.5 ns steps
+* and short steps around every instant too, the time constants moved by under 0.03 %, the
+* instants by under 1 ps and the switches' power by 0.8 %, in 72 % of the time.
 vdense_window dense_window 0 pwl(0 0
-+ 129.5n 0 129.6n 1 136n 1 136.1n 0 144.5n 0 144.6n 1 149n 1 149.1n 0
-+ 229.5n 0 229.6n 1 236n 1 236.1n 0 244.5n 0 244.6n 1 249n 1 249.1n 0
-+ 329.5n 0 329.6n 1 336n 1 336.1n 0 344.5n 0 344.6n 1 349n 1 349.1n 0
-+ 429.5n 0 429.6n 1 436n 1 436.1n 0 444.5n 0 444.6n 1 449n 1 449.1n 0
-+ 529.5n 0 529.6n 1 536n 1 536.1n 0 544.5n 0 544.6n 1 549n 1 549.1n 0
-+ 629.5n 0 629.6n 1 636n 1 636.1n 0 644.5n 0 644.6n 1 649n 1 649.1n 0)
++ 129.5n 0 129.6n 1 136n 1 136.1n 0
++ 229.5n 0 229.6n 1 236n 1 236.1n 0
++ 329.5n 0 329.6n 1 336n 1 336.1n 0)
 bdense dense 0 v = v(dense_window) * sin(6.2832e9 * time)
 rdense dense dense_load 1
 cdense dense_load 0 1p
 
 .control
 save v(top_p) v(top_n) v(inp_ideal) v(inn_ideal) v(vrefp_ideal) v(vrefn_ideal) i(vsense) v(vdd_bench)
-tran 0.5n 650n
+tran 2n 650n
 
 let span_wave = v(vrefp_ideal) - v(vrefn_ideal)
 let error = (v(top_p) - v(top_n)) - (v(inp_ideal) - v(inn_ideal))
@@ -236,6 +234,24 @@ let value = tau_level[3]
 echo "tau_level3_ns = $&value"
 let value = tau_level[4]
 echo "tau_level4_ns = $&value"
+
+* pedestal at each level, the top plate 2 ns after the instant less the input
+let pedestal_level = vector(5)
+let pedestal_level[0] = (still_n1 - level_n1) * 1e3
+let pedestal_level[1] = (still_p2 - level_p2) * 1e3
+let pedestal_level[2] = (still_p3 - level_p3 + still_n3 - level_n3) / 2 * 1e3
+let pedestal_level[3] = (still_n2 - level_n2) * 1e3
+let pedestal_level[4] = (still_p1 - level_p1) * 1e3
+let value = pedestal_level[0]
+echo "pedestal_level0_mv = $&value"
+let value = pedestal_level[1]
+echo "pedestal_level1_mv = $&value"
+let value = pedestal_level[2]
+echo "pedestal_level2_mv = $&value"
+let value = pedestal_level[3]
+echo "pedestal_level3_mv = $&value"
+let value = pedestal_level[4]
+echo "pedestal_level4_mv = $&value"
 
 * Sample instant after the nominal one at each level. On a ramp of slope s the held value lies
 * s (delay - tau) from the level at the nominal instant, and the steady window at the same level

@@ -67,6 +67,22 @@ Against the run of 921be14 (192 CPU-minutes):
 - The five new configurations of the drawn cells cost about 8 CPU-minutes together, most of it
   the DAC's three dac_settling runs and its extraction.
 
+Changes in the model work
+-------------------------
+
+Measured afterwards with ``signoff sim`` at single corners without mismatch (whole runs, one
+ngspice thread, other jobs on the machine), not in a whole sign-off:
+
+- The sampling bench runs one deck, the table windows and the tone together, with a looser
+  time-step control (Real-number model note, Sampling agreement): 46 to 55 CPU-seconds a
+  corner at the five corners, against 106 to 157 at three corners with two decks, so about
+  4.3 CPU-minutes for its five runs against about 10.5.
+- The tracking deck keeps short steps only where the time constants are taken and runs on steps
+  of up to 2 ns: the model bench at tt_1v20_27c took 158 CPU-seconds against 178, which is
+  about 5 CPU-minutes over its 15 runs if the other corners save alike.
+- The adc bench adds a deck of the switch's three steady windows for the model's pedestal,
+  about 9 seconds a corner without mismatch (831 CPU-seconds for the run at tt_1v20_27c).
+
 Levers left
 -----------
 

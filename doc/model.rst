@@ -5,7 +5,7 @@ The model in model/ runs the real ``sar_logic`` (rtl/sar_logic.sv) against real-
 stand-ins for the analog blocks: a sampler and a DAC on each side and one comparator. The
 logic runs its own calibration after reset and then converts, so the model shows the trim,
 the DAC mismatch and gain, the settling, the comparator noise and the switch's tracking
-distortion together, in 8192 conversions of a few CPU-seconds. Every block takes its
+distortion and pedestal together, in 8192 conversions of a few CPU-seconds. Every block takes its
 figures from a parameter file that the model bench writes from block simulations of the
 same run, so a changed netlist moves the model.
 
@@ -37,6 +37,15 @@ about D w / 4 (w the tone's angular frequency), which is -68 dBc for 50 ps at 4.
 second table against the single-ended level (ps), interpolated like tau. It also holds the
 constant part of the delay (the buffer and the gate's fall, about 280 ps at typical), which
 only shifts the phase of the converted tone.
+
+When the switch opens, its channel charge and the gate's fall through the overlap capacitance
+leave the top plate a few millivolts below the input. This pedestal grows with the level
+(about -3.7 mV at 0.2 V and -4.8 mV at 1.0 V at typical), so it changes the gain by about
+-1.4 mV/V and leaves out the common mode. The sampler adds the pedestal at the level of its
+top plate to ``held`` at the instant, on the DC path and on the sine path alike. It is a third
+table against the single-ended level (mV), interpolated like tau and D. Left out, the model's
+gain was 0.17 % above the transistor converter's, enough to move the codes at -0.7, -0.5 and
++0.7 V by one.
 
 In hold the input still reaches the top plate through the switch's own capacitance (1.69 fF
 from vin to vout in the extraction, against about 3.7 pF). The sampler adds f x (vin(t) -
@@ -130,6 +139,7 @@ Line                           Meaning
 ``sampler_tau L T``            one table point: level L (V), tau T (ns), levels rising
 ``sampler_instant L D``        one table point: level L (V), instant D (ps) after the
                                falling edge of ``sample``, levels rising
+``sampler_pedestal L P``       one table point: level L (V), pedestal P (mV), levels rising
 ``sampler_feedthrough F``      share of an input move in hold that reaches the top plate
 ``dac S E N v1 .. vN``         side S (p or n), element E (8a .. 1b, lsb, term), N units (fF)
 ``dac S parasitic_ff C``       top-plate parasitic of side S
@@ -166,7 +176,8 @@ and any line it cannot read.
    result["codes"], result["held_code"], result["cal_done_cycle"], result["cal_error"]
 
 ``params`` has the keys vdd, vrefp, vrefn, vcm, clock_period_ns, sampler (levels_v, tau_ns,
-instant_levels_v, instant_ps, feedthrough and an optional step_ns), dac (p and n, each with units_ff by element and parasitic_ff),
+instant_levels_v, instant_ps, pedestal_levels_v, pedestal_mv, feedthrough and an optional
+step_ns), dac (p and n, each with units_ff by element and parasitic_ff),
 settling (``"8"``, ``"7"``, ``"6"``), comparator (codes, offset_mv, noise_mv_rms, seed) and
 input. The unit counts follow from the lengths of the unit lists.
 
@@ -175,7 +186,8 @@ over both sides of (C_total + C_parasitic) / C_total. ``model.run_sampler(params
 runs both samplers alone in model/sampler_tb.sv on a sine (amplitude_v, frequency_hz, phase and
 a number of frames, one each ``frame_period_ns``) and returns the differential held value at
 the first and at the last decision of each frame (0.5 and 9.5 clock periods after the falling
-edge).
+edge), or with ``sides=True`` each side's. ``model.run`` also returns the compiled model as
+``image``, which a second run of the same sources can take instead of compiling again.
 
 Verification
 ------------
@@ -183,7 +195,8 @@ Verification
 tests/test_model.py runs the model on known answers: ideal codes at DC levels of both signs
 (code = floor(vd / LSB) + 512, clipped), a +6.1 and a -9.4 mV offset trimmed to within one
 step, the gain of 8% and 16% parasitic, pair 7 with 32 units a half against a plain SAR of
-the same DAC (codes 704 to 831 never appear), the settling example above in both
+the same DAC (codes 704 to 831 never appear), a pedestal of -4 mV + 20 mV/V (v - vcm) giving
+exactly the codes of a gain of 1.02, the settling example above in both
 polarities, the tracking lag of a sine with a constant tau of 3 ns against the lowpass
 response at instants exactly 100 ns apart, the noise seed, and files that are missing,
 truncated or garbled. Planted into scratch copies of the model, a settling residue of the
@@ -192,7 +205,8 @@ with the wrong phase and an lsb unit moving the wrong way each failed at least o
 
 tests/test_sampler.py runs both samplers alone (model/sampler_tb.sv, 1024 frames of a -1 dBFS
 sine at 501/1024 x 10 MHz) against the lag of a first-order tracker, e = -tau(vin) dvin/dt.
-With A the single-ended amplitude and w the tone's angular frequency:
+With A the single-ended amplitude, w the tone's angular frequency and x the level less vcm
+(+-A sin on the two sides):
 
 ==============================================  ==============================================
 Table                                           Known answer
@@ -202,10 +216,22 @@ tau = 0.8 ns + 0.4 ns/V x (vin - vcm)           each side has a second harmonic,
 tau = 0.8 ns + k (vin - vcm)^2, k = 1 ns/V^2    HD3 = k w A^2 / 4 (-60.2 dBc) within 1 dB, from
                                                 sin^2 cos = (cos - cos 3) / 4
 D = 250 ps + d (vin - vcm)^2, d = 400 ps/V^2    HD3 = d w A^2 / 4 (-68.2 dBc) within 1 dB
+pedestal -4 mV + c x, c = 0.02, tau 1 ps        difference 2 x (1 + c) within 2 uV, gain 1 + c
+                                                within 1e-5, HD2 below -110 dBc
+pedestal -4 mV + q x^2, q = 0.05/V              each side's HD2 = q A / 2 (-41.0 dBc) within
+                                                0.1 dB and mean shift p0 + q A^2 / 2, the
+                                                difference's HD2 below -110 dBc
+pedestal -4 mV + r x^3, r = 0.2/V^2             HD3 = r A^2 / 4 (-43.9 dBc) within 0.2 dB
 feedthrough 4.8e-4, tau 1 ps                    held value at the first and last decision
                                                 within 2 uV of the input at the edge plus
                                                 4.8e-4 of its move since
 ==============================================  ==============================================
+
+A pedestal p(x) holds x + p(x) on the P side and -x + p(-x) on the N side, so the difference
+is 2x plus the odd part of p twice. The even part (the constant and the square) is common mode:
+each side carries the square's second harmonic, and the difference none. The pedestal tests use
+a table of 31 points, because the chords of q x^2 lie up to q h^2 / 4 (9 uV) above the curve at
+a spacing h.
 
 tests/faults/sampler_mirrored_level.patch is a deliberate test bug. It lays out the sampler's
 grid of tracking coefficients with the side's sign, so the N side reads the time constant of
@@ -279,6 +305,9 @@ tracking time constant              benches/tracking.sp (both switches into thei
                                     windows, which end at 0.2, 0.4, 0.6, 0.8 and 1.0 V
 sample instant                      the same deck, three more windows at the same levels on
                                     ramps of 11 mV/ns (below)
+pedestal                            the same deck, the top plate 2 ns after the instant less the
+                                    input in the three steady windows, as the least-squares line
+                                    through the five levels (below)
 feedthrough                         the same deck, the held value's move over the first hold
                                     against the differential input's move (-1.2 V)
 offset against trim code            bisection at codes 0, 127 and 254 on one draw (0.05 mV)
@@ -299,7 +328,8 @@ gives SNDR and SFDR. The input amplitude is -1 dBFS of the nominal full scale di
 code gain of the run's DAC parameters (``model.code_gain``, about 1.035), so that the tone is
 -1 dBFS of the codes. At the nominal amplitude the SNDR read 0.25 to 0.30 dB high. A second
 Icarus run with the same parameters and twice the comparator's noise estimate gives
-sndr_2x_noise_db, the margin that the stretch row sndr_2x_noise shows.
+sndr_2x_noise_db, the margin that the stretch row sndr_2x_noise shows. It takes the compiled
+model of the first run, which saves only the compile (0.3 s); the run itself is about 9 s.
 
 The instant is found from ramps. On a ramp of slope s the held value lies s (D - tau) from the
 level that the input passes at the nominal instant, plus the pedestal. The deck's last three
@@ -307,17 +337,29 @@ windows repeat the levels of the first three on ramps of 11 mV/ns (the steepest 
 -1 dBFS tone), rising on the P side and falling on the N side, and the steady window at the
 same level gives the pedestal, which drops out of the difference. With the window's own tau
 added back, D is the delay that makes the model's sampler hold the same value on that ramp.
-The deck prints instant_level0_ps to instant_level4_ps at the levels of the tau table,
-instant_spread_ps and feedthrough, and the model bench prints them again.
+The deck prints instant_level0_ps to instant_level4_ps and pedestal_level0_mv to
+pedestal_level4_mv at the levels of the tau table, instant_spread_ps and feedthrough, and the
+model bench prints them again.
 
-To keep the deck's cost the step is short only where the figures are taken: a 1 GHz sine on a
-spare RC, switched on from the opening of each measured window until its step has settled and
-around its end, holds the step near 30 ps through its truncation error, and the holds run on
-up to 0.5 ns. Against the former fixed 50 ps step the time constants at typical moved by under
-0.1 %, and pedestal_lsb and droop_lsb not at all, in a deck twice as long. The two block decks are the very decks of the block
-rows, so their stimuli are written once, and the model bench prints their own figures too
-(settle_lsb, track_tau_ns and the rest), which the rows dac_settling and tracking_tau of
-signoff/adc.toml judge. Most of a sample's time goes into those two decks (CPU time note).
+The pedestal points of one window move together by up to 0.07 mV with the input swing of the
+hold before it. The window at 0.4 and 0.8 V follows the hold in which the input swung by 1.2 V,
+and its points lie about 0.07 mV off the line through the others, which is more than the
+curvature over the whole range. The model therefore takes the least-squares line through the
+five points (sarbench/blocks.py, ``pedestal_line``), a gain and a common-mode shift. With the
+points themselves as the table the sampling bench's error at typical grew from 0.004 to
+0.024 LSB (on a deck with the default time step control, below), because the bend between the
+windows is a third harmonic that the tone does not show.
+
+To keep the deck's cost the step is short only where the time constants are taken: a 1 GHz
+sine on a spare RC, switched on from the opening of each step window until its step has
+settled, holds the step near 30 ps through its truncation error, and the rest runs on steps of
+up to 2 ns. Against the former deck, which also kept the step short around every instant and
+ran on steps of up to 0.5 ns, the time constants at typical moved by under 0.03 %, the
+instants by under 1 ps and the switches' power (bootstrap_uw) by 0.8 %, in 72 % of the time.
+The two block decks are the very decks of the block rows, so their stimuli are written once,
+and the model bench prints their own figures too (settle_lsb, track_tau_ns and the rest),
+which the rows dac_settling and tracking_tau of signoff/adc.toml judge. Most of a sample's
+time goes into those two decks (CPU time note).
 
 The adc bench runs the same block simulations, without the noise deck and the tracking deck,
 and the model on its eight DC levels, and prints the largest code difference as
@@ -330,7 +372,9 @@ again at every corner, because the code gain moves by about 0.007 between corner
 prints each level as level_m700mv_v and so on, and keeps the figure names of the nominal
 levels. Each DC level holds for a whole frame and tracks for 16.7 ns, so there the
 sampler takes the tracking budget's 1.2 ns at every level, which cannot move a code (the codes
-came out the same with the tracking table at typical). It does so only in
+came out the same with the tracking table at typical). The pedestal, which does move codes,
+comes from the three steady windows of the sampling bench's deck alone (deck model_pedestal,
+about 10 % of the tracking deck's time), as the same least-squares line. It does so only in
 runs without mismatch, because the block simulations and the model draw their mismatch apart
 from the converter deck.
 
@@ -339,73 +383,112 @@ Sampling agreement
 
 The DC levels never run the sine path, which makes the harmonics. benches/sampling.py (row
 sample_agreement) compares the model's held value with the transistor switches' on the tone
-itself, at every corner without mismatch. It runs the tracking deck for the sampler's tables,
-then a deck of the same loads (both extracted switches into the extracted DACs, the comparator
-core on the top plates, 100 ohm sources, the sample drive through a kit buffer) with a
--1 dBFS, 4.9 MHz differential sine, and reads the top plates at the first and the last
-decision of 16 frames (0.5 and 9.5 clock periods after the nominal instant). The model's
-samplers run on the same frames in model/sampler_tb.sv. After a common gain and offset (least
-squares, one pair for each read) the largest difference must be at most 0.25 LSB (1.6 V /
-1024), which is -65 dBc at this amplitude.
+itself, at every corner without mismatch. One deck (sarbench/blocks.py, ``switch_deck``) holds
+the same loads as the tracking deck (both extracted switches into the extracted DACs, the
+comparator core on the top plates, 100 ohm sources, the sample drive through a kit buffer). It
+first runs the tracking deck's windows on the same grid, three steady windows and three ramps
+at 0.2 to 1.0 V, for the sampler's tables, and then a -1 dBFS, 4.9 MHz differential sine,
+whose top plates it reads at the first and the last decision of 16 frames (0.5 and 9.5 clock
+periods after the nominal instant). The model's samplers run on the same frames in
+model/sampler_tb.sv. After a common gain and offset (least squares, one pair for each read)
+the largest difference must be at most 0.25 LSB (1.6 V / 1024), which is -65 dBc at this
+amplitude.
 
 The held value depends only on the two tracking cycles before the instant, so the frames need
 not be 100 ns apart. 16 frames of 100 ns step the tone's phase by 0.49 cycles and would cover
 only part of it. The frames are 9/16 of the tone's period apart (114.8 ns), which leaves room
 for the read at the last decision, and since 9 and 16 have no common factor the 16 instants
 fall once on every sixteenth of the cycle. The bench also prints the error with the instant
-table replaced by its mean (level dependence left out) and with no feedthrough.
+table replaced by its mean (level dependence left out), with no pedestal and with no
+feedthrough, and the fitted gain with and without the pedestal.
 
-The figures below are from ``signoff sim signoff/adc.toml model --corner tt_1v20_27c
---samples 0`` and ``signoff sim signoff/adc.toml sampling --corner tt_1v20_27c --samples 0``,
-both on the extracted cells (model, and extracted transistors for the decks).
+This deck takes its time constants from the ramps rather than from steps: while the switch
+tracks a ramp of slope s, the top plate lags the input by s tau, read 1 ns before the instant.
+That needs no short steps. The ramp's tau is about 12 % below the step's (0.56 to 0.64 ns
+against 0.64 to 0.73 ns at typical), and D comes out lower by the same amount, because D is
+found with the same tau. The model's held value on the tone depends on D - tau to first order
+(at typical the two decks' D - tau agree within 2 ps), and scaling every tau by 1.05 to 1.15
+with D moved along changed the error by under 0.0002 LSB.
+
+The deck runs with twice the default truncation error (``.options trtol=15``) and steps of up
+to 5 ns, which is what brings the bench under a minute. The accuracy was checked at
+tt_1v20_27c on the same deck:
+
+========================================  ========  ====================  =================
+Setting                                   ngspice   tone against default  sample_error_lsb
+                                          CPU (s)   and 1 ns steps (LSB)
+========================================  ========  ====================  =================
+default trtol, 1 ns steps                 66        reference             0.005
+trtol=10, 5 ns                            43        0.021                 0.029
+trtol=15, 5 ns (chosen)                   39        0.022                 0.033
+trtol=50, 2 ns                            36        0.010                 0.060
+trtol=50, 5 ns                            31        0.049                 0.054
+========================================  ========  ====================  =================
+
+At trtol=50 the tone alone is good enough, but each side's pedestal and held ramp move by up to
+0.08 mV, which moves D by up to 7 ps, and short steps around the instants, along the tracking
+or through the holds did not cure it. On the former two-deck bench, the tone with 0.5 ns and
+1 ns steps and short steps around every instant differed by 0.02 LSB from a run at
+reltol=1e-5 and 0.5 ns steps. The deck's own error is thus about 0.03 LSB, well inside the
+limit. The decks of the table still kept the step short around the six window instants, which
+made no difference at trtol=50 and has since been dropped.
+
+The figures below are from ``signoff sim signoff/adc.toml sampling --corner CORNER --samples
+0`` on the extracted cells, one run at each corner (model against extracted transistors). The
+error is sample_error_lsb:
+
+=================  ==============  ================  ===========  ==================  ===========
+Corner             instants, 0.2   feedthrough       error (LSB)  instant table flat  no feedthrough,
+                   to 1.0 V (ps)                                  (LSB)               last decision
+=================  ==============  ================  ===========  ==================  ===========
+tt_1v20_27c        204.9, 197.2,   4.81e-4           0.029        0.042               0.113
+                   199.2, 195.3,
+                   192.6
+ss_1v08_m40c       321.4, 310.4,   4.41e-4           0.015        0.014               0.126
+                   311.0, 310.7,
+                   298.6
+ss_1v08_85c        320.3, 305.8,   4.48e-4           0.038        0.049               0.109
+                   305.7, 304.2,
+                   296.3
+ff_1v32_85c        147.6, 140.9,   5.42e-4           0.036        0.049               0.132
+                   140.7, 137.6,
+                   137.8
+ff_1v32_m40c       140.6, 135.6,   5.26e-4           0.020        0.030               0.134
+                   136.1, 134.0,
+                   132.7
+=================  ==============  ================  ===========  ==================  ===========
+
+The fitted gain between the transistors and the model is 0.99986 to 0.99990 with the pedestal
+and 0.99836 to 0.99848 without it, at the first decision. The feedthrough is what the model
+misses at the last decision. The instants here are the ramp deck's, which sit lower than the tracking deck's by
+the ramp's lower tau.
+
+The model bench at typical after this change (``signoff sim signoff/adc.toml model --corner
+tt_1v20_27c --samples 0``, extracted, model):
 
 ==============================  ===================================================
 Figure                          tt_1v20_27c
 ==============================  ===================================================
-instant_level0_ps to 4 (0.2 V   284.3, 295.0, 282.6, 267.6, 281.9
+instant_level0_ps to 4 (0.2 V   283.9, 295.1, 281.7, 266.7, 281.5
 to 1.0 V)
-instant_spread_ps               27.3
-feedthrough                     4.80e-4
-code_gain, amplitude_v          1.0348, 0.6890 V (signal_dbfs -1.008)
-sndr_db, sfdr_dbc               60.22, 84.57 (60.59 and 85.63 before this change)
-sndr_2x_noise_db                58.74 (noise estimate 0.173 mV rms doubled)
-sample_error_lsb                0.017 (first decision 0.016, last 0.017)
-the same, instant table flat    0.022
-the same, no feedthrough        0.023 at the first decision, 0.126 at the last
+pedestal_level0_mv to 4         -3.676, -3.925, -4.231, -4.548, -4.807
+instant_spread_ps               28.4
+feedthrough                     4.81e-4
+code_gain, amplitude_v          1.0348, 0.6890 V (signal_dbfs -1.021)
+sndr_db, sfdr_dbc               60.21, 83.81 (60.22 and 84.57 before the pedestal)
+sndr_2x_noise_db                58.76 (noise estimate 0.173 mV rms doubled)
 ==============================  ===================================================
 
-The sampling bench at the other two corners run (same command, extracted):
+The pedestal's gain of about 0.9986 is not in the amplitude's correction, so the tone is
+-1.02 dBFS of the codes.
 
-==============================  ===================================  ==============================
-Figure                          ss_1v08_m40c                         ff_1v32_85c
-==============================  ===================================  ==============================
-instant_level0_ps to 4          437.1, 461.1, 434.9, 398.9, 438.0    206.6, 211.5, 203.1, 194.5,
-                                                                     203.1
-instant_spread_ps               62.2                                 17.0
-feedthrough                     4.39e-4                              5.43e-4
-sample_error_lsb                0.019                                0.030
-instant table flat              0.046                                0.040
-no feedthrough (last decision)  0.135                                0.146
-==============================  ===================================  ==============================
-
-The instant moves by 17 to 62 ps over the swing, not monotonically, and its table halves the
-remaining error. The feedthrough is what the model missed at the last decision. SFDR without the feedthrough on the same parameter file was 84.90 dBc.
-
-With the levels at the model's code centres, ``signoff sim signoff/adc.toml adc --corner
-tt_1v20_27c --samples 0`` (extracted) ran the transistor deck to the end and then stopped on a
-name clash in the bench's printing, since fixed. Its saved ngspice logs were read again by the
-fixed bench: levels -0.699707 to 0.700049 V, transistor codes 49, 181, 313, 445, 578, 710, 843,
-974 against the model's 48, 180, 313, 445, 578, 710, 843, 975, so model_error_lsb is 1 and the
-difference is now real, half an LSB or more at -0.7, -0.5 and +0.7 V.
-
-**The model's gain is 0.17 % high.** The transistor converter's gain was 1.0330 and the model's
-code gain 1.0348. The sampling bench finds the same in the held values, a gain of 0.9985 to
-0.9986 between the transistor and the model's held value at all three corners, and the
-tracking deck's steady windows show its cause: the pedestal grows from -3.7 mV at 0.2 V to
--4.8 mV at 1.0 V (tt), about -1.4 mV/V on each side. The model has no pedestal. The fix is a
-pedestal table against the level from the same steady windows (the deck reads the plates 2 ns
-after each instant already), added to ``held`` at the instant. It is not made yet, so the
-model_agreement row still sits at its limit of 1 LSB at typical.
+With the pedestal, ``signoff sim signoff/adc.toml adc --corner tt_1v20_27c --samples 0``
+(extracted transistors against the model) placed the levels at -0.700732 to 0.699561 V, and
+the transistor converter and the model both gave codes 48, 181, 313, 445, 578, 710, 842 and
+974, so model_error_lsb is 0. The transistor gain was 1.03327 and the held code 127 in both.
+Before the pedestal the model's codes at -0.7, -0.5 and +0.7 V were one off (48, 180 and 975
+against 49, 181 and 974 on levels placed without the pedestal), from a model gain 0.17 % above
+the transistors'.
 
 Bench failures met:
 
@@ -428,18 +511,29 @@ model, made-up parameters, 8192 conversions, 0.25 ns steps       8.2 to 9.3
 the same, 0.1 ns steps                                           11.7
 model, tau 1 ps (one sub-step a frame), no noise                 4.7
 model, tau 1 ps, 0.3 mV rms                                      5.3
-tests/test_model.py (19 tests)                                   6.0
-tests/test_sampler.py (5 tests)                                  4.0
+tests/test_model.py (21 tests)                                   6.0
+tests/test_sampler.py (8 tests)                                  5.1
 model bench at tt_1v20_27c, before the instant, feedthrough      150
 and 2x-noise run (whole signoff sim)
 the same with them                                               178
-sampling bench, whole signoff sim: tt_1v20_27c, ss_1v08_m40c,   110, 157, 106
-ff_1v32_85c
+the same with the pedestal and the lighter tracking deck         158
+sampling bench with two decks, whole signoff sim: tt_1v20_27c,   110, 157, 106
+ss_1v08_m40c, ff_1v32_85c
+sampling bench with one deck: tt_1v20_27c, ss_1v08_m40c,         53, 55, 54, 46, 46
+ss_1v08_85c, ff_1v32_85c, ff_1v32_m40c
+adc bench at tt_1v20_27c with the pedestal deck (whole run)      831
 make -s logic-bench                                              0.4 to 0.5
 ===============================================================  ============
 
 Failures met
 ------------
+
+- With the pedestal table taken point by point, the sampling bench's error at typical doubled,
+  as the points of the window after the big hold swing lie 0.07 mV off the others. The model
+  takes their least-squares line.
+- The first one-deck sampling bench put the inputs at vcm 10 fs after t = 0 (a time in seconds
+  read as nanoseconds), which ngspice took with a warning about time points that do not rise.
+  The inputs now rise with the supplies over 20 ns.
 
 - The first sine run took 81 CPU-s. Icarus spends about 0.3 us on each real operation and
   7 us on the tau table search. The DAC moves and the comparator offsets are now tabulated

@@ -38,6 +38,11 @@ module sampler #(
     real instant_level[MAX_POINTS];
     real instant_delay[MAX_POINTS];
 
+    // pedestal of the switch's opening against the single-ended level
+    int  pedestal_points = 0;
+    real pedestal_level[MAX_POINTS];
+    real pedestal_value[MAX_POINTS];
+
     // share of an input move in hold that reaches the held top plate
     real feedthrough = 0.0;
 
@@ -82,6 +87,18 @@ module sampler #(
         instant_points++;
     endtask
 
+    task automatic add_pedestal(real level_v, real pedestal_mv);
+        if (pedestal_points == MAX_POINTS)
+            $fatal(1, "sampler: more than %0d pedestal points", MAX_POINTS);
+        if (pedestal_points > 0 && level_v <= pedestal_level[pedestal_points - 1])
+            $fatal(1, "sampler: pedestal levels must rise");
+        if (pedestal_mv < -100.0 || pedestal_mv > 100.0)
+            $fatal(1, "sampler: pedestal %0.2f mV is beyond +-100 mV", pedestal_mv);
+        pedestal_level[pedestal_points] = level_v;
+        pedestal_value[pedestal_points] = pedestal_mv * 1e-3;
+        pedestal_points++;
+    endtask
+
     task automatic set_feedthrough(real share);
         if (share < -0.01 || share > 0.01)
             $fatal(1, "sampler: feedthrough %g is beyond +-0.01", share);
@@ -122,6 +139,18 @@ module sampler #(
                 return instant_delay[i - 1] + (instant_delay[i] - instant_delay[i - 1])
                        * (vin - instant_level[i - 1]) / (instant_level[i] - instant_level[i - 1]);
         return instant_delay[instant_points - 1];
+    endfunction
+
+    function automatic real pedestal(real vin);
+        if (pedestal_points == 0)
+            return 0.0;
+        if (vin <= pedestal_level[0])
+            return pedestal_value[0];
+        for (int i = 1; i < pedestal_points; i++)
+            if (vin < pedestal_level[i])
+                return pedestal_value[i - 1] + (pedestal_value[i] - pedestal_value[i - 1])
+                       * (vin - pedestal_level[i - 1]) / (pedestal_level[i] - pedestal_level[i - 1]);
+        return pedestal_value[pedestal_points - 1];
     endfunction
 
     // Called once every tau point is in. Icarus spends about 7 us on the table search
@@ -173,7 +202,7 @@ module sampler #(
     // switch opens later at some levels than at others.
     real start, cycles, sine, cosine, turn_sine, turn_cosine, next_sine, base, swing;
     real omega, local_tau, gain, u0, u1;
-    real nominal, sampled_at, sampled_input;
+    real nominal, sampled_at, sampled_input, sampled_pedestal;
     int  index;
 
     function automatic real input_at(real t);
@@ -234,7 +263,8 @@ module sampler #(
                 track_level();
             else
                 track_sine(frame);
-            held = top;
+            sampled_pedestal = pedestal(top);
+            held = top + sampled_pedestal;
             frame++;
             tracking = 1'b0;
             if (amplitude != 0.0 && feedthrough != 0.0)
@@ -253,7 +283,7 @@ module sampler #(
             if (sample === 1'b1)
                 break;
             moved = input_at(nominal + elapsed) - sampled_input;
-            held = top + feedthrough * moved;
+            held = top + sampled_pedestal + feedthrough * moved;
         end
     end
 

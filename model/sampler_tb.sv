@@ -1,4 +1,4 @@
-// Both samplers alone on a sine, held differential value at the first and last decision of each frame
+// Both samplers alone on a sine, held values at the first and last decision of each frame
 `timescale 1ps / 1ps
 
 module sampler_tb;
@@ -16,7 +16,7 @@ module sampler_tb;
     real   vcm, clock_period_ns, frame_period_ns, step_ns, feedthrough;
     real   amplitude, frequency, phase;
     int    frames = 0;
-    bit    seen_tau = 0, seen_instant = 0, seen_feedthrough = 0, seen_sine = 0;
+    bit    seen_tau = 0, seen_instant = 0, seen_pedestal = 0, seen_feedthrough = 0, seen_sine = 0;
 
     function automatic string token();
         string text;
@@ -61,6 +61,12 @@ module sampler_tb;
                 sampler_p.add_instant(at, value);
                 sampler_n.add_instant(at, value);
                 seen_instant = 1;
+            end else if (key == "sampler_pedestal") begin
+                at = number(key);
+                value = number(key);
+                sampler_p.add_pedestal(at, value);
+                sampler_n.add_pedestal(at, value);
+                seen_pedestal = 1;
             end else if (key == "sampler_feedthrough") begin
                 feedthrough = number(key);
                 seen_feedthrough = 1;
@@ -76,8 +82,8 @@ module sampler_tb;
         end while (key != "end");
         $fclose(params_file);
 
-        if (!seen_tau || !seen_instant || !seen_feedthrough || !seen_sine || frames < 1)
-            $fatal(1, "%s: a tau table, an instant table, the feedthrough, the sine and frames are needed",
+        if (!seen_tau || !seen_instant || !seen_pedestal || !seen_feedthrough || !seen_sine || frames < 1)
+            $fatal(1, "%s: the tau, instant and pedestal tables, the feedthrough, the sine and frames are needed",
                    params_name);
         if (vcm <= 0.0 || clock_period_ns <= 0.0 || step_ns <= 0.0 || amplitude == 0.0)
             $fatal(1, "%s: vcm, clock period, step and amplitude must be given", params_name);
@@ -94,7 +100,7 @@ module sampler_tb;
 
     // Frame n falls at n frame periods after the first fall. The samplers place the sine on
     // that grid themselves, so the picosecond rounding here never reaches the held values.
-    real period, frame_ps, first_fall, fall, first, last;
+    real period, frame_ps, first_fall, fall, first_p, first_n, last_p, last_n;
 
     initial begin
         if (!$value$plusargs("params=%s", params_name))
@@ -113,9 +119,13 @@ module sampler_tb;
             fall = first_fall + n * frame_ps;
             #(fall - 2.0 * period - $realtime) sample = 1'b1;
             #(fall - $realtime) sample = 1'b0;
-            #(fall + 0.5 * period - $realtime) first = held_p - held_n;
-            #(fall + 9.5 * period - $realtime) last = held_p - held_n;
-            $fdisplay(held_file, "%.12e %.12e", first, last);
+            #(fall + 0.5 * period - $realtime);
+            first_p = held_p;
+            first_n = held_n;
+            #(fall + 9.5 * period - $realtime);
+            last_p = held_p;
+            last_n = held_n;
+            $fdisplay(held_file, "%.12e %.12e %.12e %.12e", first_p, first_n, last_p, last_n);
         end
         $fclose(held_file);
         $finish(0);

@@ -65,11 +65,11 @@ module sar_adc_model;
 
     string element_names[18] = '{"8a", "8b", "7a", "7b", "6a", "6b", "5a", "5b", "4a", "4b",
                                  "3a", "3b", "2a", "2b", "1a", "1b", "lsb", "term"};
-    string needed[15] = '{"vdd", "vrefp", "vrefn", "vcm", "clock_period_ns", "sampler_step_ns",
-                          "sampler_tau", "sampler_instant", "sampler_feedthrough",
+    string needed[16] = '{"vdd", "vrefp", "vrefn", "vcm", "clock_period_ns", "sampler_step_ns",
+                          "sampler_tau", "sampler_instant", "sampler_pedestal", "sampler_feedthrough",
                           "comparator_offset", "comparator_noise_mv_rms", "comparator_seed",
                           "input", "dac", "end"};
-    bit    seen[15];
+    bit    seen[16];
     bit    seen_units[2][18];
     bit    seen_parasitic[2];
     bit    seen_settling[6:8];
@@ -134,7 +134,7 @@ module sar_adc_model;
     task automatic read_parameters();
         string key;
         int    known;
-        real   at, tau, delay, share, fraction, offset;
+        real   at, tau, delay, step, share, fraction, offset;
         int    k, code;
 
         params_file = $fopen(params_name, "r");
@@ -172,6 +172,11 @@ module sar_adc_model;
                 delay = number(key);
                 sampler_p.add_instant(at, delay);
                 sampler_n.add_instant(at, delay);
+            end else if (key == "sampler_pedestal") begin
+                at = number(key);
+                step = number(key);
+                sampler_p.add_pedestal(at, step);
+                sampler_n.add_pedestal(at, step);
             end else if (key == "sampler_feedthrough") begin
                 share = number(key);
                 sampler_p.set_feedthrough(share);

@@ -22,6 +22,7 @@ TRACK_FIGURES = ["track_tau_ns", "track_lsb", "pedestal_lsb", "droop_lsb", "boot
                  "feedthrough"]
 # the sample instant may move by this much with the level; beyond it the deck measured nonsense
 INSTANT_LIMIT_PS = 1000.0
+PEDESTAL_LIMIT_MV = 50.0
 OFFSET_CODES = [0, 127, 254]
 OFFSET_WINDOWS_MV = [160.0, 40.0, 160.0]
 OFFSET_RESOLUTION_MV = 0.05
@@ -232,23 +233,226 @@ def tracking():
     levels = [f"level{index}_v" for index in range(TRACK_POINTS)]
     taus = [f"tau_level{index}_ns" for index in range(TRACK_POINTS)]
     instants = [f"instant_level{index}_ps" for index in range(TRACK_POINTS)]
-    result = printed(text, levels + taus + instants + TRACK_FIGURES)
-    table = sorted((result[level], result[tau], result[instant])
-                   for level, tau, instant in zip(levels, taus, instants))
-    for (level, tau, instant), (following, *_) in zip(table, table[1:] + [(math.inf, None, None)]):
+    pedestals = [f"pedestal_level{index}_mv" for index in range(TRACK_POINTS)]
+    result = printed(text, levels + taus + instants + pedestals + TRACK_FIGURES)
+    table = sampler_table([[result[name] for name in row] for row in zip(levels, taus, instants, pedestals)],
+                          result["feedthrough"])
+    figures = {name: result[name] for name in TRACK_FIGURES + instants + pedestals}
+    return table, figures
+
+
+def sampler_table(rows, feedthrough):
+    """The sampler's parameters from rows of (level V, tau ns, instant ps, pedestal mV), in any
+    order, after checking that every figure is plausible."""
+    rows = sorted(rows)
+    for (level, tau, instant, pedestal), (following, *_) in zip(rows, rows[1:] + [(math.inf,)]):
         if not 0 < tau < 10:
             raise ValueError(f"tracking time constant {tau:.3f} ns at {level:.3f} V")
         if not abs(instant) < INSTANT_LIMIT_PS:
             raise ValueError(f"sample instant {instant:.1f} ps at {level:.3f} V")
+        if not abs(pedestal) < PEDESTAL_LIMIT_MV:
+            raise ValueError(f"pedestal {pedestal:.2f} mV at {level:.3f} V")
         if following - level < 0.05:
             raise ValueError(f"tracking levels {level:.3f} and {following:.3f} V are not distinct")
-    if not abs(result["feedthrough"]) < 0.01:
-        raise ValueError(f"feedthrough {result['feedthrough']:.4g} in hold is not a small share")
-    figures = {name: result[name] for name in TRACK_FIGURES}
-    figures.update({name: result[name] for name in instants})
-    return {"levels_v": [row[0] for row in table], "tau_ns": [row[1] for row in table],
-            "instant_levels_v": [row[0] for row in table], "instant_ps": [row[2] for row in table],
-            "feedthrough": result["feedthrough"]}, figures
+    if not abs(feedthrough) < 0.01:
+        raise ValueError(f"feedthrough {feedthrough:.4g} in hold is not a small share")
+    levels = [row[0] for row in rows]
+    return {"levels_v": levels, "tau_ns": [row[1] for row in rows], "instant_levels_v": levels,
+            "instant_ps": [row[2] for row in rows], "pedestal_levels_v": levels,
+            "pedestal_mv": pedestal_line(levels, [row[3] for row in rows]), "feedthrough": feedthrough}
+
+
+def pedestal_line(levels, pedestals):
+    """The least-squares line through the measured pedestals, at the same levels.
+
+    The points of one window move together by up to 0.07 mV with the input swing of the hold
+    before it, which is more than the curvature over the range. Their line gives the gain on the
+    tone with no harmonic that the transistors do not show."""
+    slope, offset = np.polyfit(levels, pedestals, 1)
+    return [float(slope * level + offset) for level in levels]
+
+
+# switch windows
+
+# The sample is high for two clock periods ahead of each nominal instant (the middle of its
+# falling edge), on the tracking deck's grid of 100 ns from 46.717 ns. The first frame only warms
+# the switches up.
+WINDOW_FIRST_NS = 46.717
+# supplies, references and inputs rise together from zero, because the operating point with the
+# inputs at vcm and no supply failed at ss_1v08_m40c on the switch's isolation-well diode
+SUPPLY_RAMP_NS = 20.0
+WINDOW_PERIOD_NS = 100.0
+TRACK_NS = 2 * frames.PERIOD_NS
+# the steepest slope of a -1 dBFS tone at 4.9 MHz
+WINDOW_SLOPE = 11e6
+RAMP_LEAD_NS = 17.0
+INPUT_CHANGE_NS = 5.0
+STILL_NS = 2.0
+LAG_NS = 1.0
+# Twice the default truncation error and steps of up to 5 ns. Against the default and 1 ns steps
+# the held values of the sampling bench's tone moved by at most 0.023 LSB at tt_1v20_27c, and
+# its sample_error_lsb from 0.005 to 0.033 LSB, in 59% of the time. A looser trtol moved each
+# side's pedestal and held ramp by up to 0.08 mV, which short steps around the instants, along
+# the tracking or through the holds did not cure.
+SWITCH_OPTIONS = "trtol=15"
+
+
+def window_levels():
+    """Input levels (P, N) of the three windows, full scale both ways, half scale and vcm."""
+    vrefp, vrefn, vcm = (float(os.environ[f"SIGNOFF_{name}"]) for name in ("VREFP", "VREFN", "VCM"))
+    return [(vrefp, vrefn), ((vrefn + vcm) / 2, (vrefp + vcm) / 2), (vcm, vcm)]
+
+
+def window_plan(ramps=True):
+    """Nominal instants (ns), and each side's input as PWL points (ns, V), of the warm-up frame,
+    three steady windows and, with ramps, the same levels again on ramps rising on the P side and
+    falling on the N side, which pass their level at the nominal instant and stop 2 ns later.
+
+    A steady level is set 5 ns into the hold before its window, so that the hold of the first
+    window sees the input swing."""
+    vcm = float(os.environ["SIGNOFF_VCM"])
+    levels = window_levels()
+    kinds = [("steady", pair) for pair in levels] + ([("ramp", pair) for pair in levels] if ramps else [])
+    instants = [WINDOW_FIRST_NS + index * WINDOW_PERIOD_NS for index in range(len(kinds) + 1)]
+    points = {"p": [(0.0, 0.0), (SUPPLY_RAMP_NS, vcm)], "n": [(0.0, 0.0), (SUPPLY_RAMP_NS, vcm)]}
+    for (kind, pair), before, at in zip(kinds, instants, instants[1:]):
+        for side, level, sign in (("p", pair[0], 1), ("n", pair[1], -1)):
+            held = points[side][-1][1]
+            if kind == "steady":
+                change = before + INPUT_CHANGE_NS
+                points[side] += [(change, held), (change + 0.1, level)]
+            else:
+                slope = sign * WINDOW_SLOPE * 1e-9
+                start = at - RAMP_LEAD_NS
+                points[side] += [(start - 0.1, held), (start, level - slope * RAMP_LEAD_NS),
+                                 (at + STILL_NS, level + slope * STILL_NS)]
+    return instants, kinds, points
+
+
+def window_reads(instants, kinds):
+    """Measures (name, vector, time in ns) of the windows."""
+    reads = []
+    for index, ((kind, _), at) in enumerate(zip(kinds, instants[1:])):
+        for side in "pn":
+            top, source = f"v(top_{side})", f"v(in{side}_ideal)"
+            if kind == "steady":
+                reads += [(f"level_{side}{index}", source, at - LAG_NS), (f"still_{side}{index}", top, at + STILL_NS)]
+            else:
+                reads += [(f"through_{side}{index}", source, at), (f"past_{side}{index}", source, at + STILL_NS),
+                          (f"held_{side}{index}", top, at + STILL_NS), (f"lead_{side}{index}", source, at - LAG_NS),
+                          (f"lag_{side}{index}", top, at - LAG_NS)]
+    # the first window's hold, from just after the instant to the next tracking
+    for side in "pn":
+        reads += [(f"hold_start_{side}", f"v(top_{side})", instants[1] + STILL_NS - 0.05),
+                  (f"hold_end_{side}", f"v(top_{side})", instants[2] - TRACK_NS - 0.2)]
+    return reads
+
+
+def pulse_source(instants):
+    """The sample's source: high for two clock periods up to each nominal instant, 100 ps edges."""
+    points = ["0 0"]
+    for at in instants:
+        rise = at - 0.05 - TRACK_NS
+        points.append(f"{rise:.4f}n 0 {rise + 0.1:.4f}n {{vdd}} {at - 0.05:.4f}n {{vdd}} {at + 0.05:.4f}n 0")
+    return "vsample_source sample_source 0 pwl(" + "\n+ ".join(points) + ")"
+
+
+def pwl(name, node, points):
+    return f"v{name} {node} 0 pwl(" + " ".join(f"{at:.4f}n {value:.6f}" for at, value in points) + ")"
+
+
+def switch_deck(instants, inputs, reads, stop_ns):
+    """Both switches into their DACs in the start state and the comparator core in reset, the
+    sample through 100 ohm and a kit buffer, inputs through 100 ohm.
+
+    inputs holds the netlist lines that drive in<side>_ideal, and reads the measures, which print
+    as NAME_v."""
+    lines = [
+        deck.kit_cells(["sg13g2_buf_1"]),
+        *[f"v{name}_source {node} 0 pwl(0 0 {SUPPLY_RAMP_NS:g}n {{{name}}})"
+          for name, node in (("vdd", "vdd_bench"), ("vrefp", "vrefp_ideal"), ("vrefn", "vrefn_ideal"),
+                             ("vcm", "vcm_ideal"))],
+        "rrefp vrefp_ideal vrefp 10",
+        "rrefn vrefn_ideal vrefn 10",
+        "rcm vcm_ideal vcm 10",
+        pulse_source(instants),
+        "rsample sample_source sample_in 100",
+        "xbuffer_sample sample sample_in vdd_bench 0 sg13g2_buf_1",
+        *inputs,
+        "rinp inp_ideal inp 100",
+        "rinn inn_ideal inn 100",
+        "xswitch_p inp top_p sample vdd_bench 0 bootstrap_switch",
+        "xswitch_n inn top_n sample vdd_bench 0 bootstrap_switch",
+        "xdac_p top_p 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vrefp vrefn vcm vdd_bench 0 cap_dac",
+        "xdac_n top_n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vrefp vrefn vcm vdd_bench 0 cap_dac",
+        "xcmp top_p top_n 0 outp outn " + " ".join(deck.PLATES) + " vdd_bench 0 comparator_core",
+        plates(127),
+        f".options {SWITCH_OPTIONS}",
+        ".control",
+        "save v(top_p) v(top_n) v(inp_ideal) v(inn_ideal)",
+        f"tran 5n {stop_ns:.4f}n",
+        *[f"let {name} = 1e30" for name, _, _ in reads],
+        *[f"meas tran {name} find {vector} at={at:.4f}n" for name, vector, at in reads],
+        *[f"echo \"{name}_v = $&{name}\"" for name, _, _ in reads],
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def window_values(text, reads):
+    found = printed(text, [f"{name}_v" for name, _, _ in reads])
+    if any(abs(value) > 1e29 for value in found.values()):
+        raise ngspice.SimulationError("a measure of the switch windows failed")
+    return {name: found[f"{name}_v"] for name, _, _ in reads}
+
+
+def window_tables(values, kinds):
+    """The sampler's tables from the windows' measures.
+
+    The pedestal is the top plate 2 ns after the instant less the steady input. On a ramp of slope
+    s the top plate lags the input by s tau while it tracks, and holds s (D - tau) from the level
+    that the input passes at the nominal instant, plus the pedestal at that level. At vcm, which
+    both sides see, the two are averaged. Without ramps the tau and instant columns are None."""
+    steady = [index for index, (kind, _) in enumerate(kinds) if kind == "steady"]
+    ramps = [index for index, (kind, _) in enumerate(kinds) if kind == "ramp"]
+    rows = {}
+    for position, index in enumerate(steady):
+        for side in "pn":
+            level = values[f"level_{side}{index}"]
+            pedestal = values[f"still_{side}{index}"] - level
+            tau = instant = None
+            if ramps:
+                ramp = ramps[position]
+                through = values[f"through_{side}{ramp}"]
+                slope = (values[f"past_{side}{ramp}"] - through) / (STILL_NS * 1e-9)
+                if abs(slope) < WINDOW_SLOPE / 2:
+                    raise ValueError(f"the {side} ramp of window {ramp} is not a ramp")
+                tau = (values[f"lead_{side}{ramp}"] - values[f"lag_{side}{ramp}"]) / slope
+                instant = (values[f"held_{side}{ramp}"] - through - pedestal) / slope + tau
+            rows.setdefault(round(level, 6), []).append((tau, instant, pedestal))
+    table = []
+    for level, found in sorted(rows.items()):
+        columns = list(zip(*found))
+        mean = [None if column[0] is None else sum(column) / len(column) for column in columns]
+        table.append((level, None if mean[0] is None else mean[0] * 1e9,
+                      None if mean[1] is None else mean[1] * 1e12, mean[2] * 1e3))
+    span = (values["level_p1"] - values["level_n1"]) - (values["level_p0"] - values["level_n0"])
+    feedthrough = ((values["hold_end_p"] - values["hold_end_n"])
+                   - (values["hold_start_p"] - values["hold_start_n"])) / span
+    return table, feedthrough
+
+
+def pedestal_table():
+    """The pedestal (mV) against the level (V) from the three steady windows alone."""
+    instants, kinds, points = window_plan(ramps=False)
+    reads = window_reads(instants, kinds)
+    inputs = [pwl(f"in{side}", f"in{side}_ideal", points[side]) for side in "pn"]
+    text = ngspice.run("model_pedestal", switch_deck(instants, inputs, reads, instants[-1] + STILL_NS + 0.5))
+    table, _ = window_tables(window_values(text, reads), kinds)
+    for level, _, _, pedestal in table:
+        if not abs(pedestal) < PEDESTAL_LIMIT_MV:
+            raise ValueError(f"pedestal {pedestal:.2f} mV at {level:.3f} V")
+    return [row[0] for row in table], [row[3] for row in table]
 
 
 def comparator_offsets():
@@ -382,7 +586,8 @@ def model_parameters(stimulus, noise=True, tracking_table=True):
     Without noise the comparator is noiseless and its .noise estimate is not run. Without the
     tracking table the sampler takes the tracking budget's time constant at every level, no
     instant shift and no feedthrough, which serves inputs that hold still for a whole frame (the
-    converter's DC levels), and the tracking deck is not run.
+    converter's DC levels). The tracking deck is then not run, and the pedestal comes from the
+    three steady windows alone.
     """
     header = header_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -401,9 +606,10 @@ def model_parameters(stimulus, noise=True, tracking_table=True):
         sampler, track_figures = tracking()
     else:
         vcm = float(os.environ["SIGNOFF_VCM"])
+        levels, pedestals = pedestal_table()
         sampler = {"levels_v": [vcm], "tau_ns": [TRACK_BUDGET_NS], "instant_levels_v": [vcm], "instant_ps": [0.0],
-                   "feedthrough": 0.0}
-        track_figures = {}
+                   "pedestal_levels_v": levels, "pedestal_mv": pedestal_line(levels, pedestals), "feedthrough": 0.0}
+        track_figures = {f"pedestal_level{index}_mv": value for index, value in enumerate(pedestals)}
     taus = sampler["tau_ns"]
     offsets = comparator_offsets()
     summary = {

@@ -61,6 +61,11 @@ def parameter_text(params):
         if len(levels) != len(delays):
             raise ModelError(f"{len(levels)} sampler levels against {len(delays)} instants")
         lines += [f"sampler_instant {level} {delay}" for level, delay in zip(levels, delays)]
+        levels = _numbers(sampler["pedestal_levels_v"], "sampler pedestal_levels_v")
+        steps = _numbers(sampler["pedestal_mv"], "sampler pedestal_mv")
+        if len(levels) != len(steps):
+            raise ModelError(f"{len(levels)} sampler levels against {len(steps)} pedestals")
+        lines += [f"sampler_pedestal {level} {step}" for level, step in zip(levels, steps)]
         lines.append(f"sampler_feedthrough {_number(sampler['feedthrough'], 'feedthrough')}")
 
         for side in ("p", "n"):
@@ -180,20 +185,21 @@ def compile_model(folder):
     return folder / "model.vvp"
 
 
-def run(params, folder):
+def run(params, folder, image=None):
     """Run the model once in folder and return its codes and calibration.
 
-    The result holds codes (a list), held_code, cal_done_cycle, cal_error and decisions
-    (comparator decisions in the run). Any failure raises ModelError.
+    The result holds codes (a list), held_code, cal_done_cycle, cal_error, decisions (comparator
+    decisions in the run) and image, the compiled model, which a further run can take. Any
+    failure raises ModelError.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     params_file = folder / "model_params.txt"
     params_file.write_text(parameter_text(params))
-    return run_file(params_file, folder, conversions_asked(params))
+    return run_file(params_file, folder, conversions_asked(params), image)
 
 
-def run_file(params_file, folder, conversions):
+def run_file(params_file, folder, conversions, image=None):
     """Run the model on a parameter file that is already written, expecting that many codes."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -202,12 +208,13 @@ def run_file(params_file, folder, conversions):
     for stale in (codes_file, calibration_file):
         stale.unlink(missing_ok=True)
 
-    image = compile_model(folder)
+    image = Path(image) if image else compile_model(folder)
     _call(["vvp", "-n", str(image), f"+params={Path(params_file).resolve()}", f"+codes={codes_file.name}",
            f"+calibration={calibration_file.name}"], folder, "run")
 
     result = _read_calibration(calibration_file)
     result["codes"] = _read_codes(codes_file, conversions)
+    result["image"] = image
     return result
 
 
@@ -220,7 +227,8 @@ def sampler_text(params):
                  f"frame_period_ns {_number(params['frame_period_ns'], 'frame_period_ns')}",
                  f"sampler_step_ns {_number(sampler.get('step_ns', STEP_NS), 'step_ns')}"]
         for key, levels_key, values_key in (("sampler_tau", "levels_v", "tau_ns"),
-                                             ("sampler_instant", "instant_levels_v", "instant_ps")):
+                                             ("sampler_instant", "instant_levels_v", "instant_ps"),
+                                             ("sampler_pedestal", "pedestal_levels_v", "pedestal_mv")):
             levels = _numbers(sampler[levels_key], f"sampler {levels_key}")
             values = _numbers(sampler[values_key], f"sampler {values_key}")
             if len(levels) != len(values):
@@ -238,12 +246,13 @@ def sampler_text(params):
     return "\n".join(lines) + "\n"
 
 
-def run_sampler(params, folder, sources=None):
+def run_sampler(params, folder, sources=None, sides=False):
     """Both samplers alone on a sine, one frame per params['frame_period_ns'].
 
     Returns a list of (first, last) differential held values in V, read at the first and last
-    decision of each frame (0.5 and 9.5 clock periods after the falling edge of sample).
-    sources replaces the sampler's source file, for tests on a changed copy.
+    decision of each frame (0.5 and 9.5 clock periods after the falling edge of sample), or with
+    sides a list of (first P, first N, last P, last N). sources replaces the sampler's source
+    file, for tests on a changed copy.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -260,12 +269,12 @@ def run_sampler(params, folder, sources=None):
     held = []
     for number, line in enumerate(held_file.read_text().splitlines(), 1):
         try:
-            first, last = (float(word) for word in line.split())
+            first_p, first_n, last_p, last_n = (float(word) for word in line.split())
         except ValueError:
-            raise ModelError(f"{held_file.name} line {number} is not two values: {line!r}") from None
-        if not (math.isfinite(first) and math.isfinite(last)):
+            raise ModelError(f"{held_file.name} line {number} is not four values: {line!r}") from None
+        if not all(map(math.isfinite, (first_p, first_n, last_p, last_n))):
             raise ModelError(f"{held_file.name} line {number} holds a value that is not a number")
-        held.append((first, last))
+        held.append((first_p, first_n, last_p, last_n) if sides else (first_p - first_n, last_p - last_n))
     if len(held) != params["input"]["frames"]:
         raise ModelError(f"{held_file.name} holds {len(held)} frames, expected {params['input']['frames']}")
     return held

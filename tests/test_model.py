@@ -26,7 +26,7 @@ def ideal(levels=(0.0,), parasitic_ff=0.0, offset_mv=0.0, counts=None):
     return {
         "vdd": 1.2, "vrefp": 1.0, "vrefn": 0.2, "vcm": 0.6, "clock_period_ns": 1e3 / 120,
         "sampler": {"levels_v": [0.2, 0.6, 1.0], "tau_ns": [0.85, 0.9, 0.97], "instant_levels_v": [0.6],
-                    "instant_ps": [0.0], "feedthrough": 0.0},
+                    "instant_ps": [0.0], "pedestal_levels_v": [0.6], "pedestal_mv": [0.0], "feedthrough": 0.0},
         "dac": {side: {"units_ff": units(counts), "parasitic_ff": parasitic_ff} for side in "pn"},
         "settling": {"8": 0.0, "7": 0.0, "6": 0.0},
         "comparator": {"codes": codes, "offset_mv": [offset_mv + (code - 127) * TRIM_STEP_MV for code in codes],
@@ -104,6 +104,18 @@ def test_parasitic_sets_the_gain(folder):
     assert found[0.16][0] < found[0.08][0] and found[0.16][-2] > found[0.08][-2]
 
 
+def test_linear_pedestal_sets_the_gain(folder):
+    # A pedestal of p0 + c (v - vcm) on each side moves the difference by c vd, so the codes
+    # are those of a gain of 1 + c. The common part p0 drops out.
+    levels = [-0.6998, -0.4117, -0.0517, 0.0381, 0.2698, 0.519, 0.6797]
+    slope = 0.02
+    params = ideal(levels)
+    params["sampler"]["pedestal_levels_v"] = [0.2, 1.0]
+    params["sampler"]["pedestal_mv"] = [-4.0 - 400 * slope, -4.0 + 400 * slope]
+    result = model.run(params, folder)
+    assert result["codes"] == floor_codes(levels, 1 + slope, threshold_v(params, result["held_code"]))
+
+
 def test_pair7_with_pair6_units_misses_codes(folder):
     counts = {"7a": 32, "7b": 32}
     levels = list(np.linspace(0.2503, 0.5501, 300))
@@ -131,7 +143,7 @@ def test_tracking_lag_of_a_sine(folder):
     amplitude, tau_ns, count = 0.7, 3.0, 512
     params = ideal()
     params["sampler"] = {"levels_v": [0.2, 1.0], "tau_ns": [tau_ns, tau_ns], "instant_levels_v": [0.6],
-                         "instant_ps": [0.0], "feedthrough": 0.0}
+                         "instant_ps": [0.0], "pedestal_levels_v": [0.6], "pedestal_mv": [0.0], "feedthrough": 0.0}
     params["input"] = {"kind": "sine", "amplitude_v": amplitude, "frequency_hz": SINE_HZ,
                        "conversions": count, "phase": 0.3}
     result = model.run(params, folder)
@@ -190,12 +202,15 @@ def _garble(text, damage):
         return text.replace("vcm 0.6", "vcmm 0.6")
     if damage == "missing_element":
         return "\n".join(line for line in lines if not line.startswith("dac n 5b")) + "\n"
+    if damage == "missing_pedestal":
+        return "\n".join(line for line in lines if not line.startswith("sampler_pedestal")) + "\n"
     if damage == "short_unit_list":
         return "\n".join(line.replace("dac p 4a 8 ", "dac p 4a 9 ") for line in lines) + "\n"
     raise ValueError(damage)
 
 
-@pytest.mark.parametrize("damage", ["truncated", "letters", "unknown_key", "missing_element", "short_unit_list"])
+@pytest.mark.parametrize("damage", ["truncated", "letters", "unknown_key", "missing_element", "missing_pedestal",
+                                    "short_unit_list"])
 def test_garbled_file_fails(folder, damage):
     folder.mkdir(parents=True)
     path = folder / "garbled.txt"

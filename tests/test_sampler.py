@@ -20,18 +20,20 @@ VCM = 0.6
 LEVELS = np.linspace(0.2, 1.0, 17)
 
 
-def params(tau_ns=None, instant_ps=None, feedthrough=0.0):
+def params(tau_ns=None, instant_ps=None, pedestal_mv=None, feedthrough=0.0, pedestal_levels=LEVELS):
     """Both samplers on a coherent sine, one frame of 12 clock periods a sample."""
     tau_ns = np.full(LEVELS.size, 0.8) if tau_ns is None else tau_ns
     instant_ps = np.zeros(LEVELS.size) if instant_ps is None else instant_ps
+    pedestal_mv = np.zeros(pedestal_levels.size) if pedestal_mv is None else pedestal_mv
     return {"vcm": VCM, "clock_period_ns": 1e3 / 120, "frame_period_ns": 100.0,
             "sampler": {"levels_v": list(LEVELS), "tau_ns": list(tau_ns), "instant_levels_v": list(LEVELS),
-                        "instant_ps": list(instant_ps), "feedthrough": feedthrough},
+                        "instant_ps": list(instant_ps), "pedestal_levels_v": list(pedestal_levels),
+                        "pedestal_mv": list(pedestal_mv), "feedthrough": feedthrough},
             "input": {"amplitude_v": AMPLITUDE, "frequency_hz": FREQUENCY, "phase": 0.3, "frames": FRAMES}}
 
 
-def harmonic_dbc(held, order):
-    values = np.asarray(held)[:, 0]
+def harmonic_dbc(held, order, column=0):
+    values = np.asarray(held)[:, column]
     spectrum = np.abs(np.fft.rfft(values - values.mean()))
     folded = order * CYCLES % FRAMES
     return 20 * math.log10(spectrum[min(folded, FRAMES - folded)] / spectrum[CYCLES])
@@ -73,6 +75,54 @@ def test_quadratic_tau_gives_its_third_harmonic(tmp_path):
 def test_quadratic_instant_gives_its_third_harmonic(tmp_path):
     held = model.run_sampler(params(instant_ps=250.0 + QUADRATIC_PS_PER_V2 * (LEVELS - VCM) ** 2), tmp_path)
     assert harmonic_dbc(held, 3) == pytest.approx(expected_hd3_dbc(QUADRATIC_PS_PER_V2 * 1e-12), abs=1.0)
+
+
+# A pedestal of p0 + c x + q x^2 + r x^3 on each side (x the level less vcm, +-A sin on the two
+# sides) holds x + p(x) on the P side and -x + p(-x) on the N side, so the difference is
+# 2x (1 + c) + 2 r x^3. The constant and the square drop out of it: the linear part is a gain of
+# 1 + c and no harmonic, and the square's second harmonic, q A^2 / 2 against A on each side
+# (sin^2 = (1 - cos 2) / 2), cancels. Since sin^3 = (3 sin - sin 3) / 4 the cube leaves
+# HD3 = r A^2 / 4 in the difference. A tau of 1 ps keeps the lag out of the way. The table is
+# finer than the others because the chords of q x^2 lie up to q h^2 / 4 above it (h the spacing).
+PEDESTAL_LEVELS = np.linspace(0.2, 1.0, 31)
+CHORD_V = 0.05 * (0.8 / 30) ** 2 / 4
+PEDESTAL_MV = -4.0
+SLOPE = 0.02
+SQUARE_PER_V = 0.05
+CUBE_PER_V2 = 0.2
+FAST = np.full(LEVELS.size, 0.001)
+
+
+def tone(frames=FRAMES):
+    return SIDE * np.sin(OMEGA * (np.arange(frames) * 100e-9 - 1e-12) + 0.3)
+
+
+def test_linear_pedestal_is_a_gain_only(tmp_path):
+    pedestal = PEDESTAL_MV + 1e3 * SLOPE * (PEDESTAL_LEVELS - VCM)
+    held = np.array(model.run_sampler(params(tau_ns=FAST, pedestal_mv=pedestal, pedestal_levels=PEDESTAL_LEVELS),
+                                      tmp_path))
+    gain = np.dot(held[:, 0], tone()) / np.dot(tone(), tone()) / 2
+    assert gain == pytest.approx(1 + SLOPE, abs=1e-5)
+    assert np.max(np.abs(held[:, 0] - 2 * (1 + SLOPE) * tone())) < 2e-6
+    assert harmonic_dbc(held, 2) < -110
+
+
+def test_square_pedestal_cancels_between_the_sides(tmp_path):
+    pedestal = PEDESTAL_MV + 1e3 * SQUARE_PER_V * (PEDESTAL_LEVELS - VCM) ** 2
+    sides = np.array(model.run_sampler(params(tau_ns=FAST, pedestal_mv=pedestal, pedestal_levels=PEDESTAL_LEVELS),
+                                       tmp_path, sides=True))
+    expected = 20 * math.log10(SQUARE_PER_V * SIDE / 2)
+    assert harmonic_dbc(sides, 2, column=0) == pytest.approx(expected, abs=0.1)
+    assert harmonic_dbc(sides, 2, column=1) == pytest.approx(expected, abs=0.1)
+    assert np.mean(sides[:, 0] - VCM - tone()) == pytest.approx(
+        PEDESTAL_MV * 1e-3 + SQUARE_PER_V * SIDE**2 / 2, abs=CHORD_V)
+    assert harmonic_dbc(sides[:, 0:1] - sides[:, 1:2], 2) < -110
+
+
+def test_cubic_pedestal_gives_its_third_harmonic(tmp_path):
+    pedestal = PEDESTAL_MV + 1e3 * CUBE_PER_V2 * (PEDESTAL_LEVELS - VCM) ** 3
+    held = model.run_sampler(params(tau_ns=FAST, pedestal_mv=pedestal, pedestal_levels=PEDESTAL_LEVELS), tmp_path)
+    assert harmonic_dbc(held, 3) == pytest.approx(20 * math.log10(CUBE_PER_V2 * SIDE**2 / 4), abs=0.2)
 
 
 def test_feedthrough_follows_the_input_in_hold(tmp_path):
