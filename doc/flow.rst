@@ -13,18 +13,20 @@ It works in ``$SIGNOFF_DIR/sar_logic`` when the sign-off runs it, and in
 build/flow/sar_logic otherwise, and empties that folder first. It exits non-zero when the
 flow fails, when a report it reads is missing, or when a figure cannot be read.
 
-====================  ===========================================================
-File                  Contents
-====================  ===========================================================
-flow/config.mk        the flow's settings (``DESIGN_CONFIG``)
-flow/constraint.sdc   the clock and the analog interface
-flow/post_cts.tcl     timing repair after the clock tree, with the SDC read again
-flow/make_tracks.tcl  routing tracks on the cells' grid
-flow/fastroute.tcl    routing layers and their adjustment
-flow/figures.tcl      timing and power of the routed block at one corner
-flow/activity_tb.sv   switching activity for the power figure
-flow/run.py           runs the flow and prints the figures
-====================  ===========================================================
+========================  ===========================================================
+File                      Contents
+========================  ===========================================================
+flow/config.mk            the flow's settings (``DESIGN_CONFIG``)
+flow/constraint.sdc       the clock and the analog interface
+flow/post_cts.tcl         timing repair after the clock tree, with the SDC read again
+flow/make_tracks.tcl      routing tracks on the cells' grid
+flow/fastroute.tcl        routing layers and their adjustment
+flow/figures.tcl          timing and power of the routed block at one corner
+flow/activity_tb.sv       switching activity for the power figure
+flow/power_groups.py      typical Liberty without the power groups that OpenSTA counts twice
+flow/one_flop_power.tcl   power of one flip-flop, group by group (Power, Double count)
+flow/run.py               runs the flow and prints the figures
+========================  ===========================================================
 
 Constraints
 -----------
@@ -66,7 +68,11 @@ The settings follow the platform's known traps for this kit.
 - The flow repairs the slow and fast corners together (``CORNERS = slow fast``), with
   50 ps of setup and hold margin.
 - The tree's leaves are clusters of at most eight sinks, because Liberty's fanout limit of 8
-  holds on the clock too, and the root is buffered every 60 um.
+  holds on the clock too, and the root is buffered every 60 um. The tree is built from
+  sg13g2_buf_2 and sg13g2_buf_4 with a buf_4 at the root, without dummy loads, and without
+  balancing the insertion delay across the clock gates (Power).
+- sg13g2_lgcp_1 is taken off the platform's don't-use list, which config.mk overrides as a
+  whole, because the RTL instantiates it as its clock gate.
 - Timing is not repaired inside the clock-tree step. post_cts.tcl reads the SDC again, with
   the clock propagated, and then repairs timing and legalises the placement. The SDC path
   reaches it as ``SAR_LOGIC_SDC`` because ``SDC_FILE`` is no longer set at that point.
@@ -79,8 +85,8 @@ The settings follow the platform's known traps for this kit.
   the CI budget.
 
 The core is placed at 35% utilisation, which gives a die of about 198 um by 198 um for the
-block (82 flip-flops, since the N side's pair controls share the P side's registers and the
-code has no register of its own) and the fill.
+block (82 flip-flops and two clock gates, since the N side's pair controls share the P side's
+registers and the code has no register of its own) and the fill.
 
 Figures
 -------
@@ -100,7 +106,12 @@ control_delay_ns    worst arrival at the 51 analog control outputs, less the fal
                     the clk port, at the slow corner, so clock tree latency is included
 power_uw            total power at the typical Liberty (1.2 V, 25 C) with the activity of a
                     gate-level run of the routed netlist
+power_corrected_uw  the same with the copy of the typical Liberty from flow/power_groups.py,
+                    which drops the default power groups that OpenSTA counts twice (Power)
 ==================  ===========================================================================
+
+run.py also prints the power of the sequential, clock and combinational groups and of the
+clock gates on a comment line.
 
 The activity comes from flow/activity_tb.sv, run in Icarus on 6_final.v with the kit's cell
 models. It releases reset, calibrates against a comparator stand-in with -7.3 mV of offset
@@ -109,24 +120,167 @@ a 16-bit LFSR until cycle 896 (7.47 us). The same bench runs on the RTL first, a
 netlist's results must match it, which would catch a race in the zero-delay netlist
 simulation. Every pin of the netlist gets its activity from the VCD.
 
-The last run was ``python3 flow/run.py`` on 2026-12-20, on the RTL and settings of this
-change. Slack, delay and power are extracted figures of the routed block.
+The last full run of the committed settings was ``python3 flow/run.py`` with
+``SIGNOFF_DIR=/tmp/flow/expC/out`` on 2026-12-21, on the RTL and settings of this change (run C
+of the table in Power). Slack, delay and power are extracted figures of the routed block.
+power_corrected_uw was not printed by that run, because run.py learned it afterwards. Its
+value below comes from flow/figures.tcl run on that run's 6_final.odb, SPEF and VCD with the
+Liberty copy of flow/power_groups.py, which is exactly what run.py now does.
 
 ==================  ==========  ==================================================
 Figure              Value       Note
 ==================  ==========  ==================================================
 violations          0           0 routing DRC, 0 antenna nets
-setup_slack_ns      0.041       slow corner (decision to the trim and data
-                                registers), 0.291 at the fast one
-hold_slack_ns       0.178       fast corner, 0.421 at the slow one
-control_delay_ns    0.905       against the 1.0 ns d_cosim output delay
-power_uw            1135        typical Liberty, 120 MHz
+setup_slack_ns      0.047       slow corner, 0.296 at the fast one
+hold_slack_ns       0.112       fast corner, 0.280 at the slow one
+control_delay_ns    0.941       against the 1.0 ns d_cosim output delay
+power_uw            829         typical Liberty, 120 MHz, as OpenSTA reports it
+power_corrected_uw  606         the same without the double count
 ==================  ==========  ==================================================
 
-That run took 460 CPU-seconds (431 user, 29 system) and 5 min 25 s of wall time with two
-threads, measured with ``/usr/bin/time -v``, inside the flow's 10 CPU-minutes. The logic's
-power is large against the converter's 88 uW. Most of it is the falling-edge registers and
-their clock tree at 120 MHz, and it is reported, not judged.
+That run took 413 CPU-seconds (387 user, 25 system) and 5 min 8 s of wall time with two
+threads, measured with ``/usr/bin/time -v`` while two other flow runs shared the machine,
+inside the flow's 10 CPU-minutes. The second typical session that run.py now adds for the
+corrected figure takes a few CPU-seconds.
+
+Power
+-----
+
+The logic's power goes almost entirely into the clock: the flip-flops' clock pins, the
+inverter in front of each falling-edge register, and the buffers of the tree. The table gives
+the groups of OpenSTA's report before and after this change, from the typical session of each
+run (uW, typical Liberty, 120 MHz, extracted, activity of the gate-level run).
+
+=====================  ==============  ===============  ==============  ===============
+Group                  Before, as      Before,          After, as       After,
+                       reported        corrected        reported        corrected
+=====================  ==============  ===============  ==============  ===============
+sequential             626.4           312.5            463.8           240.4
+clock tree             410.6           410.6            252.6           252.6
+combinational          97.9            97.9             113.1           113.1
+total                  1134.9          821.1            829.5           606.1
+=====================  ==============  ===============  ==============  ===============
+
+The clock gates are counted in the clock tree group. Together they take 5.1 uW (2.4 uW the
+calibration gate, 2.7 uW the data gate). "Before" is a run of the unchanged project
+(``SIGNOFF_DIR=/tmp/flow/base``, 1134.93 uW), "after" is run C.
+
+Double count
+~~~~~~~~~~~~
+
+The kit's Liberty gives the CLK pin of sg13g2_dfrbpq_1 six internal_power groups with a
+``when`` on D, RESET_B and Q, and one more without. In Liberty the group without ``when`` is the
+default for states that no condition covers. The six conditions cover every state the
+flip-flop can be in (only RESET_B low with Q high is missing, and the reset clears Q), so the
+default should never apply. OpenSTA adds an input pin's default group at a duty of 1 on top of
+the conditional ones. The same holds for the D pin.
+
+flow/one_flop_power.tcl shows it on one flip-flop (tests/cases/one_flop.v), clocked at
+120 MHz with a clock and input slew of 0.0966 ns, an index of the power tables::
+
+    sta -no_init -exit flow/one_flop_power.tcl
+
+With D held at 0 and the reset released, the flip-flop sits in the state !D * RESET_B * !Q.
+By hand from the tables, the CLK pin then takes 0.01045 pJ on the rising edge and 0.01036 pJ on
+the falling edge, 0.02081 pJ a cycle or 2.497 uW. OpenSTA reports 6.215 uW: the 2.497 uW of that
+group plus 3.717 uW of the default group (0.01066 pJ rising, 0.02032 pJ falling). With D
+toggling once a cycle it reports 10.89 uW, of which 3.72 uW is the default group on CLK and
+0.15 uW the one on D. With ``ONE_FLOP_LIBERTY`` pointing to the copy that flow/power_groups.py
+writes, the same script gives 2.498 uW and 7.02 uW.
+
+flow/power_groups.py drops a default group only where the pin's conditions cover every
+reachable state. In the typical Liberty that is CLK and D of the four dfrbp and dfrbpq cells.
+Other cells (the clock gate's GATE pin, the select pins of the muxes, the inverted inputs of
+nand2b and nor2b, the latches) have conditions that leave real states to their default group.
+OpenSTA overcounts those as well, but by the share of the covered states, and they are left as
+they are.
+
+Over the block the double count is 314 uW before this change (82 flip-flops at about 3.8 uW)
+and 223 uW after it, because the gated flip-flops are mostly not clocked. The datasheet should
+give the corrected figure, 606 uW, because it is the energy that the kit's tables give for the
+states the flip-flops are really in. The flow's own figure stays power_uw, and the row
+flow_power_target judges it, as its limit was set against it.
+
+Clock gating
+~~~~~~~~~~~~
+
+Of the 82 flip-flops, 27 keep their value for most cycles and are clocked through a clock gate
+only when they can change. They capture on the rising edge of the gate output, which is the
+falling edge of clk because the gate works on the inverted clock.
+
+==================================================  =====  ====================================
+Registers                                           Bits   Enable
+==================================================  =====  ====================================
+age, stepped, last_up, fine, reversals, cal_done,   17     age is not 128
+cal_error
+data                                                10     CONVERT and cycle 11
+every other register, trimp and trimn included      55     none
+==================================================  =====  ====================================
+
+age counts every cycle from reset until it reaches 128 and stops there, and calibration holds
+by cycle 127 at the latest, so every calibration register stands still once age is 128. The
+enables come from registers only, never from the late decision, and sg13g2_lgcp_1 latches
+them while clk is high.
+
+The trim words (14 bits) stay on the full clock. Behind a gate their clock arrives a gate
+delay later than the tree's other leaves, and trimp and trimn are analog controls that must
+settle within 1.0 ns of the falling edge. Run B gated them and missed that by 0.37 ns.
+
+Clock tree
+~~~~~~~~~~
+
+Before this change the tree held 17 sg13g2_buf_8 and 4 sg13g2_buf_16 (327 uW as reported), six
+dummy loads, and one inverter clone for each of the 82 registers (about 86 uW). The flow clones
+the shared clock inverter next to each falling-edge register so that the tree does not buffer
+the inverted clock. With buf_2 and buf_4 the buffers took 174 uW (run A). With the gates, the
+flow first balanced the ungated registers against the gated ones with ten delay buffers on the
+ungated branch, which pushed every analog control 0.46 ns later (run B). Without that balancing
+(``-no_insertion_delay``) the analog controls keep their timing (run C).
+
+Attempts
+~~~~~~~~
+
+The target is 650 uW as the flow reports it (row flow_power_target). Each attempt below was a
+whole run of ``python3 flow/run.py`` on a scratch copy of flow/ and rtl/, with the output in
+/tmp/flow/expX/out.
+
+=====  ====================================================  =========  ======  ======  ======  =====================
+Run    Change                                                Power      Setup   Hold    Delay   Result
+                                                             (uW)       (ns)    (ns)    (ns)
+=====  ====================================================  =========  ======  ======  ======  =====================
+A      tree of buf_2 and buf_4, no dummy loads               978.8      0.030   0.179   0.907   rows met, over target
+B      41 registers gated (trim words included),             918.7      -0.368  0.124   1.367   setup and delay fail
+       the flow's tree
+C      27 registers gated, tree of A, no balancing           829.5      0.047   0.112   0.941   rows met, over target
+       across the gates
+D      C at 55% utilisation (smaller die)                    829.7      0.048   0.101   0.951   rows met, over target
+=====  ====================================================  =========  ======  ======  ======  =====================
+
+Run A missed the target because the gates were not yet in. Run B was cheaper than A in the
+registers but its delay buffers were buf_8 and buf_16. Runs C and D missed it because the tree
+(33 buf_4 for 57 sinks in C, 253 uW) and the 55 ungated flip-flops (each about 6 uW as reported,
+half of it the double count) remain. A smaller die did not shorten the tree's wires enough to
+show. After three recorded attempts the target is not met. It would be met as a corrected
+figure (606 uW), and a tree of fewer buffers, or gating the trim words at a shallower point of
+the tree, are the next steps.
+
+Figure of merit
+~~~~~~~~~~~~~~~
+
+The Walden figure of merit P / (2^ENOB fs) at 10 MS/s takes the supply and reference power at
+typical, 99.2 uW (Converter note, Results: the adc bench at tt_1v20_27c, extracted), and the
+model's ENOB of 9.70 to 9.82 with 9.76 typical (Datasheet note, ENOB row: SNDR 60.16 to
+60.86 dB, model).
+
+=====================================================  ============  ==================
+Power counted                                          Power (uW)    FOM (fJ/step)
+=====================================================  ============  ==================
+analog part alone                                      99.2          11.4 (11.0 to 11.9)
+with the logic before this change, as reported         1234.1        142 (137 to 148)
+with the logic before this change, corrected           920.3         106 (102 to 111)
+with the logic of run C, as reported                   928.7         107 (103 to 112)
+with the logic of run C, corrected                     705.3         81.3 (78.0 to 84.8)
+=====================================================  ============  ==================
 
 Failures met
 ------------
@@ -155,6 +309,9 @@ Port buffers were taken out, which saved a stage of about 0.13 ns. The rest is s
 depth at a fanout of 8, so the d_cosim output delay was raised to 1.0 ns in every converter
 bench. The DAC then has 3.07 ns of the low phase, and dac_settling gave 6.4e-5 LSB at
 ss_1v08_m40c with its controls moved 1.0 ns after the falling edge.
+
+**The clock gate's instance was first called cell.** slang stopped with "expected a
+declaration name", because ``cell`` is a SystemVerilog keyword. The instance is now kit_gate.
 
 **Pin access took minutes with the platform's tracks.** On the same placed block, pin access
 took 348 s with the platform's make_tracks.tcl and 69 s with tracks on the cells' grid, so

@@ -37,10 +37,18 @@ export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # clock tree, Liberty's fanout limit of 8 holds on the clock too
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 60
+# buf_2 and buf_4 drive a leaf of eight sinks well within the slew limit, where the
+# flow's own choice of buf_8 and buf_16 doubled the tree's power. The tree is not
+# balanced across the clock gates, because that delayed every ungated register, and
+# the analog controls with them, by the gate's delay.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 60 \
+  -sink_clustering_size 8 -buf_list {sg13g2_buf_2 sg13g2_buf_4} -root_buf sg13g2_buf_4 \
+  -dont_use_dummy_load -no_insertion_delay
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
+
+# The clock gates are sg13g2_lgcp_1, which the platform lists as don't-use.
+override export DONT_USE_CELLS = sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2
 
 # fill without decap cells, which are not clean before detailed routing
 export FILL_CELLS = sg13g2_fill_8 sg13g2_fill_4 sg13g2_fill_2 sg13g2_fill_1

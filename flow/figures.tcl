@@ -21,4 +21,9 @@ if { [info exists ::env(FIGURES_VCD)] } {
   read_vcd -scope activity_tb/dut $::env(FIGURES_VCD)
   report_activity_annotation
   report_power -digits 6
+  set gates [get_cells -quiet -filter "ref_name == sg13g2_lgcp_1" *]
+  puts "clock gates [llength $gates]"
+  if { [llength $gates] } {
+    report_power -instances $gates -digits 6
+  }
 }

@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from power_groups import without_counted_defaults
+
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 CORES = 2
@@ -74,6 +76,33 @@ def total_power(text):
         return float(found[0][3])
     except ValueError:
         raise FlowError(f"power total {found[0][3]!r}")
+
+
+def group_power(text):
+    """Total power of the sequential, combinational and clock groups, in W."""
+    groups = {}
+    for name in ("Sequential", "Combinational", "Clock"):
+        found = re.findall(rf"^{name}\s+\S+\s+\S+\s+\S+\s+(\S+)", text, re.M)
+        if len(found) != 1:
+            raise FlowError(f"no {name} group in the power report")
+        try:
+            groups[name.lower()] = float(found[0])
+        except ValueError:
+            raise FlowError(f"{name} power {found[0]!r}")
+    return groups
+
+
+def gate_power(text):
+    """Summed total power of the clock gates, listed after a 'clock gates N' line, in W."""
+    found = re.findall(r"^clock gates (\d+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise FlowError("no clock gate count in the power report")
+    count = int(found[0])
+    rows = text.split(f"clock gates {count}\n", 1)[1].splitlines()
+    totals = [line.split() for line in rows if re.match(r"^\s*(-?\d\S*\s+){4}\S+\s*$", line)]
+    if len(totals) != count:
+        raise FlowError(f"{len(totals)} of {count} clock gates in the power report")
+    return sum(float(row[3]) for row in totals)
 
 
 def unannotated_pins(text):
@@ -170,11 +199,25 @@ def main():
     delay = control_delay(work / "control_slow.json")
 
     # power at typical with the routed netlist's own activity
-    typical = corner("typ", libraries / "sg13g2_stdcell_typ_1p20V_25C.lib", results, work,
-                     FIGURES_VCD=activity(results, work))
+    kit_typical = libraries / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    vcd = activity(results, work)
+    typical = corner("typ", kit_typical, results, work, FIGURES_VCD=vcd)
     if unannotated_pins(typical):
         raise FlowError("pins without activity from the VCD")
     power = total_power(typical)
+    groups = group_power(typical)
+    gates = gate_power(typical)
+
+    # the same without the flip-flops' default power groups counted on top
+    corrected_liberty = work / "typ_corrected.lib"
+    text, changed = without_counted_defaults(read(kit_typical))
+    if "sg13g2_dfrbpq_1/CLK" not in changed:
+        raise FlowError(f"no counted default group on sg13g2_dfrbpq_1/CLK in {kit_typical}")
+    corrected_liberty.write_text(text)
+    corrected = corner("typ_corrected", corrected_liberty, results, work, FIGURES_VCD=vcd)
+    if unannotated_pins(corrected):
+        raise FlowError("pins without activity from the VCD")
+    power_corrected = total_power(corrected)
 
     print(f"# routing DRC {drc}, antenna nets {antennas}")
     print(f"# setup slack slow {setup['slow']:.3f} fast {setup['fast']:.3f} ns,"
@@ -182,7 +225,10 @@ def main():
     print(f"violations = {drc + antennas}")
     print(f"setup_slack_ns = {min(setup.values()):.4f}")
     print(f"hold_slack_ns = {min(hold.values()):.4f}")
+    print(f"# power by group: sequential {groups['sequential'] * 1e6:.1f}, clock {groups['clock'] * 1e6:.1f},"
+          f" combinational {groups['combinational'] * 1e6:.1f} uW, of which clock gates {gates * 1e6:.1f} uW")
     print(f"power_uw = {power * 1e6:.2f}")
+    print(f"power_corrected_uw = {power_corrected * 1e6:.2f}")
     print(f"control_delay_ns = {delay:.4f}")
 
 

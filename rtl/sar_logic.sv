@@ -111,18 +111,84 @@ module sar_logic
         end
     end
 
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            state <= '0;
-            state.mode <= SETTLE;
-            state.grid <= GRID_START;
-            state.cm_short <= 1'b1;
-            // code 127, the arrays balanced
-            state.trimp <= 7'd64;
-            state.trimn <= 7'd64;
-        end else
-            state <= chosen;
+    // reset state, code 127 with the arrays balanced
+    function automatic state_t reset_state();
+        state_t initial_state;
+        initial_state = '0;
+        initial_state.mode = SETTLE;
+        initial_state.grid = GRID_START;
+        initial_state.cm_short = 1'b1;
+        initial_state.trimp = 7'd64;
+        initial_state.trimn = 7'd64;
+        return initial_state;
+    endfunction
+
+    // Registers by clock
+    // The calibration registers and data keep their value for most cycles, so they take the
+    // clock only in the cycles where they can change. Each group is a full state register, and
+    // synthesis drops the fields that it does not pass on to state. The trim words stay on the
+    // full clock, because a gate in their clock path would push the trim controls past 1.0 ns
+    // after the falling edge.
+    state_t running;
+    state_t calibration;
+    state_t loaded;
+
+    always_comb begin
+        state = running;
+        state.age = calibration.age;
+        state.stepped = calibration.stepped;
+        state.last_up = calibration.last_up;
+        state.fine = calibration.fine;
+        state.reversals = calibration.reversals;
+        state.cal_done = calibration.cal_done;
+        state.cal_error = calibration.cal_error;
+        state.data = loaded.data;
     end
+
+    // clock enables
+    // Every calibration field stands still once age has reached 128, because calibration holds
+    // by cycle 127. data loads only at the falling edge that ends cycle 11 of a frame.
+    logic calibration_enable;
+    logic data_enable;
+    assign calibration_enable = state.age != FIRST_FRAME_CYCLE;
+    assign data_enable = state.mode == CONVERT && state.cycle == LAST_FRAME_CYCLE;
+
+    // The gates work on the inverted clock, so the gated registers capture on the rising edge
+    // of their gate output, at the falling edge of clk like the others.
+    logic inverted_clock;
+    logic calibration_clock;
+    logic data_clock;
+    assign inverted_clock = !clk;
+
+    sar_logic_clock_gate calibration_gate (
+        .clock   (inverted_clock),
+        .enable  (calibration_enable),
+        .gated   (calibration_clock)
+    );
+
+    sar_logic_clock_gate data_gate (
+        .clock   (inverted_clock),
+        .enable  (data_enable),
+        .gated   (data_clock)
+    );
+
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n)
+            running <= reset_state();
+        else
+            running <= chosen;
+
+    always_ff @(posedge calibration_clock or negedge rst_n)
+        if (!rst_n)
+            calibration <= reset_state();
+        else
+            calibration <= chosen;
+
+    always_ff @(posedge data_clock or negedge rst_n)
+        if (!rst_n)
+            loaded <= reset_state();
+        else
+            loaded <= chosen;
 
     assign sample = state.sample;
     assign cm_short = state.cm_short;
@@ -140,6 +206,33 @@ module sar_logic
     assign valid = state.valid;
     assign cal_done = state.cal_done;
     assign cal_error = state.cal_error;
+
+endmodule
+
+// Latch-based clock gate for rising-edge registers. Synthesis maps it to the kit's
+// sg13g2_lgcp_1, whose latch is open while the clock is low, so the enable must settle before
+// the clock rises.
+module sar_logic_clock_gate (
+    input  logic clock,
+    input  logic enable,
+    output logic gated
+);
+
+`ifdef SYNTHESIS
+    sg13g2_lgcp_1 kit_gate (
+        .CLK  (clock),
+        .GATE (enable),
+        .GCLK (gated)
+    );
+`else
+    logic open;
+
+    always_latch
+        if (!clock)
+            open = enable;
+
+    assign gated = clock && open;
+`endif
 
 endmodule
 

@@ -86,6 +86,36 @@ def test_power_total():
         run.total_power(POWER.replace("Total ", "Sum "))
 
 
+GROUPS = """Sequential           3.6e-04 1.7e-05 4.4e-08 3.8e-04  41.3%
+Combinational        5.4e-05 4.2e-05 8.6e-08 9.7e-05  10.6%
+Clock                3.1e-04 1.2e-04 4.0e-08 4.4e-04  48.1%
+"""
+
+GATES = """clock gates 2
+     Internal    Switching      Leakage        Total
+        Power        Power        Power        Power (Watts)
+----------------------------------------------------
+ 2.5e-06 1.7e-07 3.8e-10 2.7e-06 data_gate.kit_gate
+ 2.1e-06 2.8e-07 3.8e-10 2.4e-06 calibration_gate.kit_gate
+"""
+
+
+def test_power_groups():
+    groups = run.group_power(GROUPS)
+    assert groups == pytest.approx({"sequential": 3.8e-4, "combinational": 9.7e-5, "clock": 4.4e-4})
+    with pytest.raises(run.FlowError):
+        run.group_power(GROUPS.replace("Clock ", "Clocks "))
+
+
+def test_clock_gates_summed_and_counted():
+    assert run.gate_power(GATES) == pytest.approx(5.1e-6)
+    assert run.gate_power("clock gates 0\n") == 0.0
+    with pytest.raises(run.FlowError):
+        run.gate_power(GATES.replace("clock gates 2", "clock gates 3"))
+    with pytest.raises(run.FlowError):
+        run.gate_power(GATES.replace("clock gates 2\n", ""))
+
+
 def test_control_delay_worst_in_both_orders(tmp_path):
     ports = ["sample", "comp_en"]
     early, late = check("sample", 4.9665), check("comp_en", 5.3665)
@@ -105,3 +135,41 @@ def test_control_delay_rejects_rising_launch_and_missing_ports(tmp_path):
         run.control_delay(write_checks(tmp_path, [check("sample", 4.9)]), ["sample", "comp_en"])
     with pytest.raises(run.FlowError):
         run.control_delay(tmp_path / "none.json", ["sample"])
+
+
+LIBERTY = """library (tiny) {
+  cell (flop) {
+    pin (CLK) {
+      direction : "input";
+      internal_power () {
+        when : "(D * !Q)";
+        rise_power (scalar) { values ("1"); }
+      }
+      internal_power () {
+        when : "(!D * !Q) + (RESET_B * Q)";
+        rise_power (scalar) { values ("2"); }
+      }
+      internal_power () {
+        rise_power (scalar) { values ("3"); }
+      }
+    }
+    pin (S) {
+      direction : "input";
+      internal_power () {
+        when : "A";
+        rise_power (scalar) { values ("4"); }
+      }
+      internal_power () {
+        rise_power (scalar) { values ("5"); }
+      }
+    }
+  }
+}
+"""
+
+
+def test_default_power_group_dropped_only_under_complete_conditions():
+    text, changed = run.without_counted_defaults(LIBERTY)
+    assert changed == ["flop/CLK"]
+    assert '"3"' not in text
+    assert '"5"' in text and '"1"' in text and '"2"' in text
