@@ -68,9 +68,9 @@ The settings follow the platform's known traps for this kit.
 - The flow repairs the slow and fast corners together (``CORNERS = slow fast``), with
   50 ps of setup and hold margin.
 - The tree's leaves are clusters of at most eight sinks, because Liberty's fanout limit of 8
-  holds on the clock too, and the root is buffered every 60 um. The tree is built from
-  sg13g2_buf_2 and sg13g2_buf_4 with a buf_4 at the root, without dummy loads, and without
-  balancing the insertion delay across the clock gates (Power).
+  holds on the clock too, and the root is buffered every 100 um. The tree is built from
+  sg13g2_buf_2 and sg13g2_buf_4 with a buf_4 at the root and buf_2 for the clusters, without
+  dummy loads, and without balancing the insertion delay across the clock gates (Power).
 - sg13g2_lgcp_1 is taken off the platform's don't-use list, which config.mk overrides as a
   whole, because the RTL instantiates it as its clock gate.
 - Timing is not repaired inside the clock-tree step. post_cts.tcl reads the SDC again, with
@@ -120,28 +120,23 @@ a 16-bit LFSR until cycle 896 (7.47 us). The same bench runs on the RTL first, a
 netlist's results must match it, which would catch a race in the zero-delay netlist
 simulation. Every pin of the netlist gets its activity from the VCD.
 
-The last full run of the committed settings was ``python3 flow/run.py`` with
-``SIGNOFF_DIR=/tmp/flow/expC/out`` on 2026-12-21, on the RTL and settings of this change (run C
-of the table in Power). Slack, delay and power are extracted figures of the routed block.
-power_corrected_uw was not printed by that run, because run.py learned it afterwards. Its
-value below comes from flow/figures.tcl run on that run's 6_final.odb, SPEF and VCD with the
-Liberty copy of flow/power_groups.py, which is exactly what run.py now does.
+The last run was ``python3 flow/run.py`` with ``SIGNOFF_DIR=/tmp/flow/final`` on 2026-12-21,
+on the RTL and settings of this change (run E of the table in Power). Slack, delay and power
+are extracted figures of the routed block.
 
 ==================  ==========  ==================================================
 Figure              Value       Note
 ==================  ==========  ==================================================
 violations          0           0 routing DRC, 0 antenna nets
-setup_slack_ns      0.047       slow corner, 0.296 at the fast one
-hold_slack_ns       0.112       fast corner, 0.280 at the slow one
-control_delay_ns    0.941       against the 1.0 ns d_cosim output delay
-power_uw            829         typical Liberty, 120 MHz, as OpenSTA reports it
-power_corrected_uw  606         the same without the double count
+setup_slack_ns      0.032       slow corner, 0.279 at the fast one
+hold_slack_ns       0.108       fast corner, 0.279 at the slow one
+control_delay_ns    0.896       against the 1.0 ns d_cosim output delay
+power_uw            791         typical Liberty, 120 MHz, as OpenSTA reports it
+power_corrected_uw  568         the same without the double count
 ==================  ==========  ==================================================
 
-That run took 413 CPU-seconds (387 user, 25 system) and 5 min 8 s of wall time with two
-threads, measured with ``/usr/bin/time -v`` while two other flow runs shared the machine,
-inside the flow's 10 CPU-minutes. The second typical session that run.py now adds for the
-corrected figure takes a few CPU-seconds.
+That run took 316 CPU-seconds (297 user, 19 system) and 3 min 47 s of wall time with two
+threads, measured with ``/usr/bin/time -v``, inside the flow's 10 CPU-minutes.
 
 Power
 -----
@@ -155,15 +150,15 @@ run (uW, typical Liberty, 120 MHz, extracted, activity of the gate-level run).
 Group                  Before, as      Before,          After, as       After,
                        reported        corrected        reported        corrected
 =====================  ==============  ===============  ==============  ===============
-sequential             626.4           312.5            463.8           240.4
-clock tree             410.6           410.6            252.6           252.6
-combinational          97.9            97.9             113.1           113.1
-total                  1134.9          821.1            829.5           606.1
+sequential             626.4           312.5            463.4           240.0
+clock tree             410.6           410.6            208.0           208.0
+combinational          97.9            97.9             119.7           119.7
+total                  1134.9          821.1            791.0           567.7
 =====================  ==============  ===============  ==============  ===============
 
 The clock gates are counted in the clock tree group. Together they take 5.1 uW (2.4 uW the
 calibration gate, 2.7 uW the data gate). "Before" is a run of the unchanged project
-(``SIGNOFF_DIR=/tmp/flow/base``, 1134.93 uW), "after" is run C.
+(``SIGNOFF_DIR=/tmp/flow/base``, 1134.93 uW), "after" is the last run (run E).
 
 Double count
 ~~~~~~~~~~~~
@@ -197,7 +192,7 @@ they are.
 
 Over the block the double count is 314 uW before this change (82 flip-flops at about 3.8 uW)
 and 223 uW after it, because the gated flip-flops are mostly not clocked. The datasheet should
-give the corrected figure, 606 uW, because it is the energy that the kit's tables give for the
+give the corrected figure, 568 uW, because it is the energy that the kit's tables give for the
 states the flip-flops are really in. The flow's own figure stays power_uw, and the row
 flow_power_target judges it, as its limit was set against it.
 
@@ -235,7 +230,11 @@ the shared clock inverter next to each falling-edge register so that the tree do
 the inverted clock. With buf_2 and buf_4 the buffers took 174 uW (run A). With the gates, the
 flow first balanced the ungated registers against the gated ones with ten delay buffers on the
 ungated branch, which pushed every analog control 0.46 ns later (run B). Without that balancing
-(``-no_insertion_delay``) the analog controls keep their timing (run C).
+(``-no_insertion_delay``) the analog controls keep their timing (run C). Buffers every 100 um
+instead of 60 um and buf_2 at the clusters then took the tree from 33 to 25 buf_4 and buf_2
+cells (145 uW in the buffers) and the clock group from 253 to 208 uW (run E). The 89 inv_1
+cells of the netlist, 57 of them the clock inverters in front of the ungated registers and the
+two gates, take 63 uW.
 
 Attempts
 ~~~~~~~~
@@ -254,15 +253,17 @@ B      41 registers gated (trim words included),             918.7      -0.368  
 C      27 registers gated, tree of A, no balancing           829.5      0.047   0.112   0.941   rows met, over target
        across the gates
 D      C at 55% utilisation (smaller die)                    829.7      0.048   0.101   0.951   rows met, over target
+E      C with buffers every 100 um, buf_2 at the clusters    791.0      0.032   0.108   0.896   rows met, over target
 =====  ====================================================  =========  ======  ======  ======  =====================
 
 Run A missed the target because the gates were not yet in. Run B was cheaper than A in the
-registers but its delay buffers were buf_8 and buf_16. Runs C and D missed it because the tree
-(33 buf_4 for 57 sinks in C, 253 uW) and the 55 ungated flip-flops (each about 6 uW as reported,
-half of it the double count) remain. A smaller die did not shorten the tree's wires enough to
-show. After three recorded attempts the target is not met. It would be met as a corrected
-figure (606 uW), and a tree of fewer buffers, or gating the trim words at a shallower point of
-the tree, are the next steps.
+registers but its delay buffers were buf_8 and buf_16. Runs C to E missed it because the tree
+(208 uW in E) and the 55 ungated flip-flops (each about 6 uW as reported, more than half of it
+the double count) remain. A smaller die did not shorten the tree's wires enough to show. After
+these recorded attempts the target is not met, and run E, 141 uW over it, is the committed
+setting. The corrected figure (568 uW) is below 650 uW. Gating the trim words at a shallower
+point of the tree, so that their clock is not later than the others', is the next step, worth
+about 14 flip-flops of about 6 uW each.
 
 Figure of merit
 ~~~~~~~~~~~~~~~
@@ -278,8 +279,8 @@ Power counted                                          Power (uW)    FOM (fJ/ste
 analog part alone                                      99.2          11.4 (11.0 to 11.9)
 with the logic before this change, as reported         1234.1        142 (137 to 148)
 with the logic before this change, corrected           920.3         106 (102 to 111)
-with the logic of run C, as reported                   928.7         107 (103 to 112)
-with the logic of run C, corrected                     705.3         81.3 (78.0 to 84.8)
+with the logic of run E, as reported                   890.2         103 (98.5 to 107)
+with the logic of run E, corrected                     666.9         76.9 (73.8 to 80.2)
 =====================================================  ============  ==================
 
 Failures met

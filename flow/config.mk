@@ -38,11 +38,13 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # clock tree, Liberty's fanout limit of 8 holds on the clock too
 # buf_2 and buf_4 drive a leaf of eight sinks well within the slew limit, where the
-# flow's own choice of buf_8 and buf_16 doubled the tree's power. The tree is not
+# flow's own choice of buf_8 and buf_16 doubled the tree's power. Buffers every 100 um
+# instead of 60 um take out repeaters that the small die does not need. The tree is not
 # balanced across the clock gates, because that delayed every ungated register, and
 # the analog controls with them, by the gate's delay.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 60 \
-  -sink_clustering_size 8 -buf_list {sg13g2_buf_2 sg13g2_buf_4} -root_buf sg13g2_buf_4 \
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
+  -sink_clustering_size 8 -sink_clustering_buffer sg13g2_buf_2 \
+  -buf_list {sg13g2_buf_2 sg13g2_buf_4} -root_buf sg13g2_buf_4 \
   -dont_use_dummy_load -no_insertion_delay
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
