@@ -15,6 +15,7 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports decision]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports rst_n]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {recal trim_load trim_in[*]}]
 set_load 0.010 [all_outputs]
 
 # comparator decision
@@ -48,9 +49,20 @@ set control_delay 1.0
 set_output_delay -clock clk -clock_fall -max [expr {$clk_period - $control_delay}] $control_outputs
 set_output_delay -clock clk -clock_fall -min 0.0 $control_outputs
 
+# system inputs
+# We take recal, trim_load and trim_in to come from registers of the system
+# clocked on the rising edge of the same clk, as the testbenches drive them.
+# They are sampled on the falling edge, and recal and trim_load also reach the
+# clock gates, whose latches close at that edge. The 2.5 ns covers the system's
+# clock to output and route, the budget given to rst_n.
+set system_inputs [get_ports {recal trim_load trim_in[*]}]
+set_input_delay -clock clk -max 2.5 $system_inputs
+set_input_delay -clock clk -min 0.0 $system_inputs
+
 # result and status
 # These are read on the rising edge of clk, half a period after they change, and
-# the reader keeps 1 ns of that for its setup.
-set status_outputs [get_ports {data[*] valid cal_done cal_error}]
+# the reader keeps 1 ns of that for its setup. trim_code is decoded from the
+# trim words without a register of its own.
+set status_outputs [get_ports {data[*] valid cal_done cal_error trim_code[*]}]
 set_output_delay -clock clk -max 1.0 $status_outputs
 set_output_delay -clock clk -min 0.0 $status_outputs
