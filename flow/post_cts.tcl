@@ -3,9 +3,9 @@
 # trim gates at the root
 # The trim words are analog controls, so their gates take the clock from the
 # clk port rather than from a leaf of the tree, and drive their seven
-# flip-flops without buffers. Their clock then reaches the flip-flops no later
-# than the tree's leaves, where the gate's delay on top of the tree would push
-# the trim controls past 1.0 ns.
+# flip-flops without buffers. Their clock then arrives within about 0.1 ns of
+# the tree's leaves. Behind a leaf, the gate's delay pushed the trim controls
+# 0.33 ns past 1.0 ns.
 proc clock_sinks { net } {
   set sinks {}
   foreach iterm [$net getITerms] {
@@ -28,6 +28,7 @@ proc clock_sinks { net } {
 
 set block [ord::get_db_block]
 set clock_port_net [$block findNet clk]
+set moved 0
 foreach gate [$block getInsts] {
   if { [[$gate getMaster] getName] ne "sg13g2_lgcp_1" || ![string match "trim*" [$gate getName]] } {
     continue
@@ -45,8 +46,12 @@ foreach gate [$block getInsts] {
       $inverter_input connect $clock_port_net
       puts "[$gate getName]: [llength [$gated_net getITerms]] pins on [$gated_net getName],\
         [[$iterm getInst] getName] on [$clock_port_net getName]"
+      incr moved
     }
   }
+}
+if { $moved != 2 } {
+  error "$moved trim gates moved to the clock root, expected 2"
 }
 
 # Reading the SDC again makes the clock ideal, so it is propagated once more
