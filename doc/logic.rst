@@ -191,29 +191,95 @@ stock flow timed at 2.2 ns after the decision against about 0.75 ns available. T
 state is now one packed struct, and a submodule kept as its own netlist (``sar_logic_next``)
 works out the next state for a decision of 1 and for a decision of 0. The decision then only
 selects, and only in the fields that follow it (the trim words, the loop's flags, the mode,
-the pair and lsb controls, and the newest result and data bit), about 45 flip-flops. The code
+the pair and lsb controls, and the newest data bit), 45 flip-flops. The code
 has no register of its own, because it is trimp + 127 - trimn. The N side's pair controls are
 the P side's registers (down_n is up_p and up_n is down_p), because the N side always
 switches opposite to the P side. recal, trim_load and trim_in enter the next-state netlist
 beside the state, ahead of the decision's selection, so they add nothing to the decision's
 path or fanout.
 
-The 80 flip-flops fall into groups that change at different times.
+The 71 flip-flops fall into groups that change at different times.
 
 ===========  =========================================  ====  ==========================================
 Group        Fields                                     Bits  Written
 ===========  =========================================  ====  ==========================================
 sequence     mode, cycle                                6     every cycle
-conversion   result, sample, cm_short, comp_en,         31    every cycle of a frame
-             down_p, up_p, lsb_p, lsb_n, valid
+conversion   sample, cm_short, comp_en, down_p, up_p,   21    every cycle of a frame
+             lsb_p, lsb_n
 request      recal_seen, retrim_due                     2     every cycle
-calibration  age, stepped, last_up, fine, reversals,    31    in calibration and retrim, at the edge
-             trimp, trimn, cal_done, cal_error                that starts a retrim, and at a load
-data         data                                       10    at the end of a frame
+calibration  age, stepped, last_up, fine, reversals,    17    in calibration and retrim, and at the
+             cal_done, cal_error                              edge that starts a retrim
+trim         trimp, trimn                               14    in calibration and retrim, and at a load
+data         data, valid                                11    at the end of a frame and in the cycle
+                                                              after it
 ===========  =========================================  ====  ==========================================
 
 The frame counter and the grid counter of the first RTL ran in lockstep while converting, so
-they are now one register (four flip-flops fewer). The request adds two.
+they are now one register (four flip-flops fewer). The request adds two. There is no shift
+register for the result, because the pair and lsb controls already hold the decisions: at the
+falling edge that ends cycle 11, down_p[8:1] holds D9 to D2 and lsb_p holds D1, so data is
+loaded with {down_p, lsb_p, decision}. This saved nine flip-flops.
+
+Clock gates
+-----------
+
+Most of the logic's power goes into the clock, so the groups that stand still for most
+cycles take it through a kit clock gate (sg13g2_lgcp_1) that passes it only in the cycles
+where they can change. A gate works on the inverted clock, so its registers capture on the
+rising edge of the gate output, which is the falling edge of clk as for every other register.
+The gate's latch is open while clk is high and closes at the falling edge, so an enable must
+settle in the high phase. The enables are therefore made from registers and the system inputs,
+never from the decision.
+
+======================  =========================================  ======================================
+Gate                    Registers                                  Enable
+======================  =========================================  ======================================
+calibration_gate        age, stepped, last_up, fine, reversals,    age is not 128, or a retrim starts at
+                        cal_done, cal_error (17)                   this edge
+trimp_gate, trimn_gate  trimp, trimn (7 each)                      mode is CALIBRATE, or trim_load is high
+data_gate               data, valid (11)                           frame cycle 0, or frame cycle 11 while
+                                                                   converting
+======================  =========================================  ======================================
+
+The sequence, conversion and request groups (29 flip-flops) take the full clock.
+
+age runs from reset, or from the start of a retrim, until it reaches 128, and the code is held
+by cycle 127 at the latest. The calibration fields therefore stand still while age is 128,
+except at the edge that starts a retrim, where age, stepped, fine, reversals, cal_done and
+cal_error are set again while age is still 128. The enable sees that edge with the same terms as
+the next-state logic: a request pending or a rise of recal, and the logic waiting for the grid
+or in frame cycle 11. recal therefore reaches the latch of a gate as well as the registers.
+trim_load reaches the trim gates in the same way, and a load outside a held code is still
+ignored by the next-state logic. The trim words have a gate each, so that each gate drives its
+seven flip-flops without a buffer. The flow then feeds these two gates from the clk port
+rather than from a leaf of the clock tree, so the trim controls settle as early as the others
+(Logic flow note, Power).
+
+valid rises at the end of cycle 11 and falls at the end of the next cycle 0, or, after the
+edge that starts a retrim, at the end of the first settling cycle, which is frame cycle 0 as
+well. The data gate is enabled in every cycle 0, whatever the mode, and in those cycles data
+keeps its value.
+
+For simulation the gated registers are written on the falling edge of clk only when their
+enable is high, which is what the gates do. ``ifdef SYNTHESIS`` keeps the kit's gates for the
+flow. The flow's activity run compares the routed netlist, gates included, with this model
+(Logic flow note, Figures). To see that the testbench catches an enable that is too narrow,
+each of these was planted in a scratch copy of the RTL:
+
+==================================================  =========================
+Slip                                                Failures
+==================================================  =========================
+retrim start left out of the calibration enable     time-out, 57496 failures
+rise of recal left out of the retrim start          time-out, 57496 failures
+frame cycle 0 left out of the data enable           7169
+trim_load left out of the trim enable               1498
+==================================================  =========================
+
+On the RTL of this change the testbench gave ``failures = 0`` over 61104 checks and the reset
+test ``unknowns = 0``. ``signoff sim signoff/adc.toml walking_one --corner tt_1v20_27c
+--samples 0`` gave ``walk_errors = 0`` (103 CPU-seconds), and the trim bench at tt_1v20_27c
+held code 127 with an offset of 0.1807 mV before and after trim, as before the gates
+(36 CPU-seconds). The other corners and the adc bench were not rerun.
 
 Co-simulation
 -------------
@@ -511,6 +577,21 @@ CPU-seconds (329 user, 19 system) and 4 min 16 s of wall time.
 
 Failures met
 ------------
+
+- With the clock gates first modelled as latches in the RTL, the trim bench at tt_1v20_27c
+  stepped the code from 127 down to 0 and failed with "the decisions never changed". Verilator
+  orders the inputs of its model by their use, and recal and trim_load, which now reached the
+  gates' latches, had become clock logic. The generated header listed clk, rst_n, recal,
+  trim_load, decision, and d_cosim connects the inputs by position, so the comparator's
+  decision went to trim_load. We found it with a d_cosim deck that held decision high while
+  the code still stepped down. The simulation model now takes the gates as clock enables,
+  and the header lists clk, rst_n, decision, recal, trim_load, trim_in as before. Any later
+  change can reorder it again, so the header is worth a look after every RTL change that
+  touches the clocks.
+- The same latch model left the gated trim words at 0 in the Verilator model, which starts
+  with every flip-flop at zero and sees no edge of an rst_n that is low from the start. A gated
+  register only took its reset value from a clock edge, and the trim gate was closed in reset.
+  The enable model clocks every register in reset, so the trim words start at 64.
 
 - The first walking-one run took 130 s, almost all of it in the transient. A 10 ps
   ``tran`` step also set the largest internal step to 10 ps. We now run with a 50 ps output

@@ -8,7 +8,8 @@
 // freely from reset release, so frames keep to one grid (first frame at cycle 128 - 12k) through
 // calibration and every retrim.
 // The decision arrives late in the clock's high phase, so a kept submodule works out the next
-// state for either decision and the decision only selects between the two.
+// state for either decision and the decision only selects between the two. Registers that
+// stand still for most cycles take the clock through kit clock gates.
 package sar_logic_types;
 
     localparam logic [7:0] SETTLE_CYCLES = 8'd16;
@@ -34,7 +35,6 @@ package sar_logic_types;
         logic [3:0] cycle;
 
         // conversion, changing every cycle of a frame
-        logic [9:1] result;
         logic       sample;
         logic       cm_short;
         logic       comp_en;
@@ -42,7 +42,6 @@ package sar_logic_types;
         logic [8:1] up_p;
         logic       lsb_p;
         logic       lsb_n;
-        logic       valid;
 
         // retrim request
         logic       recal_seen;
@@ -54,13 +53,16 @@ package sar_logic_types;
         logic       last_up;
         logic       fine;
         logic [3:0] reversals;
-        logic [6:0] trimp;
-        logic [6:0] trimn;
         logic       cal_done;
         logic       cal_error;
 
+        // trim words, static while the code is held
+        logic [6:0] trimp;
+        logic [6:0] trimn;
+
         // result, loaded once a frame
         logic [9:0] data;
+        logic       valid;
     } state_t;
 
 endpackage
@@ -111,7 +113,6 @@ module sar_logic
         chosen = next_zero;
         if (decision) begin
             chosen.mode = next_one.mode;
-            chosen.result[1] = next_one.result[1];
             chosen.last_up = next_one.last_up;
             chosen.fine = next_one.fine;
             chosen.reversals = next_one.reversals;
@@ -129,18 +130,146 @@ module sar_logic
         end
     end
 
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            state <= '0;
-            state.mode <= SETTLE;
-            state.cycle <= CYCLE_AT_RELEASE;
-            state.cm_short <= 1'b1;
-            // code 127, the arrays balanced
-            state.trimp <= 7'd64;
-            state.trimn <= 7'd64;
-        end else
-            state <= chosen;
+    function automatic state_t reset_state();
+        state_t initial_state;
+        initial_state = '0;
+        initial_state.mode = SETTLE;
+        initial_state.cycle = CYCLE_AT_RELEASE;
+        initial_state.cm_short = 1'b1;
+        // code 127, the arrays balanced
+        initial_state.trimp = 7'd64;
+        initial_state.trimn = 7'd64;
+        return initial_state;
+    endfunction
+
+    // register groups
+    // Each group is a whole state register clocked on its own, and synthesis drops the fields
+    // that it does not pass on to state.
+    state_t running;
+    state_t calibration;
+    logic [6:0] trimp_word;
+    logic [6:0] trimn_word;
+    state_t loaded;
+
+    always_comb begin
+        state = running;
+        state.age = calibration.age;
+        state.stepped = calibration.stepped;
+        state.last_up = calibration.last_up;
+        state.fine = calibration.fine;
+        state.reversals = calibration.reversals;
+        state.cal_done = calibration.cal_done;
+        state.cal_error = calibration.cal_error;
+        state.trimp = trimp_word;
+        state.trimn = trimn_word;
+        state.data = loaded.data;
+        state.valid = loaded.valid;
     end
+
+    // clock enables
+    // A gate latches its enable while clk is high, so the enables come from registers and the
+    // system inputs, never from the late decision. The calibration fields change while age
+    // runs and at the edge that starts a retrim, where age is still 128. The trim words change
+    // in calibration and at a test load. data loads at the end of a frame, and valid changes
+    // there and in the cycle after it.
+    logic retrim_start;
+    logic calibration_enable;
+    logic trim_enable;
+    logic data_enable;
+    assign retrim_start = (state.retrim_due || (recal && !state.recal_seen))
+        && (state.mode == START || state.cycle == LAST_FRAME_CYCLE);
+    assign calibration_enable = state.age != FIRST_FRAME_CYCLE || retrim_start;
+    assign trim_enable = state.mode == CALIBRATE || trim_load;
+    assign data_enable = state.cycle == 4'd0 || (state.mode == CONVERT && state.cycle == LAST_FRAME_CYCLE);
+
+`ifdef SYNTHESIS
+    // The gates work on the inverted clock, so the gated registers capture on the rising edge
+    // of their gate output, at the falling edge of clk like the others. Each trim word has a
+    // gate of its own, so that no buffer follows either gate.
+    logic inverted_clock;
+    logic calibration_clock;
+    logic trimp_clock;
+    logic trimn_clock;
+    logic data_clock;
+    assign inverted_clock = !clk;
+
+    sar_logic_clock_gate calibration_gate (
+        .clock  (inverted_clock),
+        .enable (calibration_enable),
+        .gated  (calibration_clock)
+    );
+
+    sar_logic_clock_gate trimp_gate (
+        .clock  (inverted_clock),
+        .enable (trim_enable),
+        .gated  (trimp_clock)
+    );
+
+    sar_logic_clock_gate trimn_gate (
+        .clock  (inverted_clock),
+        .enable (trim_enable),
+        .gated  (trimn_clock)
+    );
+
+    sar_logic_clock_gate data_gate (
+        .clock  (inverted_clock),
+        .enable (data_enable),
+        .gated  (data_clock)
+    );
+
+`endif
+
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n)
+            running <= reset_state();
+        else
+            running <= chosen;
+
+`ifdef SYNTHESIS
+    always_ff @(posedge calibration_clock or negedge rst_n)
+        if (!rst_n)
+            calibration <= reset_state();
+        else
+            calibration <= chosen;
+
+    always_ff @(posedge trimp_clock or negedge rst_n)
+        if (!rst_n)
+            trimp_word <= 7'd64;
+        else
+            trimp_word <= chosen.trimp;
+
+    always_ff @(posedge trimn_clock or negedge rst_n)
+        if (!rst_n)
+            trimn_word <= 7'd64;
+        else
+            trimn_word <= chosen.trimn;
+
+    always_ff @(posedge data_clock or negedge rst_n)
+        if (!rst_n)
+            loaded <= reset_state();
+        else
+            loaded <= chosen;
+`else
+    // Simulators take the gates as clock enables. A gate in the Verilator model makes recal and
+    // trim_load clock logic, and Verilator then lists them ahead of decision among the model's
+    // inputs, which d_cosim connects by position.
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) begin
+            calibration <= reset_state();
+            trimp_word <= 7'd64;
+            trimn_word <= 7'd64;
+            loaded <= reset_state();
+        end else begin
+            if (calibration_enable)
+                calibration <= chosen;
+            if (trim_enable) begin
+                trimp_word <= chosen.trimp;
+                trimn_word <= chosen.trimn;
+            end
+            if (data_enable)
+                loaded <= chosen;
+        end
+`endif
 
     assign sample = state.sample;
     assign cm_short = state.cm_short;
@@ -163,6 +292,24 @@ module sar_logic
     assign trim_code = {~state.trimn, state.trimp[0] ~^ state.trimn[0]};
 
 endmodule
+
+`ifdef SYNTHESIS
+// The kit's latch-based clock gate for rising-edge registers. Its latch is open while the clock
+// is low, so the enable must settle before the clock rises.
+module sar_logic_clock_gate (
+    input  logic clock,
+    input  logic enable,
+    output logic gated
+);
+
+    sg13g2_lgcp_1 kit_gate (
+        .CLK  (clock),
+        .GATE (enable),
+        .GCLK (gated)
+    );
+
+endmodule
+`endif
 
 // both next states, a netlist of their own, so synthesis cannot pull the decision back into them
 (* keep_hierarchy *)
@@ -272,12 +419,12 @@ module sar_logic_next
                         next.comp_en = 1'b1;
                     end
                     4'd10: begin
-                        next.result = {now.result[8:1], decision};
                         next.lsb_p = decision;
                         next.lsb_n = !decision;
                     end
+                    // the pair and lsb controls hold D9 to D1
                     4'd11: begin
-                        next.data = {now.result, decision};
+                        next.data = {now.down_p, now.lsb_p, decision};
                         next.valid = 1'b1;
                         next.sample = 1'b1;
                         next.comp_en = 1'b0;
@@ -287,7 +434,6 @@ module sar_logic_next
                         next.lsb_n = 1'b0;
                     end
                     default: begin
-                        next.result = {now.result[8:1], decision};
                         if (decision)
                             next.down_p = now.down_p | pair;
                         else
