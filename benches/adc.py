@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Whole converter from a supply ramp: calibration, then eight DC levels."""
 
+import argparse
 import os
 import sys
 
@@ -8,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 
-from sarbench import blocks, deck, frames, linearity, model, ngspice  # noqa: E402
+from sarbench import blocks, calibration, deck, frames, linearity, model, ngspice  # noqa: E402
 
 NOMINAL_LEVELS = np.round(np.arange(-0.7, 0.71, 0.2), 3)
 LEVELS = NOMINAL_LEVELS
@@ -18,6 +19,14 @@ SWEEP_LSB = np.arange(-40, 41) / 16
 PERIOD = frames.PERIOD
 CLOCK_START = 10e-9
 RESET_CYCLE = 12
+
+# With --retrim, recal rises this many cycles after the last level is applied, inside the last
+# level's frame, so the retrim starts where that frame ends. The run goes on until the frame
+# after the retrim, at the same level, has delivered its code: a retrim of at most 128 cycles,
+# the wait for the grid and one frame.
+RETRIM = False
+RECAL_CYCLE = 4
+RETRIM_CYCLES = 128 + 2 * 12 + 4
 
 # Frames start on the logic's grid of falling edges after reset release, at the first one after
 # calibration holds its code. The bench finds out which while it runs.
@@ -84,6 +93,36 @@ def input_sources():
     return "\n".join(lines)
 
 
+def retrim_inputs():
+    if not RETRIM:
+        return deck.tied_low(deck.RETRIM_INPUTS)
+    return "\n".join([deck.tied_low(deck.RETRIM_INPUTS[1:]),
+                      "vrecal recal_source 0 pwl(0 0 1 0)",
+                      "rrecal recal_source recal 100"])
+
+
+def recal_points(first_edge, vdd):
+    rise = schedule(first_edge)[-1][0] + RECAL_CYCLE * PERIOD
+    return f"0 0 {rise:.6g} 0 {rise + 100e-12:.6g} {vdd:.6g} {rise + 3 * PERIOD:.6g} {vdd:.6g} {rise + 3 * PERIOD + 100e-12:.6g} 0"
+
+
+def after_retrim(vdd):
+    """Control lines that run on from the last level through the retrim to the next frame's code."""
+    half = f"{vdd / 2:.4g}"
+    return ["delete all",
+            f"stop when v(cal_done) > {half}",
+            "resume",
+            "let held_at = time[length(time) - 1]",
+            "echo held_at = $&held_at",
+            "delete all",
+            f"stop when v(valid) > {half}",
+            "resume",
+            f"let stop_at = time[length(time) - 1] + {PERIOD:.6g}",
+            "delete all",
+            "stop when time > $&stop_at",
+            "resume"]
+
+
 def after_calibration(vdd):
     """Control lines run once cal_done has risen: the input schedule, stop and power window of the
     first frame that follows, each chosen by the time cal_done rose.
@@ -101,6 +140,8 @@ def after_calibration(vdd):
                   f"  let read_at = {stop_time(edge) - PERIOD:.6g}"]
         for node, sign in (("inp", 1), ("inn", -1)):
             lines.append(f"  alter @v{node}_source[pwl] = [ {input_points(node, sign, edge)} ]")
+        if RETRIM:
+            lines.append(f"  alter @vrecal[pwl] = [ {recal_points(edge, vdd)} ]")
         lines.append("end")
     lines += ["if first_edge = 0",
               "  echo error: cal_done rose after the last first frame",
@@ -110,11 +151,13 @@ def after_calibration(vdd):
               "delete all",
               "stop when time > $&stop_at",
               "resume"]
+    if RETRIM:
+        lines += after_retrim(vdd)
     return lines
 
 
 def body(vdd):
-    last = stop_time(FIRST_FRAME_EDGES[-1])
+    last = stop_time(FIRST_FRAME_EDGES[-1]) + (RETRIM_CYCLES * PERIOD if RETRIM else 0)
     lines = [
         deck.kit_cells(["sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_and2_1"]),
         deck.logic_netlist(),
@@ -124,7 +167,7 @@ def body(vdd):
         deck.clock("clk", CLOCK_START, last, PERIOD),
         deck.logic_input("reset", "rst_n", [(rising(0.25), 1)]),
         input_sources(),
-        deck.tied_low(deck.RETRIM_INPUTS),
+        retrim_inputs(),
         "xadc vinp vinn clk rst_n " + " ".join(deck.RETRIM_INPUTS) + " vrefp vrefn vcm " + " ".join(DATA)
         + " valid cal_done cal_error " + " ".join(deck.TRIM_CODE) + " vdd 0 sar_adc",
     ]
@@ -139,7 +182,8 @@ def body(vdd):
         ".control",
         "save v(xadc.sample) v(valid) v(cal_done) v(cal_error) "
         + " ".join(f"v({name}) v({name}_source) i(v{name})" for name in SUPPLIES) + " "
-        + " ".join(f"v({name})" for name in DATA) + " " + " ".join(f"v(xadc.{name})" for name in TRIM),
+        + " ".join(f"v({name})" for name in DATA) + " " + " ".join(f"v(xadc.{name})" for name in TRIM)
+        + (" " + " ".join(f"v({name})" for name in deck.TRIM_CODE) if RETRIM else ""),
         # The run pauses when cal_done rises, and goes on with the input schedule of the frame
         # that follows it.
         f"stop when v(cal_done) > {vdd / 2:.4g}",
@@ -166,6 +210,8 @@ def body(vdd):
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata adc_waves.txt v(xadc.sample) v(valid) " + " ".join(f"v({name})" for name in DATA),
+        *(["wrdata adc_retrim.txt v(cal_done) " + " ".join(f"v(xadc.{name})" for name in TRIM)
+           + " " + " ".join(f"v({name})" for name in deck.TRIM_CODE)] if RETRIM else []),
         ".endc",
     ]
     return "\n".join(lines)
@@ -198,7 +244,11 @@ def centred_levels(values):
 
 
 def main():
-    global LEVELS
+    global LEVELS, RETRIM
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--retrim", action="store_true",
+                        help="ask for a retrim after the last level and convert it once more")
+    RETRIM = parser.parse_args().retrim
     vdd = float(os.environ["SIGNOFF_VDD"])
     # The block simulations draw their mismatch in another instance order than this deck, and
     # the model draws its own units, so a mismatch sample has no transistor twin in the model.
@@ -253,8 +303,69 @@ def main():
         peak = max(abs(measured[f"most_{name}"]), abs(measured[f"least_{name}"]))
         print(f"{name}_mean_ua = {-measured[f'mean_{name}'] * 1e6:.3f}")
         print(f"{name}_peak_ma = {peak * 1e3:.4f}")
+    if RETRIM:
+        retrim_report(text, time, sample, valid, found, codes[-1], vdd)
     if twin:
         agreement(codes, values, summary)
+
+
+def retrim_report(text, time, sample, valid, found, code_before, vdd):
+    """The retrim after the last level: its sequence and the code of the frame that follows it."""
+    held = ngspice.values(text, "held_at")
+    if len(held) != 1:
+        raise ngspice.SimulationError(f"the run printed held_at {len(held)} times")
+    held_at = held[0]
+    table = np.loadtxt(ngspice.folder() / "adc_retrim.txt", skiprows=1)
+    names = ["cal_done"] + TRIM + deck.TRIM_CODE
+    column = {name: table[:, 1 + index] for index, name in enumerate(names)}
+    falls = frames.edges(table[:, 0], column["cal_done"], vdd / 2, rising=False)
+    if falls.size != 1:
+        raise frames.WaveformError(f"cal_done fell {falls.size} times, not once for the retrim")
+    retrim_at = falls[0]
+
+    def code_at(when):
+        levels = {}
+        for name in TRIM + deck.TRIM_CODE:
+            level = frames.sample_at(table[:, 0], column[name], when)
+            if 0.2 * vdd < level < 0.8 * vdd:
+                raise frames.WaveformError(f"{name} is between the rails at {when * 1e9:.2f} ns")
+            levels[name] = int(level > vdd / 2)
+        readout = sum(levels[name] << (7 - bit) for bit, name in enumerate(deck.TRIM_CODE))
+        return calibration.code_from_bits(levels), readout
+
+    failed = []
+    # codes at the rising edges from the retrim's start to the one after its hold
+    steps = [code_at(when) for when in np.arange(retrim_at + PERIOD / 2, held_at + PERIOD, PERIOD)]
+    for code, readout in steps:
+        if code != readout:
+            failed.append(f"trim_code read {readout} against the trim words' code {code}")
+    jumps = np.abs(np.diff([code for code, _ in steps]))
+    if jumps.size and jumps.max() > 1:
+        failed.append(f"the retrim stepped the code by up to {int(jumps.max())}")
+    during = (time > retrim_at + 1.5 * PERIOD) & (time < held_at - PERIOD / 2)
+    if np.max(sample[during]) > 0.2 * vdd:
+        failed.append("sample rose during the retrim")
+    if np.max(valid[during]) > 0.2 * vdd:
+        failed.append("valid strobed during the retrim")
+
+    # the last level's frame, then the first frame after the hold, on the same grid
+    before = [instant for instant, _ in found if instant < retrim_at]
+    after = [(instant, code) for instant, code in found if instant > held_at]
+    if not before or not after:
+        raise frames.WaveformError("no conversion on one side of the retrim")
+    instant_after, code_after = after[0]
+    spacing = (instant_after - before[-1]) / (frames.FRAME_CYCLES * PERIOD)
+    if abs(spacing - round(spacing)) > 0.02:
+        failed.append(f"the frame after the retrim is {spacing:.3f} frames after the last one, off the grid")
+
+    for what in failed:
+        print(f"retrim check failed: {what}")
+    print(f"start_code = {steps[0][0]}")
+    print(f"retrim_code = {steps[-1][0]}")
+    print(f"retrim_cycles = {(held_at - retrim_at) / PERIOD:.1f}")
+    print(f"code_after_retrim = {code_after}")
+    print(f"retrim_code_shift = {code_after - code_before}")
+    print(f"retrim_errors = {len(failed)}")
 
 
 def level_name(level):

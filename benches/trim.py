@@ -59,7 +59,7 @@ def inputs(held):
     return "\n".join(lines)
 
 
-def calibration_deck(held, temperature=None):
+def calibration_deck(held, temperature=None, control=None, retrim_inputs=None):
     # comparator, drivers, latch and read buffer first and in the order of sarbench.offset, so
     # that both sessions draw the same mismatch for them
     return "\n".join([
@@ -76,7 +76,7 @@ def calibration_deck(held, temperature=None):
         "* comparator clock as in the converter",
         "xgate clk_gated clk comp_en vdd 0 sg13g2_and2_1",
         "xcmpbuf clk_cmp clk_gated vdd 0 sg13g2_buf_4",
-        deck.tied_low(deck.RETRIM_INPUTS),
+        retrim_inputs or deck.tied_low(deck.RETRIM_INPUTS),
         f"xlogic clk rst_n decision {RETRIM_INPUTS} sample cm_short comp_en {PAIRS} lsb_p lsb_n {TRIM} {DATA} valid cal_done cal_error"
         f" {TRIM_CODE} vdd 0 sar_logic_a",
         inputs(held),
@@ -90,16 +90,22 @@ def calibration_deck(held, temperature=None):
         "",
         "* one analysis, from the control block only, so that batch mode does not run it twice",
         ".control",
+        *([f"option temp={temperature:g}"] if temperature is not None else []),
+        *(control or power_up_control()),
+        *offset.drawn_lines(DRAWN),
+        ".endc",
+    ])
+
+
+def power_up_control():
+    return [
         "save " + " ".join(f"v({name})" for name in FINAL) + " v(cal_seen)",
         f"stop when v(cal_seen) > {0.9 * float(os.environ['SIGNOFF_VDD']):.4g}",
-        *([f"option temp={temperature:g}"] if temperature is not None else []),
         f"tran 20p {STOP:.6g} 0 200p",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata trim_final.txt " + " ".join(f"v({name})" for name in FINAL),
-        *offset.drawn_lines(DRAWN),
-        ".endc",
-    ])
+    ]
 
 
 def calibrate(name, held, temperature=None):

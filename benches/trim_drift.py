@@ -1,34 +1,182 @@
 #!/usr/bin/env python3
-"""Offset at 85 C of a comparator trimmed at power-up at -40 C, on one mismatch draw."""
+"""Offset at 85 C of a comparator trimmed at power-up at -40 C, and after a retrim at 85 C, on one mismatch draw."""
 
 import os
 import sys
+
+import numpy as np
 
 sys.path.insert(0, os.path.dirname(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 
 import trim  # noqa: E402
-from sarbench import frames, ngspice, offset, ramp  # noqa: E402
+from sarbench import calibration, deck, frames, ngspice, offset, ramp  # noqa: E402
 
 COLD = -40.0
 HOT = 85.0
+PERIOD = frames.PERIOD
 
 # The trim step grows about 1.5 times from -40 to 85 C, so the offset left hot is about half
 # the offset that was trimmed out cold, of either sign.
 HOT_WINDOW_MV = 40.0
+RETRIM_WINDOW_MV = trim.AFTER_WINDOW_MV
+
+# Power-up calibration, the load, up to two frames, a retrim of at most 128 cycles and the wait
+# for the grid fit in 300 cycles after reset release.
+STOP = trim.CLOCK_START + (trim.RELEASE_CYCLE + 300) * PERIOD
+
+WAVES = ["cal_done", "sample", "valid"] + deck.TRIM + deck.TRIM_CODE
+
+
+def retrim_inputs(code):
+    """trim_in held at the cold code, and recal and trim_load low until the run alters them."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    lines = []
+    for name, bit in zip(deck.TRIM_IN, f"{code:08b}"):
+        lines.append(f"v{name} {name} 0 {vdd if bit == '1' else 0}")
+    for name in ("recal", "trim_load"):
+        lines += [f"v{name} {name}_source 0 pwl(0 0 1 0)",
+                  f"r{name} {name}_source {name} 100"]
+    return "\n".join(lines)
+
+
+def pulse(source, start, stop, vdd):
+    """Control lines that set a PWL source high from start to stop, both vectors of the run."""
+    return [f"let {source}_rise = {start}",
+            f"let {source}_high = {source}_rise + 100p",
+            f"let {source}_fall = {stop}",
+            f"let {source}_low = {source}_fall + 100p",
+            f"alter @v{source}[pwl] = [ 0 0 $&{source}_rise 0 $&{source}_high {vdd} "
+            f"$&{source}_fall {vdd} $&{source}_low 0 ]"]
+
+
+def pause_at(condition, name):
+    """Run on until condition, and keep the time as a vector."""
+    return ["delete all", f"stop when {condition}", "resume",
+            f"let {name} = time[length(time) - 1]", f"echo {name} = $&{name}"]
+
+
+def retrim_control():
+    """After the power-up calibration, load the cold code, let one frame start, ask for a retrim
+    in it, and run until the first frame after the retrim has started."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    half = f"{vdd / 2:.4g}"
+    return [
+        "save " + " ".join(f"v({name})" for name in WAVES),
+        f"stop when v(cal_done) > {half}",
+        f"tran 20p {STOP:.6g} 0 200p",
+        "let calibrated_at = time[length(time) - 1]",
+        "echo calibrated_at = $&calibrated_at",
+        # trim_load high over the one falling edge that follows cal_done
+        *pulse("trim_load", f"calibrated_at + {PERIOD / 2:.6g}", f"calibrated_at + {1.2 * PERIOD:.6g}", vdd),
+        *pause_at(f"v(sample) > {half}", "frame_at"),
+        # recal rises a cycle into the frame, so the retrim starts where the frame ends
+        *pulse("recal", f"frame_at + {PERIOD:.6g}", f"frame_at + {3 * PERIOD:.6g}", vdd),
+        *pause_at(f"v(cal_done) < {half}", "retrim_at"),
+        *pause_at(f"v(cal_done) > {half}", "held_at"),
+        *pause_at(f"v(sample) > {half}", "resumed_at"),
+        "let stop_at = resumed_at + 1n",
+        *pause_at("time > $&stop_at", "stopped_at"),
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata trim_retrim.txt " + " ".join(f"v({name})" for name in WAVES),
+    ]
+
+
+def code_at(table, when, vdd):
+    """Held code from the trim words, and trim_code as read, at one time."""
+    levels = {}
+    for name in deck.TRIM + deck.TRIM_CODE:
+        level = frames.sample_at(table[:, 0], table[:, 1 + WAVES.index(name)], when)
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise frames.WaveformError(f"{name} is between the rails at {when * 1e9:.2f} ns")
+        levels[name] = int(level > vdd / 2)
+    readout = sum(levels[name] << (7 - bit) for bit, name in enumerate(deck.TRIM_CODE))
+    return calibration.code_from_bits(levels), readout
+
+
+def retrim(cold_code):
+    """The hot session: power-up calibration, load of the cold code, one frame, a retrim.
+
+    Returns the loaded and retrimmed codes, the retrim's length in cycles, a list of the checks
+    of its sequence that failed, and the drawn thresholds.
+    """
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    text = ngspice.run("trim_retrim", trim.calibration_deck(0.0, HOT, retrim_control(), retrim_inputs(cold_code)))
+    if f"TEMP = {HOT:f}" not in text:
+        raise ngspice.SimulationError(f"the retrim session did not run at {HOT:g} C")
+    times = {}
+    for name in ("calibrated_at", "frame_at", "retrim_at", "held_at", "resumed_at", "stopped_at"):
+        found = ngspice.values(text, name)
+        if len(found) != 1:
+            raise ngspice.SimulationError(f"the retrim session printed {name} {len(found)} times")
+        times[name] = found[0]
+    if times["stopped_at"] > STOP - PERIOD:
+        raise frames.WaveformError("the retrim session ran to its end without the frame after the retrim")
+    table = np.loadtxt(ngspice.folder() / "trim_retrim.txt", skiprows=1)
+    column = {name: table[:, 1 + index] for index, name in enumerate(WAVES)}
+    time = table[:, 0]
+
+    failed = []
+
+    def check(passed, what):
+        if not passed:
+            failed.append(what)
+
+    # The code moves on falling edges and reaches the bridges 1 ns later, so it is read at the
+    # rising edges between. The first rising edge is half a cycle after the one cal_done fell at.
+    loaded, loaded_readout = code_at(table, times["frame_at"], vdd)
+    check(loaded == cold_code, f"loaded code {loaded}, not the cold code {cold_code}")
+    start, start_readout = code_at(table, times["retrim_at"] + PERIOD / 2, vdd)
+    check(start == cold_code, f"the retrim started from code {start}, not from the loaded {cold_code}")
+    steps = np.arange(times["retrim_at"] + PERIOD / 2, times["held_at"] + PERIOD, PERIOD)
+    codes = [code_at(table, when, vdd) for when in steps]
+    held, held_readout = codes[-1]
+    for (code, readout) in [(loaded, loaded_readout), (start, start_readout)] + codes:
+        check(code == readout, f"trim_code read {readout} against the trim words' code {code}")
+    jumps = np.abs(np.diff([code for code, _ in codes]))
+    check(np.all(jumps <= 1), f"the retrim stepped the code by up to {int(jumps.max())}")
+
+    # cal_done low, no sampling and no valid strobe after the frame that was running
+    during = (time > times["retrim_at"] + 1.5 * PERIOD) & (time < times["held_at"] - PERIOD / 2)
+    check(np.max(column["sample"][during]) < 0.2 * vdd, "sample rose during the retrim")
+    check(np.max(column["valid"][during]) < 0.2 * vdd, "valid strobed during the retrim")
+    check(np.max(column["cal_done"][during]) < 0.2 * vdd, "cal_done rose during the retrim")
+
+    # the frame after the retrim starts on the grid of the first frame
+    frames_between = (times["resumed_at"] - times["frame_at"]) / (frames.FRAME_CYCLES * PERIOD)
+    check(abs(frames_between - round(frames_between)) < 0.02,
+          f"the frame after the retrim is {frames_between:.3f} frames after the first, off the grid")
+    cycles = (times["held_at"] - times["retrim_at"]) / PERIOD
+    return loaded, held, cycles, failed, offset.read_drawn(text, trim.DRAWN)
 
 
 def main():
     # calibration at the cold end
     code, _, drawn = trim.calibrate("trim_cold", 0.0, COLD)
 
-    # offset at the held code at the hot end, on the same draw
-    found, searched = offset.search([code], HOT_WINDOW_MV, "trim_hot", 0.0, trim.DRAWN, trim.SEARCH_OPTIONS,
+    # at the hot end, same draw: the cold code loaded, then a retrim
+    loaded, held, cycles, failed, drawn_hot = retrim(code)
+    offset.same_draw(drawn, drawn_hot)
+
+    # offsets at the cold code and at the retrimmed code, hot
+    codes, windows = [code], [HOT_WINDOW_MV]
+    if held != code:
+        codes.append(held)
+        windows.append(RETRIM_WINDOW_MV)
+    found, searched = offset.search(codes, windows, "trim_hot", 0.0, trim.DRAWN, trim.SEARCH_OPTIONS,
                                     temperature=HOT)
     offset.same_draw(drawn, searched)
 
+    for what in failed:
+        print(f"retrim check failed: {what}")
     print(f"held_code = {code}")
+    print(f"loaded_code = {loaded}")
+    print(f"retrim_code = {held}")
+    print(f"retrim_cycles = {cycles:.1f}")
+    print(f"retrim_errors = {len(failed)}")
     print(f"offset_hot_mv = {found[0]:.4f}")
+    print(f"offset_after_retrim_mv = {found[-1]:.4f}")
 
 
 if __name__ == "__main__":
