@@ -123,6 +123,14 @@ def after_retrim(vdd):
             "resume"]
 
 
+def read_time(first_edge):
+    """When the held code and flags are read: a cycle before the stop, or with --retrim inside the
+    last level's frame, before the retrim lowers cal_done."""
+    if RETRIM:
+        return schedule(first_edge)[-1][0] + PERIOD
+    return stop_time(first_edge) - PERIOD
+
+
 def after_calibration(vdd):
     """Control lines run once cal_done has risen: the input schedule, stop and power window of the
     first frame that follows, each chosen by the time cal_done rose.
@@ -137,7 +145,7 @@ def after_calibration(vdd):
                   f"  let stop_at = {stop_time(edge):.6g}",
                   f"  let power_from = {windows[0][0]:.6g}",
                   f"  let power_to = {windows[-1][1]:.6g}",
-                  f"  let read_at = {stop_time(edge) - PERIOD:.6g}"]
+                  f"  let read_at = {read_time(edge):.6g}"]
         for node, sign in (("inp", 1), ("inn", -1)):
             lines.append(f"  alter @v{node}_source[pwl] = [ {input_points(node, sign, edge)} ]")
         if RETRIM:
@@ -174,9 +182,10 @@ def body(vdd):
     # Trapezoidal integration in this deck, over gear from the configuration: at ff_1v32_85c and
     # ss_1v08_m40c it gave the same codes, held code, first frame and INL in 63 and 73% of the
     # transient's time (CPU time note). Plain trapezoidal (xmu 0.5) stopped one mismatch sample
-    # with 'timestep too small' on the isolation diode of the drawn switch's p-well; a little
-    # damping (xmu 0.4) runs it through with the codes that gear gives.
-    lines.append(".options method=trap xmu=0.4")
+    # with 'timestep too small' on the isolation diode of the drawn switch's p-well, and xmu 0.4
+    # stopped the same sample at 745 ns once the logic had the retrim ports. xmu 0.3 runs it
+    # through.
+    lines.append(".options method=trap xmu=0.3")
     # one analysis, from the control block only, so that batch mode does not run it twice
     lines += [
         ".control",
