@@ -71,3 +71,35 @@ def test_subckt_reader_refuses_a_missing_name():
 
 def test_tied_low_gives_one_source_a_node():
     assert deck.tied_low(["recal", "trim_in0"]).splitlines() == ["vrecal recal 0 0", "vtrim_in0 trim_in0 0 0"]
+
+
+def header_bits(path):
+    """Bit names in the order of a Verilator port header (VL_DATA(width,name,msb,lsb) lines)."""
+    bits = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"VL_DATA\(\w*,(\w+),(\d+),(\d+)\)", line)
+        if match:
+            name, msb, lsb = match.group(1), int(match.group(2)), int(match.group(3))
+            bits += [name] if msb == lsb == 0 else [f"{name}{bit}" for bit in range(msb, lsb - 1, -1)]
+        elif line.strip() and not line.startswith("/*"):
+            raise ValueError(f"{path.name}: cannot read {line!r}")
+    return bits
+
+
+# d_cosim maps the library's ports by position, and Verilator orders them by width and by what
+# it takes for clock logic, so a change of the RTL can reorder them unseen. The headers come
+# from the library that make builds before the tests run.
+def test_cosim_lists_follow_the_built_library():
+    built = ngspice.root() / "build/sar_logic_cosim_obj_dir"
+    inputs, outputs = header_bits(built / "inputs.h"), header_bits(built / "outputs.h")
+    nodes = re.sub(r"\n\+", " ", read("circuits/sar_logic_cosim.spice"))
+    lists = re.search(r"^alogic \[(.*?)\] \[(.*?)\]", nodes, re.M)
+    assert [name.removesuffix("_d") for name in lists.group(1).split()] == inputs
+    assert lists.group(2).split() == outputs
+
+
+def test_header_reader_refuses_a_garbled_line(tmp_path):
+    header = tmp_path / "inputs.h"
+    header.write_text("/* Generated code: do not edit. */\nVL_DATA(8,clk,0,0)\nVL_SIG(clk)\n")
+    with pytest.raises(ValueError):
+        header_bits(header)
