@@ -132,6 +132,32 @@ step, and the search at reltol 1e-3 with a 50 ps limit. At reltol 1e-3 the calib
 decisions against the offset at ff_1v32_85c and held another code, while the search moved by
 at most 0.03 mV.
 
+Drift and retrim bench
+----------------------
+
+The trim step follows I/gm of the input pair and grows with temperature, so a code held cold
+leaves an offset hot. ``benches/trim_drift.py`` shows this and the retrim that removes it, on
+one mismatch draw in three ngspice sessions. ngspice cannot change the temperature inside a
+transient, and the logic restarts from reset in every session, so the hot session gets the
+cold code through the test load.
+
+1. At -40 C the calibration of the trim bench holds a code.
+2. At 85 C the logic calibrates at power-up as always. When cal_done rises, trim_load is held
+   high over the next falling edge with trim_in at the cold code. When the first frame starts,
+   recal rises a cycle later, so the retrim starts where that frame ends. The run goes on to
+   the retrim's hold and to the first frame after it.
+3. At 85 C the offset search finds the offset at the cold code (offset_hot_mv, the stretch row
+   offset_drift) and at the retrimmed code (offset_after_retrim_mv, row offset_after_retrim,
+   +-1.6 mV).
+
+The second session saves cal_done, sample, valid, the trim words and trim_code. From them the
+bench checks that the loaded code is the cold code, that the retrim starts from it and moves by
+single steps, that trim_code equals trimp + 127 - trimn at every rising edge of the retrim,
+that sample, valid and cal_done stay low after the frame that was running, and that the frame
+after the retrim lies on the grid of the first frame. retrim_errors counts the failed checks
+(row retrim_sequence). All three sessions print the read buffer's drawn thresholds, which must
+agree.
+
 Layout
 ------
 

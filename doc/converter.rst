@@ -59,6 +59,11 @@ power 0.24 and 0.11% higher (CPU time note, attempt 8).
    * - dac_settling, tracking
      - two cap_dac, bootstrap_switch with a cap_dac load
      - settle_lsb, dac_gain, cm_short_ohm; track_lsb, track_tau_ns, droop_lsb
+   * - adc_retrim
+     - the adc bench with ``--retrim``: after the eight levels, recal rises inside the last
+       level's frame, and the run goes on to the first frame after the retrim
+     - everything the adc bench prints, then start_code, retrim_code, retrim_cycles,
+       code_after_retrim, retrim_code_shift and retrim_errors
    * - walking_one, logic, logic_reset
      - the bridges with a walking-one library; the RTL in Icarus
      - walk_errors; failures; unknowns
@@ -85,7 +90,17 @@ on the isolation-well diodes of the sampling switch's cascode.
 The corners run without mismatch, so their held code is 127 and their offset is the
 converter's systematic one. Two fixed-seed mismatch samples at typical give the trim an offset
 to remove (rows converter_offset_mismatch and dc_linearity_mismatch), and the held code must
-then move away from 127.
+then move away from 127. These two runs are the adc_retrim bench. Once the eight levels are
+converted, recal rises four cycles into the last level's frame, so the logic starts the retrim
+where that frame ends. The run pauses when the retrim raises cal_done again, then runs until
+valid rises once more and half a cycle beyond. The input stays at the last level, so the code
+of the frame after the retrim should equal the code before it, give or take the change of the
+held code (one step is about 0.3 LSB at typical). The bench reads the trim words and trim_code
+at every rising edge of the retrim and checks that they agree, that the code moved by single
+steps, that sample and valid stayed low after the frame that was running, and that the next
+frame sits on the grid of the frames before. Rows retrim_code_shift (at most one code) and
+converter_retrim_sequence (no failed check) read these runs. The held code of the rows before
+is read inside the last level's frame, before the retrim lowers cal_done.
 
 The trim bench calibrates once per mismatch sample in a short transient that stops about 2 ns
 after cal_done rises, reads the held code there, and then finds the
@@ -105,10 +120,16 @@ With the drawn and extracted switch, the trapezoidal rule of the adc deck stoppe
 mismatch sample at typical 645 ns into the run ('timestep too small', with the isolation diode
 of the switch's p-well named as the trouble), in a conversion with the switch in hold. The
 same deck ran through with gear and with the trapezoidal rule damped a little (xmu 0.4), and
-both gave the same eight codes, held code and INL. The deck now uses xmu 0.4. Rerun with it,
+both gave the same eight codes, held code and INL. The deck then took xmu 0.4. Rerun with it,
 the typical corner gave the same codes as plain trapezoidal, and ff_1v32_85c one code more at
 -0.3 V (313 against 312, INL 0.46 against 0.39 LSB). A shunt of 1 Tohm on every node also ran
 through, but moved a code at +0.3 V, and was not kept.
+
+When the logic gained its retrim ports, the same second mismatch sample stopped again with
+xmu 0.4, at 745 ns, on the same diode (the bridges' new sources and the logic's changed edges
+move the time points). With xmu 0.3 it ran through to the retrim and the frame after it. The
+deck now uses xmu 0.3 at every corner. Gear would run it too, at about 1.4 to 1.6 times the
+CPU time (CPU time note).
 
 The sr_latch was first a NAND latch. Its input capacitance depends on the stored state, which
 gave the comparator about 2.1 mV of hysteresis. In the first trim run at typical the loop walked
@@ -129,17 +150,17 @@ release, at the first slot after calibration, and the adc bench follows cal_done
 Results
 -------
 
-From the clean-clone CI run of commit 3265968 (every analog block extracted, no mismatch at the
-corners, the trapezoidal rule with xmu 0.4):
+From the clean-clone CI run of commit 3442e75 (every analog block extracted, no mismatch at the
+corners, the trapezoidal rule with xmu 0.3, levels at the centres of the model's codes):
 
 ============  ======================================================  =========  ======  =====  =========  =========
-Corner        Codes at -0.7 to +0.7 V                                 Held code  INL     Gain   Offset     Power
+Corner        Codes near -0.7 to +0.7 V                               Held code  INL     Gain   Offset     Power
 ============  ======================================================  =========  ======  =====  =========  =========
-tt_1v20_27c   48, 181, 313, 445, 578, 710, 842, 974                   127        0.49    1.033  -0.13 LSB  99.2 uW
-ss_1v08_m40c  50, 182, 314, 445, 577, 709, 841, 973                   127        0.46    1.030  -0.13 LSB  87.2 uW
-ss_1v08_85c   50, 182, 313, 445, 577, 709, 841, 973                   127        0.46    1.030  -0.25 LSB  88.6 uW
-ff_1v32_85c   47, 180, 313, 445, 578, 710, 843, 976                   127        0.46    1.036  0.00 LSB   115.0 uW
-ff_1v32_m40c  47, 180, 312, 445, 578, 710, 843, 976                   127        0.39    1.037  -0.13 LSB  112.0 uW
+tt_1v20_27c   48, 181, 313, 445, 578, 710, 842, 974                   127        0.0005  1.033  -0.11 LSB  99.8 uW
+ss_1v08_m40c  50, 182, 313, 445, 577, 709, 841, 973                   127        0.015   1.031  -0.09 LSB  87.5 uW
+ss_1v08_85c   50, 181, 313, 445, 577, 709, 841, 973                   127        0.016   1.031  -0.12 LSB  89.1 uW
+ff_1v32_85c   47, 180, 312, 445, 578, 710, 843, 976                   127        0.019   1.036  -0.14 LSB  115.7 uW
+ff_1v32_m40c  47, 180, 312, 445, 578, 710, 843, 976                   127        0.013   1.036  -0.12 LSB  112.7 uW
 ============  ======================================================  =========  ======  =====  =========  =========
 
 At ss_1v08_m40c the converter started from the supply ramp, calibrated and held code 127 with
@@ -147,10 +168,14 @@ cal_error low, so the top plates reached VCM through the cm_short gate before th
 stepping (design review R5). cal_done rose on the 33rd falling edge after reset release at
 every corner, and the first frame started on the 45th. The gain of about 1.03 is the top-plate
 attenuation of the DAC. Without mismatch the comparator's own offset is far below one trim
-step, so the held code is 127 everywhere. On the two mismatch samples at typical the logic held
-codes 101 and 127, and the converter offset was +0.125 and +0.375 LSB. The model on the same
-eight levels differed from the transistor codes by at most one code at every corner
-(model_error_lsb 1, limit 1).
+step, so the held code is 127 everywhere. The levels sit at the centres of the model's codes,
+so INL shows the converter's nonlinearity without quantization, and the model gave the same
+eight codes as the transistors at every corner (model_error_lsb 0, limit 1).
+
+On the two mismatch samples at typical (adc_retrim, the fixed levels -0.7 to +0.7 V) the logic
+held codes 101 and 127, the converter offset was +0.125 and +0.375 LSB and INL 0.49 and 0.39
+LSB. The retrim after the last level took 25 cycles on both, moved the codes to 100 and 128,
+and the frame after it gave code 975, as before it.
 
 In the trim bench of the same run, over 8 mismatch samples at each of the 5 corners, the offset
 before trim ranged from -5.66 to +5.67 mV and the offset after trim from -0.71 to +0.63 mV. With

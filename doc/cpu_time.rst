@@ -6,12 +6,10 @@ The whole sign-off, every configuration and every planted fault included, must s
 well inside its 120 minutes. A clean-clone CI pinned to two cores took 60 minutes for 110
 CPU-minutes, because eight runs side by side inflate each other's CPU time by 1.5 to 2 times.
 
-The last whole run, the clean-clone CI of commit 3265968 (every analog leaf drawn and
-extracted), took 39 minutes of wall time and 204 CPU-minutes (202.6 user and 1.5 system, as
-.ci/run prints them). The five configurations of the drawn cells took 2.2 minutes of
-wall time together. A second clean-clone CI, of commit 3baeaaf (the same benches, with
-documents, unit tests and the requirements changed), took 38 minutes and 199 CPU-minutes and
-gave the same figures. The runs before this work printed 192 and 221 CPU-minutes for their
+The last whole run, the clean-clone CI of commit 3442e75 (the model repairs, the retrim mode
+and the gated logic), took 39 minutes of wall time and 208 CPU-minutes (206.6 user and 1.5
+system, as .ci/run prints them). The run before this work, of commit 3baeaaf, took 38 minutes
+and 199 CPU-minutes, and the runs before that printed 192 to 221 CPU-minutes for their
 benches, so the machine's load moves the sum by about 15%.
 
 Benches
@@ -20,29 +18,49 @@ Benches
 The times of one run below were read from the run folders of that CI run
 (build/signoff/NAME/spec/BENCH/RUN and build/signoff/NAME/faults/FAULT, from the command file
 to the command's log), one ngspice thread each, while up to eight ran side by side. The flow
-runs OpenROAD on two threads, so its CPU time (about 8 minutes) is more than its span.
+runs OpenROAD on two threads, so its CPU time is more than its span.
 
 ==============================  ===================================  ===============  ==========
 Bench                           Runs in a whole sign-off             One run, min     Total, min
 ==============================  ===================================  ===============  ==========
-adc                             5 corners and 2 samples at tt        13.2 to 15.5     101
-model                           5 corners x 3 samples                2.3 to 3.3       42
-model, pair-7 fault             2 samples at tt                      2.9 to 3.0       5.9
-trim                            5 corners x 8 samples                0.60 to 0.92     30
-trim_drift                      8 samples at tt                      0.49 to 0.65     4.6
-flow                            1, two threads                       4.0 wall         about 8
-trim_range                      5 corners, and 1 for its fault       0.68 to 0.84     4.5
-dac_settling (dac config)       3 corners                            1.1 to 1.2       3.5
-walking_one                     1 corner                             0.9              0.9
-decision_trim, trim_case        1 each                               0.6              1.2
-stress                          2 in adc, 2 in switch config         0.12 to 0.16     0.5
-comparator, latch, trim_driver  1 to 3 corners each                  under 0.1        0.5
+adc                             5 corners                            14.3 to 15.6     74
+adc_retrim                      2 samples at tt                      14.1             28
+model                           5 corners x 3 samples                2.1 to 3.0       37
+model, pair-7 fault             2 samples at tt                      1.9 to 2.0       4.0
+trim                            5 corners x 8 samples                0.48 to 0.84     26
+trim_drift                      8 samples at tt                      1.4 to 1.7       13
+flow                            1, two threads                       6.0 wall         about 8
+sampling                        5 corners                            0.8 to 0.9       4.3
+trim_range                      5 corners, and 1 for its fault       0.61 to 0.82     4.2
+dac_settling (dac config)       3 corners                            0.9 to 1.0       2.8
+walking_one                     1 corner                             1.4              1.4
+decision_trim, trim_case        1 each                               0.7              1.4
+stress                          2 in adc, 2 in switch config         0.14 to 0.19     0.6
+comparator, latch, trim_driver  1 to 3 corners each                  under 0.2        0.5
 DRC, LVS, extraction            6 configurations, 3 layout faults    0.1 to 0.5       about 3
 ==============================  ===================================  ===============  ==========
 
-The dac_settling and tracking decks no longer run as benches of their own in the converter's
-configuration. The model bench runs them for its parameters, and their rows read those runs,
-so a model sample now holds about 1 minute of dac_settling and 1 minute of tracking.
+The dac_settling and tracking decks do not run as benches of their own in the converter's
+configuration. The model bench runs them for its parameters, and their rows read those runs.
+
+Changes in the model, retrim and logic-power work
+-------------------------------------------------
+
+Against the run of 3baeaaf (199 CPU-minutes):
+
+- The two mismatch runs of the converter became the adc_retrim bench, which asks for a retrim
+  after the last level and converts once more. Its runs took 14.1 minutes each, no longer than
+  the adc runs at the corners, so the retrim costs little there. The deck's xmu went from 0.4
+  to 0.3 (Converter note, Design failures).
+- The drift bench's hot session now runs the power-up calibration, the load of the cold code,
+  a frame and the retrim, and its search takes two codes: 13 against 4.6 CPU-minutes for 8
+  samples.
+- The sampling bench is new: 4.3 CPU-minutes for five corners.
+- The model bench took 37 against 42 CPU-minutes for its 15 runs, with the instant windows,
+  the feedthrough and a second Icarus run at twice the noise added, because the tracking deck
+  now takes short steps only where its figures are read.
+- The flow took 6.0 minutes of wall time against 4.0, with the clock gates and the post-CTS
+  step that moves the trim words' gates to the clock root.
 
 Changes in the drawn-blocks work
 --------------------------------

@@ -68,14 +68,15 @@ def inl_plot(spec, label):
     figure, axes = plt.subplots(figsize=(6, 3.4))
     for corner in CORNERS:
         log = spec / "adc" / corner / "command.log"
-        codes = [printed(log, f"code_{'m' if level < 0 else 'p'}{abs(level) * 1000:03.0f}mv") for level in LEVELS]
-        slope, intercept = np.polyfit(LEVELS, codes, 1)
-        distance = np.array(codes) - (slope * LEVELS + intercept)
-        axes.plot(LEVELS, distance, marker="o", markersize=3, linewidth=0.8, label=corner)
-    axes.axhline(1.0, color="0.5", linestyle=":", linewidth=0.8)
-    axes.axhline(-1.0, color="0.5", linestyle=":", linewidth=0.8)
-    axes.set(xlabel="differential input (V)", ylabel="distance from fitted line (LSB)", ylim=(-1.2, 1.2),
-             title="DC linearity at the eight levels, transistors, every analog block extracted")
+        names = [f"{'m' if level < 0 else 'p'}{abs(level) * 1000:03.0f}mv" for level in LEVELS]
+        codes = [printed(log, f"code_{name}") for name in names]
+        # the levels that the bench applied, at the centres of the model's codes
+        levels = np.array([printed(log, f"level_{name}_v") for name in names])
+        slope, intercept = np.polyfit(levels, codes, 1)
+        distance = np.array(codes) - (slope * levels + intercept)
+        axes.plot(levels, distance, marker="o", markersize=3, linewidth=0.8, label=corner)
+    axes.set(xlabel="differential input (V)", ylabel="distance from fitted line (LSB)", ylim=(-0.05, 0.05),
+             title="DC linearity at the eight levels (limit 1 LSB), transistors, every analog block extracted")
     axes.title.set_fontsize(8)
     axes.legend(fontsize=6, ncol=3)
     axes.grid(alpha=0.3)

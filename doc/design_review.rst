@@ -7,7 +7,10 @@ ran no simulation. A second review of the plan added cases S1 and S2, and a
 review of the first cut (the whole converter on schematic netlists) added
 cases C1 to C6. A review of the signed-off converter, by reading the model,
 the benches and the layout code against the circuits, added cases S3 to S6
-and X1, which the drawn-blocks work covers. The table keeps each fault they could show, its severity, the
+and X1, which the drawn-blocks work covers. A review of the plan for the
+work beyond the specification, and a reading of the model against the circuits,
+added M1 to M4, L1, L2, B4 and B5, which the model, retrim and logic-power work
+covers. M5, M6 and L3 were found during that work. The table keeps each fault they could show, its severity, the
 fix and the test or run that covers it. "Exists" says whether that test is in
 the project now.
 
@@ -244,12 +247,134 @@ the project now.
        0.42 LSB over 83 ns with the input swinging 1.2 V differentially,
        against 0.004 LSB with the schematic switch.
      - moderate
-     - None yet. The real-number model has no such feedthrough, so the sine's
-       SNDR and SFDR do not include it; the model work that follows is the
-       place to add it or to show it harmless.
-     - tracking deck (droop_lsb, printed by the model bench at every corner
-       and sample)
-     - part
+     - The model carries the feedthrough: a coefficient from the tracking
+       deck's first hold (4.4 to 5.4e-4) times the input's move since the
+       sampling instant, added to the held value at every decision. Without
+       it the model missed the held value at the last decision by 0.13 to
+       0.15 LSB.
+     - sample_agreement (read at the first and the last decision); the
+       sampler's feedthrough test; droop_lsb from the model bench
+     - yes
+
+   * - M1
+     - model_agreement compared codes at eight DC levels through the model's
+       DC path only, so the sine path that makes the harmonics never ran. A
+       transistor-only cubic error of 1.66 LSB at 0.7 V (HD3 near -60.6 dBc)
+       passed, and the +0.1 V level lay 0.05 LSB from a code edge.
+     - serious
+     - The eight levels sit at the centres of the model's own codes at each
+       corner, so a code of difference means at least half an LSB. A new
+       bench (sampling) compares the model's held differential value with
+       the extracted switches' and DACs' at 16 instants spread evenly over
+       the phase of the 4.9 MHz tone, at the first and the last decision.
+     - model_agreement; sample_agreement (at most 0.25 LSB, five corners)
+     - yes
+   * - M2
+     - Nothing tested the level-dependent tracking. A sign error that made the
+       N side look up the mirrored level passed every unit test and took the
+       SFDR at typical from 84.6 to 69.9 dBc.
+     - serious
+     - Known-answer tests of the sampler: a time constant linear in level
+       gives HD2 below -90 dBc, a quadratic one gives HD3 within 1 dB of
+       k w A^2 / 4, and the same for the sampling instant and the pedestal.
+     - tests/test_sampler.py, with the planted bug
+       sampler_mirrored_level.patch applied to a copy
+     - yes
+   * - M3
+     - The switch's gate falls at a speed that depends on the input, so the
+       sampling instant moves with level. Neither was measured nor modelled.
+       A late instant of D at the swing's ends gives HD3 of about D w / 4.
+     - moderate
+     - Ramp windows of +-11 mV/ns in the tracking deck give the instant at
+       each level, and the model shifts its sample instant by that table.
+     - model bench (instant_level0_ps to instant_level4_ps at every corner
+       and sample); sample_agreement
+     - yes
+   * - M4
+     - The test tone was -1 dBFS of the nominal full scale, but the code gain
+       is about 1.03, so the SNDR read 0.25 to 0.30 dB high.
+     - minor
+     - The amplitude is divided by the model's code gain at that corner and
+       draw.
+     - model bench (code_gain, signal_dbfs)
+     - yes
+   * - M5
+     - The SNDR's noise loss rests on one .noise estimate of the comparator
+       (0.125 to 0.220 mV rms), with no margin shown.
+     - minor
+     - The model bench converts the same tone again with twice that noise.
+     - stretch row sndr_2x_noise
+     - yes
+   * - M6
+     - Found while fixing M1: the model had no switch pedestal. The extracted
+       switch leaves the top plate 3.7 mV below the input at 0.2 V and 4.8 mV
+       at 1.0 V (typical), which made the model's gain 0.17% high and put
+       model_agreement at its 1 LSB limit at the code centres.
+     - moderate
+     - A pedestal against the single-ended level (the least-squares line
+       through the steady windows of the switch deck) on each side's held
+       value, on the DC and the sine path.
+     - model_agreement (codes identical at typical); sample_agreement
+       (fitted gain 0.99986 to 0.99990); pedestal tests of the sampler
+     - yes
+   * - L1
+     - The logic testbench's checks took int arguments, so an X read as 0.
+       With valid forced to X in 11 of every 12 cycles the bench reported 0
+       failures.
+     - serious
+     - Every check compares four-state values and fails on any X or Z bit.
+     - logic_bench, with the planted bug valid_unknown.patch
+     - yes
+   * - L2
+     - The routed logic took 1135 uW at 120 MHz against 99 uW for the analog
+       part, and OpenSTA adds the flip-flops' default internal-power group
+       on top of the conditional ones.
+     - serious
+     - A one-flip-flop check showed that OpenSTA adds the default group of
+       the CLK and D pins at a duty of 1 (6.215 against 2.497 uW by hand), so
+       the flow note gives both figures. Four kit clock gates (sg13g2_lgcp_1,
+       allowed in the flow) on the inverted clock take the calibration state,
+       data with valid, and each trim word, the last two fed from the clock
+       port so that the trim controls stay within 1.0 ns. The result register
+       is gone (data loads from the DAC controls), and the tree is buf_2 and
+       buf_4. 481 uW as the flow reports it, 354 uW corrected.
+     - flow_power_target; logic_power; the one-flip-flop check of the flow
+       note
+     - yes
+   * - B4
+     - The gated set is 41 flip-flops, not about 38, and a 600 uW target had
+       no margin.
+     - minor
+     - Target set at 650 uW as the flow reports it.
+     - flow_power_target
+     - yes
+   * - B5
+     - The drift bench reads the hot offset in a second ngspice session, which
+       restarts the logic from reset, so a retrim there would be a power-up
+       calibration and none of the retrim's own steps would run on
+       transistors.
+     - serious
+     - A test load of the held code (trim_load, trim_in). The hot session
+       loads the cold code, converts a frame and raises recal, and the bench
+       checks the retrim's sequence from the waveforms.
+     - offset_after_retrim and retrim_sequence (trim_drift bench, 8
+       samples); retrim_code_shift and converter_retrim_sequence (the
+       converter's two mismatch runs); logic_bench
+     - yes
+   * - L3
+     - Found while gating: with the gates modelled as latches, Verilator took
+       recal and trim_load for clock logic and put them ahead of decision in
+       the library's port list. d_cosim maps ports by position, so the
+       comparator's decision reached trim_load and the trim loop ran away
+       with no error from any tool.
+     - serious
+     - The gates are clock enables in simulation and kit cells in synthesis.
+       A unit test compares d_cosim's input and output lists in
+       circuits/sar_logic_cosim.spice with the headers of the library that
+       make builds.
+     - tests/test_ports.py; the trim bench (held code 127 at typical without
+       mismatch)
+     - yes
 
 Minor findings
 --------------

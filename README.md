@@ -4,7 +4,8 @@ cumulative-trim-adc is a 10-bit, 10 MS/s fully differential SAR ADC for the I/Q 
 of a zero-IF receiver, on IHP SG13G2 sg13_lv devices, for 1.08 to 1.32 V and -40 to 85 C.
 At every power-up an up/down accumulator trims the offset of its strong-arm comparator with
 binary trim capacitors, so the converter's own DC offset stays within 2 LSB with no factory
-step. The input is sampled on the top plates of a split binary-weighted cap_cmim DAC through
+step. A retrim on request (recal) repeats the trim from the held code between frames, for the
+drift after warm-up, and trim_code shows the held code. The input is sampled on the top plates of a split binary-weighted cap_cmim DAC through
 bootstrapped switches, and the DAC keeps the comparator input at the common mode through the
 whole conversion, so the offset trimmed at power-up is the offset that every conversion sees.
 Every analog leaf is drawn from the kit's PCells: the comparator core with a common-centroid
@@ -27,17 +28,18 @@ block alone, and every converter bench simulates the extracted netlists.
                             |        ^ clk_cmp = clk & comp_en (kit cells)
  vinn --[bootstrap_switch]--+-- top_n --[cap_dac N]       |
                                      outp/outn --> sr_latch --> decision
- clk, rst_n --> sar_logic (SystemVerilog, d_cosim with Verilator) --> data[9:0], valid
+ clk, rst_n, recal, trim_load, trim_in[7:0]
+     --> sar_logic (SystemVerilog, d_cosim with Verilator) --> data[9:0], valid, cal_done, trim_code[7:0]
 ```
 
 ## Results
 
-All figures are from the clean-clone CI run of commit 3265968 (`make test`: `signoff run` on
+All figures are from the clean-clone CI run of commit 3442e75 (`make test`: `signoff run` on
 every configuration in signoff/, with an empty HOME). Every analog leaf is drawn, and every
 converter bench simulates the extracted netlists (Magic, capacitance only, parallel MOS
 fingers merged, one device a MIM unit). signoff/adc.toml and the configurations of the
-comparator core, the DAC, the latch and the trim driver ended in SIGNOFF PASS, with all five
-planted faults failing their rows. The switch's configuration ended in SIGNOFF OPEN: DRC, the
+comparator core, the DAC, the latch and the trim driver ended in SIGNOFF PASS, with all six
+planted faults of the configurations failing their rows. The switch's configuration ended in SIGNOFF OPEN: DRC, the
 extraction's match and its row pass, and its LVS stands open on a limit of signoff's (pending
 row, below). signoff's own table labels two deck rows "schematic" because the kit's standard
 cells in them come from the kit's netlists. The model rows come from the real-number model
@@ -52,21 +54,21 @@ the RTL and the stock OpenROAD flow. The worst corner is given where a row runs 
 | trim_range_high | at least 30 mV | 39.0 mV | ss_1v08_m40c (5 corners, 39.0 to 83.7) | extracted |
 | offset_after_trim | within +-1.6 mV | -0.71 mV | ff_1v32_85c sample 2 (40 samples, -0.71 to 0.63) | extracted and RTL |
 | offset_before_trim | reported | -5.66 to 5.67 mV | 40 samples, 5 corners | extracted |
-| dc_linearity_typical | at most 1 LSB | 0.49 LSB | tt_1v20_27c | extracted and RTL |
-| dc_linearity | at most 1 LSB | 0.49 LSB | tt_1v20_27c (5 corners, 0.39 to 0.49) | extracted and RTL |
-| converter_offset | within +-2 LSB | -0.25 LSB | ss_1v08_85c (5 corners, -0.25 to 0) | extracted and RTL |
-| converter_gain | reported | 1.030 to 1.037 | 5 corners | extracted and RTL |
-| power | at most 200 uW | 99.2 uW | tt_1v20_27c | extracted |
-| model_agreement | at most 1 LSB | 1 LSB | every corner | model against extracted and RTL |
-| sndr | at least 56 dB | 60.16 dB | ff_1v32_85c sample 2 (15 runs, 60.16 to 60.86) | model |
-| sfdr | at least 65 dBc | 81.41 dBc | ss_1v08_m40c sample 2 (15 runs, 81.41 to 86.39) | model |
-| sndr_stretch, sfdr_stretch | at least 58 dB, 70 dBc | 60.16 dB, 81.41 dBc | as above | model |
+| dc_linearity_typical | at most 1 LSB | 0.0005 LSB | tt_1v20_27c, levels at the model's code centres | extracted and RTL |
+| dc_linearity | at most 1 LSB | 0.019 LSB | ff_1v32_85c (5 corners, 0.0005 to 0.019) | extracted and RTL |
+| converter_offset | within +-2 LSB | -0.14 LSB | ff_1v32_85c (5 corners, -0.14 to -0.09) | extracted and RTL |
+| converter_gain | reported | 1.031 to 1.036 | 5 corners | extracted and RTL |
+| power | at most 200 uW | 99.8 uW | tt_1v20_27c | extracted |
+| model_agreement | at most 1 LSB | 0 LSB | every corner | model against extracted and RTL |
+| sndr | at least 56 dB | 59.77 dB | ff_1v32_85c sample 2 (15 runs, 59.77 to 60.40) | model |
+| sfdr | at least 65 dBc | 81.99 dBc | ss_1v08_m40c sample 2 (15 runs, 81.99 to 86.12) | model |
+| sndr_stretch, sfdr_stretch | at least 58 dB, 70 dBc | 59.77 dB, 81.99 dBc | as above | model |
 | logic_bench | 0 failures | 0 | | RTL around the model's blocks, Icarus |
 | logic_reset | 0 unknowns | 0 | | RTL, Icarus |
 | flow_violations | 0 | 0 | | routed logic |
-| flow_setup_slack | at least 0 ns | 0.041 ns | slow Liberty, 5% derate | routed logic |
-| flow_hold_slack | at least 0 ns | 0.178 ns | fast Liberty, 5% derate | routed logic |
-| logic_power | reported | 1135 uW | typical Liberty, 120 MHz | routed logic |
+| flow_setup_slack | at least 0 ns | 0.008 ns | slow Liberty, 5% derate | routed logic |
+| flow_hold_slack | at least 0 ns | 0.111 ns | fast Liberty, 5% derate | routed logic |
+| logic_power | reported | 481 uW (354 uW without the double-counted groups) | typical Liberty, 120 MHz | routed logic |
 
 The rows on the drawn cells alone, one a configuration, from the same run:
 
@@ -85,34 +87,45 @@ The project's own rows in signoff/adc.toml, from the same run:
 | trim_loop_case (+10 mV held in calibration) | within +-1.0 mV | -0.12 mV | tt_1v20_27c |
 | decision_time_trimmed (codes 82 and 172) | at most 3.0 ns | 1.833 ns | ss_1v08_m40c |
 | converter_offset_mismatch | within +-2 LSB | 0.375 LSB | tt_1v20_27c sample 2 (2 samples, 0.125 and 0.375) |
-| dc_linearity_mismatch | at most 1 LSB | 0.49 LSB | tt_1v20_27c sample 1 (2 samples, 0.49 and 0.39) |
+| dc_linearity_mismatch (fixed levels) | at most 1 LSB | 0.49 LSB | tt_1v20_27c sample 1 (2 samples, 0.49 and 0.39) |
+| retrim_code_shift (the same two runs) | within +-1 code | 0 | tt_1v20_27c, 2 samples |
+| converter_retrim_sequence | 0 failed checks | 0 | tt_1v20_27c, 2 samples |
 | switch_stress_pairs | at most 1.6 V | 1.524 V | ff_1v32_85c |
 | dac_settling (the model's runs of the deck) | at most 0.25 LSB | 0.0026 LSB | ss_1v08_85c sample 2 (15 runs) |
 | tracking_tau (the model's runs of the deck) | at most 1.2 ns | 0.99 ns | ss_1v08_85c sample 2 (15 runs) |
-| sndr_typical_samples (the pair-7 fault's row) | at least 56 dB | 60.49 dB | tt_1v20_27c, 2 samples |
+| sndr_typical_samples (the pair-7 fault's row) | at least 56 dB | 60.04 dB | tt_1v20_27c, 2 samples |
+| sample_agreement | at most 0.25 LSB | 0.038 LSB | ss_1v08_85c (5 corners, 0.015 to 0.038) |
+| sndr_2x_noise | reported, 56 dB shown | 57.72 dB | ff_1v32_85c sample 1 (15 runs, 57.72 to 59.53) |
 | trim_range_low_slow (the trim-array fault's row) | at most -30 mV | -38.7 mV | ss_1v08_m40c |
 | walking_one | 0 misplaced bits | 0 | tt_1v20_27c |
-| flow_control_delay | at most 1.0 ns (the d_cosim output delay) | 0.905 ns | slow Liberty |
+| flow_control_delay | at most 1.0 ns (the d_cosim output delay) | 0.930 ns | slow Liberty |
+| flow_power_target | at most 650 uW as the flow reports it | 481 uW | typical Liberty, 120 MHz |
 | offset_drift (calibrated at -40 C, read at 85 C) | reported | -1.59 to 1.85 mV | tt_1v20_27c, 8 samples |
+| offset_after_retrim (the same draws, retrimmed at 85 C) | within +-1.6 mV | -0.52 mV | tt_1v20_27c sample 2 (8 samples, -0.52 to 0.48) |
+| retrim_sequence | 0 failed checks | 0 | tt_1v20_27c, 8 samples |
 
-The converter codes at typical for -0.7 to +0.7 V in 0.2 V steps were 48, 181, 313, 445, 578,
-710, 842 and 974, with the trim code held at 127 (the corners run without mismatch), cal_done
-on the 33rd falling edge after reset release and the first frame on the 45th. On the two
-mismatch samples at typical the logic held codes 101 and 127. With the references fed through
-10 ohm, each reference delivers about 35 uA on average at typical and up to 5.0 mA at the
-moment pair 8 switches (7.2 mA at ff_1v32_m40c). The power at typical rose from 89.2 uW with
-the schematic blocks to 99.2 uW, mostly the drivers charging the drawn DAC's bottom-plate
-wiring. The extracted top-plate parasitic of each DAC, from the top-plate gain, is 110 to
-116 fF (3.4 to 3.6% of 3.2 pF, budget 8%). The model's comparator noise estimate is 0.126 to
-0.223 mV rms (ss_1v08_m40c to ff_1v32_85c). The five planted faults failed their rows: the
-accumulator stepping the wrong way (logic_bench, 2021 failures), the trim arrays swapped in
-the drawn trim driver (trim_range_low_slow, +39.0 mV), pair 7 with pair 6's units in the drawn
-DAC (sndr_typical_samples, 17.1 dB), one input-quad device on the other gate (comparator lvs) and
-one pair-8 DAC unit on pair 7's net (dac lvs). CI took 39 minutes of wall time and
-204 CPU-minutes on 8 cores, within the 230 CPU-minute ceiling (CPU time note). A second
-clean-clone CI, of commit 3baeaaf (documents, unit tests and the requirements changed), gave
-the same figures in 38 minutes and 199 CPU-minutes. The datasheet
-is doc/datasheet.rst.
+The converter codes at typical were 48, 181, 313, 445, 578, 710, 842 and 974, at levels placed
+at the centres of the model's codes near -0.7 to +0.7 V in 0.2 V steps, with the trim code held
+at 127 (the corners run without mismatch), cal_done on the 33rd falling edge after reset release
+and the first frame on the 45th. The model gave the same eight codes at every corner. On the
+two mismatch samples at typical, at the fixed levels, the logic held codes 101 and 127, and the
+retrim after the last level moved them to 100 and 128 in 25 cycles each, with code 975 before
+and after. With the references fed through 10 ohm, each reference delivers about 35 uA on
+average at typical and up to 5.0 mA at the moment pair 8 switches (7.2 mA at ff_1v32_m40c).
+The extracted top-plate parasitic of each DAC, from the top-plate gain, is 110 to 116 fF (3.4
+to 3.6% of 3.2 pF, budget 8%). The model's comparator noise estimate is 0.126 to 0.223 mV rms
+(ss_1v08_m40c to ff_1v32_85c). The logic's power came down from 1135 uW (as the flow reports
+it) to 481 uW with four kit clock gates and a smaller clock tree, and the flow also prints
+354 uW, without the flip-flops' default power groups that OpenSTA adds on top (Logic flow
+note). The planted faults failed their rows: the accumulator stepping the wrong way
+(logic_bench, 13889 failures), valid forced to X in 11 of 12 cycles (logic_bench, 4336
+failures), the trim arrays swapped in the drawn trim driver (trim_range_low_slow, +39.0 mV),
+pair 7 with pair 6's units in the drawn DAC (sndr_typical_samples, 16.6 dB), one input-quad
+device on the other gate (comparator lvs) and one pair-8 DAC unit on pair 7's net (dac lvs).
+A sampler that reads the N side's mirrored level fails the sampler's known-answer test
+(tests/test_sampler.py, which applies the patch to a copy). CI took 39 minutes of wall time
+and 208 CPU-minutes on 8 cores, within the 230 CPU-minute ceiling (CPU time note). The
+datasheet is doc/datasheet.rst.
 
 The drawn cells, each pictured by layout/plot.py from its GDS:
 
