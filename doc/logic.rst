@@ -571,8 +571,9 @@ flip-flops          80              82
 The power rose although two flip-flops went. The clock network took 574 uW against 411 uW,
 and the flip-flops 599 uW against 626 uW. The timing repair after the clock tree sized up
 more of the tree's buffers (23 sg13g2_buf_16 against 7), which also added to the clock's
-latency and so to the control delay. The new inputs have no input delay in the constraints
-and trim_code has no output delay, so none of their paths is timed yet. The run took 348
+latency and so to the control delay. That run had no constraints yet on the new inputs and on
+trim_code. Both came with the clock gates, which took the power to 481 uW as the flow reports
+it (Logic flow note, Power). The run took 348
 CPU-seconds (329 user, 19 system) and 4 min 16 s of wall time.
 
 Failures met
