@@ -27,21 +27,15 @@ module sampler #(
     real frame_period = 100e-9;
     real step = 0.25e-9;
 
-    // tau against the single-ended input level
-    int  points = 0;
-    real point_level[MAX_POINTS];
-    real point_tau[MAX_POINTS];
+    // tables against the single-ended input level: tau, the sample instant after the falling
+    // edge, and the pedestal of the switch's opening
+    localparam int TAU = 0;
+    localparam int INSTANT = 1;
+    localparam int PEDESTAL = 2;
+    int  table_points[3] = '{0, 0, 0};
+    real table_level[3][MAX_POINTS];
+    real table_value[3][MAX_POINTS];
     real largest_tau = 0.0;
-
-    // sample instant against the single-ended input level, after the falling edge
-    int  instant_points = 0;
-    real instant_level[MAX_POINTS];
-    real instant_delay[MAX_POINTS];
-
-    // pedestal of the switch's opening against the single-ended level
-    int  pedestal_points = 0;
-    real pedestal_level[MAX_POINTS];
-    real pedestal_value[MAX_POINTS];
 
     // share of an input move in hold that reaches the held top plate
     real feedthrough = 0.0;
@@ -61,42 +55,35 @@ module sampler #(
     int  frame = 0;
     real top = 0.6;
 
+    task automatic add_point(int curve, string name, real level_v, real value);
+        int count = table_points[curve];
+        if (count == MAX_POINTS)
+            $fatal(1, "sampler: more than %0d %s points", MAX_POINTS, name);
+        if (count > 0 && level_v <= table_level[curve][count - 1])
+            $fatal(1, "sampler: %s levels must rise", name);
+        table_level[curve][count] = level_v;
+        table_value[curve][count] = value;
+        table_points[curve] = count + 1;
+    endtask
+
     task automatic add_tau(real level_v, real tau_ns);
-        if (points == MAX_POINTS)
-            $fatal(1, "sampler: more than %0d tau points", MAX_POINTS);
-        if (points > 0 && level_v <= point_level[points - 1])
-            $fatal(1, "sampler: tau levels must rise");
         if (tau_ns <= 0.0)
             $fatal(1, "sampler: tau must be positive");
-        point_level[points] = level_v;
-        point_tau[points] = tau_ns * 1e-9;
-        if (point_tau[points] > largest_tau)
-            largest_tau = point_tau[points];
-        points++;
+        add_point(TAU, "tau", level_v, tau_ns * 1e-9);
+        if (tau_ns * 1e-9 > largest_tau)
+            largest_tau = tau_ns * 1e-9;
     endtask
 
     task automatic add_instant(real level_v, real delay_ps);
-        if (instant_points == MAX_POINTS)
-            $fatal(1, "sampler: more than %0d instant points", MAX_POINTS);
-        if (instant_points > 0 && level_v <= instant_level[instant_points - 1])
-            $fatal(1, "sampler: instant levels must rise");
         if (delay_ps < -2000.0 || delay_ps > 2000.0)
             $fatal(1, "sampler: instant %0.1f ps is beyond +-2 ns", delay_ps);
-        instant_level[instant_points] = level_v;
-        instant_delay[instant_points] = delay_ps * 1e-12;
-        instant_points++;
+        add_point(INSTANT, "instant", level_v, delay_ps * 1e-12);
     endtask
 
     task automatic add_pedestal(real level_v, real pedestal_mv);
-        if (pedestal_points == MAX_POINTS)
-            $fatal(1, "sampler: more than %0d pedestal points", MAX_POINTS);
-        if (pedestal_points > 0 && level_v <= pedestal_level[pedestal_points - 1])
-            $fatal(1, "sampler: pedestal levels must rise");
         if (pedestal_mv < -100.0 || pedestal_mv > 100.0)
             $fatal(1, "sampler: pedestal %0.2f mV is beyond +-100 mV", pedestal_mv);
-        pedestal_level[pedestal_points] = level_v;
-        pedestal_value[pedestal_points] = pedestal_mv * 1e-3;
-        pedestal_points++;
+        add_point(PEDESTAL, "pedestal", level_v, pedestal_mv * 1e-3);
     endtask
 
     task automatic set_feedthrough(real share);
@@ -118,39 +105,30 @@ module sampler #(
         phase = phase_rad;
     endtask
 
-    // linear interpolation, end values held beyond the table
+    // linear interpolation, end values held beyond the table, 0 for an empty table
+    function automatic real lookup(int curve, real vin);
+        int count = table_points[curve];
+        if (count == 0)
+            return 0.0;
+        if (vin <= table_level[curve][0])
+            return table_value[curve][0];
+        for (int i = 1; i < count; i++)
+            if (vin < table_level[curve][i])
+                return table_value[curve][i - 1] + (table_value[curve][i] - table_value[curve][i - 1])
+                       * (vin - table_level[curve][i - 1]) / (table_level[curve][i] - table_level[curve][i - 1]);
+        return table_value[curve][count - 1];
+    endfunction
+
     function automatic real tau(real vin);
-        if (vin <= point_level[0])
-            return point_tau[0];
-        for (int i = 1; i < points; i++)
-            if (vin < point_level[i])
-                return point_tau[i - 1] + (point_tau[i] - point_tau[i - 1])
-                       * (vin - point_level[i - 1]) / (point_level[i] - point_level[i - 1]);
-        return point_tau[points - 1];
+        return lookup(TAU, vin);
     endfunction
 
     function automatic real instant(real vin);
-        if (instant_points == 0)
-            return 0.0;
-        if (vin <= instant_level[0])
-            return instant_delay[0];
-        for (int i = 1; i < instant_points; i++)
-            if (vin < instant_level[i])
-                return instant_delay[i - 1] + (instant_delay[i] - instant_delay[i - 1])
-                       * (vin - instant_level[i - 1]) / (instant_level[i] - instant_level[i - 1]);
-        return instant_delay[instant_points - 1];
+        return lookup(INSTANT, vin);
     endfunction
 
     function automatic real pedestal(real vin);
-        if (pedestal_points == 0)
-            return 0.0;
-        if (vin <= pedestal_level[0])
-            return pedestal_value[0];
-        for (int i = 1; i < pedestal_points; i++)
-            if (vin < pedestal_level[i])
-                return pedestal_value[i - 1] + (pedestal_value[i] - pedestal_value[i - 1])
-                       * (vin - pedestal_level[i - 1]) / (pedestal_level[i] - pedestal_level[i - 1]);
-        return pedestal_value[pedestal_points - 1];
+        return lookup(PEDESTAL, vin);
     endfunction
 
     // Called once every tau point is in. Icarus spends about 7 us on the table search
@@ -158,7 +136,7 @@ module sampler #(
     // 0.24 mV apart over vcm +-1 V.
     task automatic configure(real common_mode, real clock_period_ns, real step_ns);
         real at, t;
-        if (points == 0)
+        if (table_points[TAU] == 0)
             $fatal(1, "sampler: no tau table");
         vcm = common_mode;
         clock_period = clock_period_ns * 1e-9;
