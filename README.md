@@ -81,28 +81,28 @@ The rows on the drawn cells alone, one a configuration, from the same run:
 
 The project's own rows in signoff/adc.toml, from the same run:
 
-| Row | Limit | Result | Worst at |
-|---|---|---|---|
-| trim_step | 0.28 to 1.0 mV | 0.305 to 0.648 mV | ss_1v08_m40c and ff_1v32_85c |
-| trim_loop_case (+10 mV held in calibration) | within +-1.0 mV | -0.12 mV | tt_1v20_27c |
-| decision_time_trimmed (codes 82 and 172) | at most 3.0 ns | 1.833 ns | ss_1v08_m40c |
-| converter_offset_mismatch | within +-2 LSB | 0.375 LSB | tt_1v20_27c sample 2 (2 samples, 0.125 and 0.375) |
-| dc_linearity_mismatch (fixed levels) | at most 1 LSB | 0.49 LSB | tt_1v20_27c sample 1 (2 samples, 0.49 and 0.39) |
-| retrim_code_shift (the same two runs) | within +-1 code | 0 | tt_1v20_27c, 2 samples |
-| converter_retrim_sequence | 0 failed checks | 0 | tt_1v20_27c, 2 samples |
-| switch_stress_pairs | at most 1.6 V | 1.524 V | ff_1v32_85c |
-| dac_settling (the model's runs of the deck) | at most 0.25 LSB | 0.0026 LSB | ss_1v08_85c sample 2 (15 runs) |
-| tracking_tau (the model's runs of the deck) | at most 1.2 ns | 0.99 ns | ss_1v08_85c sample 2 (15 runs) |
-| sndr_typical_samples (the pair-7 fault's row) | at least 56 dB | 60.04 dB | tt_1v20_27c, 2 samples |
-| sample_agreement | at most 0.25 LSB | 0.038 LSB | ss_1v08_85c (5 corners, 0.015 to 0.038) |
-| sndr_2x_noise | reported, 56 dB shown | 57.72 dB | ff_1v32_85c sample 1 (15 runs, 57.72 to 59.53) |
-| trim_range_low_slow (the trim-array fault's row) | at most -30 mV | -38.7 mV | ss_1v08_m40c |
-| walking_one | 0 misplaced bits | 0 | tt_1v20_27c |
-| flow_control_delay | at most 1.0 ns (the d_cosim output delay) | 0.930 ns | slow Liberty |
-| flow_power_target | at most 650 uW as the flow reports it | 481 uW | typical Liberty, 120 MHz |
-| offset_drift (calibrated at -40 C, read at 85 C) | reported | -1.59 to 1.85 mV | tt_1v20_27c, 8 samples |
-| offset_after_retrim (the same draws, retrimmed at 85 C) | within +-1.6 mV | -0.52 mV | tt_1v20_27c sample 2 (8 samples, -0.52 to 0.48) |
-| retrim_sequence | 0 failed checks | 0 | tt_1v20_27c, 8 samples |
+| Row | Limit | Result | Worst at | Source |
+|---|---|---|---|---|
+| trim_step | 0.28 to 1.0 mV | 0.305 to 0.648 mV | ss_1v08_m40c and ff_1v32_85c | extracted |
+| trim_loop_case (+10 mV held in calibration) | within +-1.0 mV | -0.12 mV | tt_1v20_27c | extracted and RTL |
+| decision_time_trimmed (codes 82 and 172) | at most 3.0 ns | 1.833 ns | ss_1v08_m40c | extracted |
+| converter_offset_mismatch | within +-2 LSB | 0.375 LSB | tt_1v20_27c sample 2 (2 samples, 0.125 and 0.375) | extracted and RTL |
+| dc_linearity_mismatch (fixed levels) | at most 1 LSB | 0.49 LSB | tt_1v20_27c sample 1 (2 samples, 0.49 and 0.39) | extracted and RTL |
+| retrim_code_shift (the same two runs) | within +-1 code | 0 | tt_1v20_27c, 2 samples | extracted and RTL |
+| converter_retrim_sequence | 0 failed checks | 0 | tt_1v20_27c, 2 samples | extracted and RTL |
+| switch_stress_pairs | at most 1.6 V | 1.524 V | ff_1v32_85c | extracted |
+| dac_settling (the model's runs of the deck) | at most 0.25 LSB | 0.0026 LSB | ss_1v08_85c sample 2 (15 runs) | extracted |
+| tracking_tau (the model's runs of the deck) | at most 1.2 ns | 0.99 ns | ss_1v08_85c sample 2 (15 runs) | extracted |
+| sndr_typical_samples (the pair-7 fault's row) | at least 56 dB | 60.04 dB | tt_1v20_27c, 2 samples | model |
+| sample_agreement | at most 0.25 LSB | 0.038 LSB | ss_1v08_85c (5 corners, 0.015 to 0.038) | model against extracted switches and DACs |
+| sndr_2x_noise | reported, 56 dB shown | 57.72 dB | ff_1v32_85c sample 1 (15 runs, 57.72 to 59.53) | model |
+| trim_range_low_slow (the trim-array fault's row) | at most -30 mV | -38.7 mV | ss_1v08_m40c | extracted |
+| walking_one | 0 misplaced bits | 0 | tt_1v20_27c | bridges with a walking-one library |
+| flow_control_delay | at most 1.0 ns (the d_cosim output delay) | 0.930 ns | slow Liberty | routed logic |
+| flow_power_target | at most 650 uW as the flow reports it | 481 uW | typical Liberty, 120 MHz | routed logic |
+| offset_drift (calibrated at -40 C, read at 85 C) | reported | -1.59 to 1.85 mV | tt_1v20_27c, 8 samples | extracted and RTL |
+| offset_after_retrim (the same draws, retrimmed at 85 C) | within +-1.6 mV | -0.52 mV | tt_1v20_27c sample 2 (8 samples, -0.52 to 0.48) | extracted and RTL |
+| retrim_sequence | 0 failed checks | 0 | tt_1v20_27c, 8 samples | extracted and RTL |
 
 The converter codes at typical were 48, 181, 313, 445, 578, 710, 842 and 974, at levels placed
 at the centres of the model's codes near -0.7 to +0.7 V in 0.2 V steps, with the trim code held
