@@ -27,6 +27,8 @@ RESET_CYCLE = 12
 RETRIM = False
 RECAL_CYCLE = 4
 RETRIM_CYCLES = 128 + 2 * 12 + 4
+RETRIM_WAVES = ["cal_done", "sample", "valid"] + deck.TRIM + deck.TRIM_CODE
+RETRIM_NODES = {"sample": "xadc.sample", **{name: f"xadc.{name}" for name in deck.TRIM}}
 
 # Frames start on the logic's grid of falling edges after reset release, at the first one after
 # calibration holds its code. The bench finds out which while it runs.
@@ -219,8 +221,8 @@ def body(vdd):
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata adc_waves.txt v(xadc.sample) v(valid) " + " ".join(f"v({name})" for name in DATA),
-        *(["wrdata adc_retrim.txt v(cal_done) " + " ".join(f"v(xadc.{name})" for name in TRIM)
-           + " " + " ".join(f"v({name})" for name in deck.TRIM_CODE)] if RETRIM else []),
+        *(["wrdata adc_retrim.txt " + " ".join(f"v({RETRIM_NODES.get(name, name)})" for name in RETRIM_WAVES)]
+          if RETRIM else []),
         ".endc",
     ]
     return "\n".join(lines)
@@ -313,64 +315,37 @@ def main():
         print(f"{name}_mean_ua = {-measured[f'mean_{name}'] * 1e6:.3f}")
         print(f"{name}_peak_ma = {peak * 1e3:.4f}")
     if RETRIM:
-        retrim_report(text, time, sample, valid, found, codes[-1], vdd)
+        retrim_report(text, found, codes[-1], vdd)
     if twin:
         agreement(codes, values, summary)
 
 
-def retrim_report(text, time, sample, valid, found, code_before, vdd):
+def retrim_report(text, found, code_before, vdd):
     """The retrim after the last level: its sequence and the code of the frame that follows it."""
     held = ngspice.values(text, "held_at")
     if len(held) != 1:
         raise ngspice.SimulationError(f"the run printed held_at {len(held)} times")
     held_at = held[0]
     table = np.loadtxt(ngspice.folder() / "adc_retrim.txt", skiprows=1)
-    names = ["cal_done"] + TRIM + deck.TRIM_CODE
-    column = {name: table[:, 1 + index] for index, name in enumerate(names)}
-    falls = frames.edges(table[:, 0], column["cal_done"], vdd / 2, rising=False)
+    waves = {name: table[:, 1 + index] for index, name in enumerate(RETRIM_WAVES)}
+    falls = frames.edges(table[:, 0], waves["cal_done"], vdd / 2, rising=False)
     if falls.size != 1:
         raise frames.WaveformError(f"cal_done fell {falls.size} times, not once for the retrim")
     retrim_at = falls[0]
 
-    def code_at(when):
-        levels = {}
-        for name in TRIM + deck.TRIM_CODE:
-            level = frames.sample_at(table[:, 0], column[name], when)
-            if 0.2 * vdd < level < 0.8 * vdd:
-                raise frames.WaveformError(f"{name} is between the rails at {when * 1e9:.2f} ns")
-            levels[name] = int(level > vdd / 2)
-        readout = sum(levels[name] << (7 - bit) for bit, name in enumerate(deck.TRIM_CODE))
-        return calibration.code_from_bits(levels), readout
-
-    failed = []
-    # codes at the rising edges from the retrim's start to the one after its hold
-    steps = [code_at(when) for when in np.arange(retrim_at + PERIOD / 2, held_at + PERIOD, PERIOD)]
-    for code, readout in steps:
-        if code != readout:
-            failed.append(f"trim_code read {readout} against the trim words' code {code}")
-    jumps = np.abs(np.diff([code for code, _ in steps]))
-    if jumps.size and jumps.max() > 1:
-        failed.append(f"the retrim stepped the code by up to {int(jumps.max())}")
-    during = (time > retrim_at + 1.5 * PERIOD) & (time < held_at - PERIOD / 2)
-    if np.max(sample[during]) > 0.2 * vdd:
-        failed.append("sample rose during the retrim")
-    if np.max(valid[during]) > 0.2 * vdd:
-        failed.append("valid strobed during the retrim")
-
-    # the last level's frame, then the first frame after the hold, on the same grid
+    # the last level's frame, then the first frame after the hold, at the same level
     before = [instant for instant, _ in found if instant < retrim_at]
     after = [(instant, code) for instant, code in found if instant > held_at]
     if not before or not after:
         raise frames.WaveformError("no conversion on one side of the retrim")
     instant_after, code_after = after[0]
-    spacing = (instant_after - before[-1]) / (frames.FRAME_CYCLES * PERIOD)
-    if abs(spacing - round(spacing)) > 0.02:
-        failed.append(f"the frame after the retrim is {spacing:.3f} frames after the last one, off the grid")
+    codes, failed = calibration.retrim_failures(table[:, 0], waves, retrim_at, held_at, before[-1], instant_after,
+                                                vdd)
 
     for what in failed:
         print(f"retrim check failed: {what}")
-    print(f"start_code = {steps[0][0]}")
-    print(f"retrim_code = {steps[-1][0]}")
+    print(f"start_code = {codes[0][0]}")
+    print(f"retrim_code = {codes[-1][0]}")
     print(f"retrim_cycles = {(held_at - retrim_at) / PERIOD:.1f}")
     print(f"code_after_retrim = {code_after}")
     print(f"retrim_code_shift = {code_after - code_before}")

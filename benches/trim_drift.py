@@ -83,18 +83,6 @@ def retrim_control():
     ]
 
 
-def code_at(table, when, vdd):
-    """Held code from the trim words, and trim_code as read, at one time."""
-    levels = {}
-    for name in deck.TRIM + deck.TRIM_CODE:
-        level = frames.sample_at(table[:, 0], table[:, 1 + WAVES.index(name)], when)
-        if 0.2 * vdd < level < 0.8 * vdd:
-            raise frames.WaveformError(f"{name} is between the rails at {when * 1e9:.2f} ns")
-        levels[name] = int(level > vdd / 2)
-    readout = sum(levels[name] << (7 - bit) for bit, name in enumerate(deck.TRIM_CODE))
-    return calibration.code_from_bits(levels), readout
-
-
 def retrim(cold_code):
     """The hot session: power-up calibration, load of the cold code, one frame, a retrim.
 
@@ -114,39 +102,20 @@ def retrim(cold_code):
     if times["stopped_at"] > STOP - PERIOD:
         raise frames.WaveformError("the retrim session ran to its end without the frame after the retrim")
     table = np.loadtxt(ngspice.folder() / "trim_retrim.txt", skiprows=1)
-    column = {name: table[:, 1 + index] for index, name in enumerate(WAVES)}
     time = table[:, 0]
+    waves = {name: table[:, 1 + index] for index, name in enumerate(WAVES)}
 
-    failed = []
-
-    def check(passed, what):
-        if not passed:
-            failed.append(what)
-
-    # The code moves on falling edges and reaches the bridges 1 ns later, so it is read at the
-    # rising edges between. The first rising edge is half a cycle after the one cal_done fell at.
-    loaded, loaded_readout = code_at(table, times["frame_at"], vdd)
-    check(loaded == cold_code, f"loaded code {loaded}, not the cold code {cold_code}")
-    start, start_readout = code_at(table, times["retrim_at"] + PERIOD / 2, vdd)
-    check(start == cold_code, f"the retrim started from code {start}, not from the loaded {cold_code}")
-    steps = np.arange(times["retrim_at"] + PERIOD / 2, times["held_at"] + PERIOD, PERIOD)
-    codes = [code_at(table, when, vdd) for when in steps]
-    held, held_readout = codes[-1]
-    for (code, readout) in [(loaded, loaded_readout), (start, start_readout)] + codes:
-        check(code == readout, f"trim_code read {readout} against the trim words' code {code}")
-    jumps = np.abs(np.diff([code for code, _ in codes]))
-    check(np.all(jumps <= 1), f"the retrim stepped the code by up to {int(jumps.max())}")
-
-    # cal_done low, no sampling and no valid strobe after the frame that was running
-    during = (time > times["retrim_at"] + 1.5 * PERIOD) & (time < times["held_at"] - PERIOD / 2)
-    check(np.max(column["sample"][during]) < 0.2 * vdd, "sample rose during the retrim")
-    check(np.max(column["valid"][during]) < 0.2 * vdd, "valid strobed during the retrim")
-    check(np.max(column["cal_done"][during]) < 0.2 * vdd, "cal_done rose during the retrim")
-
-    # the frame after the retrim starts on the grid of the first frame
-    frames_between = (times["resumed_at"] - times["frame_at"]) / (frames.FRAME_CYCLES * PERIOD)
-    check(abs(frames_between - round(frames_between)) < 0.02,
-          f"the frame after the retrim is {frames_between:.3f} frames after the first, off the grid")
+    # the load at the frame's start, the retrim from the loaded code, the next frame on the grid
+    loaded, loaded_readout = calibration.code_and_readout(time, waves, times["frame_at"], vdd)
+    codes, failed = calibration.retrim_failures(time, waves, times["retrim_at"], times["held_at"],
+                                                times["frame_at"], times["resumed_at"], vdd)
+    if loaded != loaded_readout:
+        failed.append(f"trim_code read {loaded_readout} against the loaded code {loaded}")
+    if loaded != cold_code:
+        failed.append(f"loaded code {loaded}, not the cold code {cold_code}")
+    if codes[0][0] != cold_code:
+        failed.append(f"the retrim started from code {codes[0][0]}, not from the loaded {cold_code}")
+    held = codes[-1][0]
     cycles = (times["held_at"] - times["retrim_at"]) / PERIOD
     return loaded, held, cycles, failed, offset.read_drawn(text, trim.DRAWN)
 

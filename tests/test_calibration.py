@@ -64,3 +64,42 @@ def test_garbled_table_raises(bad):
     table = table[:, :-1] if bad == "columns" else np.where(np.arange(table.shape[1]) == 4, np.nan, table)
     with pytest.raises(WaveformError):
         final_levels(table, NAMES, 1.2, 1.1e-6)
+
+
+def retrim_waves(codes, readouts=None, vdd=1.2):
+    """Waveforms of a retrim that starts 1 ns after time 0: one code a cycle, held after the last."""
+    from sarbench import deck, frames
+    period = frames.PERIOD
+    time = np.arange(0.0, (len(codes) + 2) * period, period / 20)
+    index = np.clip((time // period).astype(int), 0, len(codes) - 1)
+    waves = {}
+    readouts = codes if readouts is None else readouts
+    for name in deck.TRIM:
+        bit = int(name[-1])
+        side = [trim_bits(code)[0 if name.startswith("trimp") else 1][bit] for code in codes]
+        waves[name] = vdd * np.array(side)[index]
+    for bit, name in enumerate(deck.TRIM_CODE):
+        waves[name] = vdd * np.array([(readout >> (7 - bit)) & 1 for readout in readouts])[index]
+    for name in ("sample", "valid", "cal_done"):
+        waves[name] = np.zeros_like(time)
+    return time, waves, period
+
+
+def test_a_clean_retrim_passes():
+    from sarbench import calibration, frames
+    time, waves, period = retrim_waves([120, 120, 121, 122, 121, 122])
+    codes, failed = calibration.retrim_failures(time, waves, 0.0, 5 * period, 0.0, 2 * frames.FRAME_CYCLES * period, 1.2)
+    assert failed == []
+    assert [code for code, _ in codes][0] == 120 and codes[-1][0] == 122
+
+
+def test_retrim_checks_see_each_fault():
+    from sarbench import calibration, frames
+    frame = frames.FRAME_CYCLES
+    time, waves, period = retrim_waves([120, 122, 121, 121], readouts=[120, 122, 121, 120])
+    waves["valid"][np.argmin(abs(time - 2 * period))] = 1.2
+    codes, failed = calibration.retrim_failures(time, waves, 0.0, 3 * period, 0.0, (frame + 0.5) * period, 1.2)
+    assert any("stepped" in what for what in failed)
+    assert any("trim_code read 120" in what for what in failed)
+    assert any("valid strobed" in what for what in failed)
+    assert any("off the grid" in what for what in failed)
