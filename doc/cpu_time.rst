@@ -8,7 +8,9 @@ CPU-minutes, because eight runs side by side inflate each other's CPU time by 1.
 
 The last whole run, the clean-clone CI of commit 3442e75 (the model repairs, the retrim mode
 and the gated logic), took 39 minutes of wall time and 208 CPU-minutes (206.6 user and 1.5
-system, as .ci/run prints them). The run before this work, of commit 3baeaaf, took 38 minutes
+system, as .ci/run prints them). A second clean-clone CI, of commit 899ac9a (the retrim checks
+of the two benches in one place and the sampler's tables in one store, at the same figures),
+took 40 minutes and 210 CPU-minutes. The run before this work, of commit 3baeaaf, took 38 minutes
 and 199 CPU-minutes, and the runs before that printed 192 to 221 CPU-minutes for their
 benches, so the machine's load moves the sum by about 15%.
 

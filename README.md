@@ -124,8 +124,9 @@ pair 7 with pair 6's units in the drawn DAC (sndr_typical_samples, 16.6 dB), one
 device on the other gate (comparator lvs) and one pair-8 DAC unit on pair 7's net (dac lvs).
 A sampler that reads the N side's mirrored level fails the sampler's known-answer test
 (tests/test_sampler.py, which applies the patch to a copy). CI took 39 minutes of wall time
-and 208 CPU-minutes on 8 cores, within the 230 CPU-minute ceiling (CPU time note). The
-datasheet is doc/datasheet.rst.
+and 208 CPU-minutes on 8 cores, within the 230 CPU-minute ceiling (CPU time note). A second
+clean-clone CI, of commit 899ac9a (two refactors of bench and model code), gave the same figures
+in 40 minutes and 210 CPU-minutes. The datasheet is doc/datasheet.rst.
 
 The drawn cells, each pictured by layout/plot.py from its GDS:
 
